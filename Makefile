@@ -1,0 +1,39 @@
+# Betapipe: build, tests and sign-off
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all build test unit signoff pending convert sizing clean
+
+all: build
+
+# Nothing is compiled ahead of the run: the decks, RTL and flow are built by the benches that use them.
+build:
+	$(PYTHON) -m compileall -q betapipe
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole, and the open items are printed even when one fails.
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending: open items"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending: open items"; cat signoff/pending
+
+test: build unit signoff
+
+# The converter at typical: SNDR, SFDR and power of the transistor chain
+convert:
+	signoff sim signoff/betapipe.toml chain --corner tt
+
+sizing:
+	$(PYTHON) -m betapipe.sizing
+
+clean:
+	rm -rf build

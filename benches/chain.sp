@@ -1,0 +1,71 @@
+* Betapipe chain: coherent 64-sample sine of 29 cycles at -1 dBFS, 10 MS/s
+.include $ROOT/top/betapipe.sp
+
+.param fclk=10e6
+.param tclk={1/fclk}
+.param fin={29/64*fclk}
+.param peak={0.25*10**(-1/20)}
+.param tramp=100n
+
+* converter and its code loads
+xdut vinp vinn vrefp vrefn vcm ibias clk
++ b1_1 b1_0 b2_1 b2_0 b3_1 b3_0 b4_1 b4_0 b5_1 b5_0 b6_1 b6_0 bf_1 bf_0 vdda 0 vddd 0 betapipe
+cl11 b1_1 0 5f
+cl10 b1_0 0 5f
+cl21 b2_1 0 5f
+cl20 b2_0 0 5f
+cl31 b3_1 0 5f
+cl30 b3_0 0 5f
+cl41 b4_1 0 5f
+cl40 b4_0 0 5f
+cl51 b5_1 0 5f
+cl50 b5_0 0 5f
+cl61 b6_1 0 5f
+cl60 b6_0 0 5f
+clf1 bf_1 0 5f
+clf0 bf_0 0 5f
+
+* supplies ramp from 0 V
+vdda vdda 0 PWL(0 0 {tramp} {vdd})
+vddd vddd 0 PWL(0 0 {tramp} {vdd})
+
+* references and common mode through 10 ohm
+vrefp refp_s 0 PWL(0 0 {tramp} 1.05)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 PWL(0 0 {tramp} 0.55)
+rrefn refn_s vrefn 10
+vvcm vcm_s 0 PWL(0 0 {tramp} 0.8)
+rvcm vcm_s vcm 10
+
+* bias current with 1 Mohm and 1 pF beside it
+ibias 0 ibias PWL(0 0 {tramp} 10u)
+rbias ibias 0 1meg
+cbias ibias 0 1p
+
+* clock through 50 ohm, 0.5 ns edges, rising at 50 ns + k tclk
+vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk clk_s clk 50
+
+* input from a 50 ohm source on each side
+binp inp_s 0 V = 0.8*min(time/{tramp}, 1) + {peak}*sin(2*3.14159265358979*{fin}*time + 0.3)
+rinp inp_s vinp 50
+binn inn_s 0 V = 0.8*min(time/{tramp}, 1) - {peak}*sin(2*3.14159265358979*{fin}*time + 0.3)
+rinn inn_s vinn 50
+
+.save v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0)
++ v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
++ v(vdda) v(refp_s) v(refn_s) v(vcm_s) v(ibias)
++ i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
+
+.control
+tran 1n 7.36u
+let supply = -v(vdda)*i(vdda) - v(vdda)*i(vddd) - v(refp_s)*i(vrefp) - v(refn_s)*i(vrefn) - v(vcm_s)*i(vvcm) + v(vdda)*10u
+meas tran power_w avg supply from=650n to=7050n
+let power_mw = power_w*1000
+print power_mw
+linearize v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0) v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0) v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
+.endc
+.end

@@ -1,0 +1,74 @@
+* Stage-1 residue settling: full-scale input steps, stage 2 as load
+.include $ROOT/top/betapipe.sp
+
+.param tclk=100n
+.param tramp=100n
+
+* stage 1 with its sub-ADC, stage 2 as its load
+xstage1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 ph1 ph1b ph1e ph1eb ph2 ph2b
++ vbn vbnc vbp vbpc c11 c10 vdda 0 vddd 0 stage1
+xstage2 r1p r1n r2p r2n vrefp vrefn vcm vcmi t5 t3 ph2 ph2b ph2e ph2eb ph1 ph1b
++ vbn vbnc vbp vbpc c21 c20 vdda 0 vddd 0 stage k=0.6 ko=0.6
+xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd 0 clockgen
+xbias ibias vbn vbnc vbp vbpc vcmi vdda 0 bias
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
+xcrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* supplies ramp from 0 V
+vdda vdda 0 PWL(0 0 {tramp} {vdd})
+vddd vddd 0 PWL(0 0 {tramp} {vdd})
+
+* references and common mode through 10 ohm
+vrefp refp_s 0 PWL(0 0 {tramp} 1.05)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 PWL(0 0 {tramp} 0.55)
+rrefn refn_s vrefn 10
+vvcm vcm_s 0 PWL(0 0 {tramp} 0.8)
+rvcm vcm_s vcm 10
+
+* bias current with 1 Mohm and 1 pF beside it
+ibias 0 ibias PWL(0 0 {tramp} 10u)
+rbias ibias 0 1meg
+cbias ibias 0 1p
+
+* clock through 50 ohm, 0.5 ns edges
+vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk clk_s clk 50
+
+* input between +0.49 V and -0.49 V differential, stepping at the start of each sampling phase
+vinp inp_s 0 PULSE(0.555 1.045 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
+rinp inp_s vinp 50
+vinn inn_s 0 PULSE(1.045 0.555 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
+rinn inn_s vinn 50
+
+.save v(r1p) v(r1n) v(ph2e) v(ph2eb)
+
+.control
+tran 0.2n 660n
+meas tran t_high when v(ph2e)=v(ph2eb) fall=6
+meas tran t_low when v(ph2e)=v(ph2eb) fall=5
+meas tran fast_high find v(r1p,r1n) at=t_high
+meas tran fast_low find v(r1p,r1n) at=t_low
+
+* the same samples with ten times the amplification phase give the final values
+alterparam tclk=1u
+reset
+tran 2n 6.6u
+meas tran t_high when v(ph2e)=v(ph2eb) fall=6
+meas tran t_low when v(ph2e)=v(ph2eb) fall=5
+meas tran slow_high find v(r1p,r1n) at=t_high
+meas tran slow_low find v(r1p,r1n) at=t_low
+
+let error_high = abs(fast_high - slow_high)*1000
+let error_low = abs(fast_low - slow_low)*1000
+let settle_error_mv = error_high
+if error_low > error_high
+  let settle_error_mv = error_low
+end
+let residue_high_mv = slow_high*1000
+let residue_low_mv = slow_low*1000
+print residue_high_mv residue_low_mv error_high error_low settle_error_mv
+.endc
+.end

@@ -1,0 +1,82 @@
+"""Chain bench, after ngspice: stage codes through the correction RTL, then SNDR and SFDR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from betapipe.rtl import replay
+from betapipe.spectrum import sine_figures
+
+CODE_NODES = ["b1_1", "b1_0", "b2_1", "b2_0", "b3_1", "b3_0", "b4_1", "b4_0",
+              "b5_1", "b5_0", "b6_1", "b6_0", "bf_1", "bf_0"]
+FIRST_SAMPLE = 6
+SAMPLES = 64
+CYCLES = 29
+LATENCY = 4
+LEAD = 2e-9
+
+
+def read_waveforms(path):
+    """{name: values} from ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(names) < 2 or not rows or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path} is not a table with a header and equal rows")
+    table = np.array(rows, dtype=float)
+    return {name.removeprefix("v(").removesuffix(")"): table[:, index] for index, name in enumerate(names)}
+
+
+def clock_edges(time, clock, threshold):
+    """Times and kinds ('r' or 'f') of each crossing of the threshold."""
+    above = clock > threshold
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        start, stop = clock[index], clock[index + 1]
+        share = (threshold - start) / (stop - start)
+        found.append((time[index] + share * (time[index + 1] - time[index]), "r" if stop > start else "f"))
+    return found
+
+
+def replay_lines(waves, vdd):
+    time = waves["time"]
+    edges = clock_edges(time, waves["clk"], vdd / 2)
+    while edges and edges[0][1] != "r":
+        edges.pop(0)
+    lines = []
+    for when, kind in edges:
+        if when - LEAD < time[0]:
+            continue
+        bits = ["1" if np.interp(when - LEAD, time, waves[node]) > vdd / 2 else "0" for node in CODE_NODES]
+        lines.append(kind + " " + " ".join(bits[index] + bits[index + 1] for index in range(0, len(bits), 2)))
+    return lines
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    waves = read_waveforms(folder / "codes.txt")
+    if missing := [node for node in ["clk", *CODE_NODES] if node not in waves]:
+        raise ValueError(f"codes.txt lacks {missing}")
+    lines = replay_lines(waves, vdd)
+    corrected = replay(lines, folder)
+    wanted = [FIRST_SAMPLE + index + LATENCY for index in range(SAMPLES)]
+    if wanted[-1] >= len(corrected):
+        raise ValueError(f"the run gave {len(corrected)} rising edges, and {wanted[-1] + 1} are needed")
+    if not all(corrected[index][1] for index in wanted):
+        raise ValueError("valid was low for a sample of the record")
+    codes = np.array([corrected[index][0] for index in wanted])
+    (folder / "output_codes.txt").write_text("\n".join(map(str, codes)) + "\n")
+    figures = sine_figures(codes, CYCLES)
+    for name in ("sndr_db", "sfdr_db", "enob", "signal_dbfs"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"chain: {error}", file=sys.stderr)
+        sys.exit(1)
