@@ -45,11 +45,12 @@ def replay_from_samples(samples):
 
 
 def test_rtl_aligns_and_adds_ideal_codes(tmp_path):
-    samples = np.sin(2 * np.pi * 29 * np.arange(64) / 64 + 0.3) * 0.89
+    # the replay holds reset through two rising edges, so the record starts at sample 4
+    samples = np.concatenate([np.zeros(4), np.sin(2 * np.pi * 29 * np.arange(64) / 64 + 0.3) * 0.89])
     corrected = replay(replay_from_samples(samples), tmp_path)
-    got = [corrected[index + 4][0] for index in range(64)]
-    assert got == [ideal_code(x) for x in samples]
-    assert all(corrected[index + 4][1] for index in range(64))
+    got = [corrected[index + 4][0] for index in range(4, 68)]
+    assert got == [ideal_code(x) for x in samples[4:]]
+    assert all(corrected[index + 4][1] for index in range(4, 68))
 
 
 def test_edges_and_codes_are_read_before_each_edge(tmp_path):
