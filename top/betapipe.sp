@@ -41,7 +41,7 @@ cwon outn vssa 30f
 * whole converter
 .subckt betapipe vinp vinn vrefp vrefn vcm ibias clk
 + b1_1 b1_0 b2_1 b2_0 b3_1 b3_0 b4_1 b4_0 b5_1 b5_0 b6_1 b6_0 bf_1 bf_0 vdda vssa vddd vssd
-+ params: ko2=0.6 ko3=0.36 ko4=0.3 ko5=0.3 ko6=0.3
++ params: ko2=0.654 ko3=0.530 ko4=0.514 ko5=0.514 ko6=0.245
 
 xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
 xbias ibias vbn vbnc vbp vbpc vcmi vdda vssa bias

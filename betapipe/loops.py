@@ -1,0 +1,441 @@
+"""Loop bench of the MDAC stages in their amplification phase.
+
+A clocked transient at the corner settles every stage and writes the final voltage of every node.
+A static amplification-phase deck then starts its .op from those voltages (.nodeset), closes each
+loop at DC through 10 Gohm with level shifts taken from the transient, checks the operating point
+against the transient and reads Middlebrook's loop gain at the fb, cm and c1 break ports.
+Run as python3 -m betapipe.loops mdac1 (stage 1) or python3 -m betapipe.loops stages (2 to 6).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 100e-9
+CYCLES = 29
+# end of the last amplification phase, 1 ns before ph2 starts to fall
+T_END = 298e-9 + (CYCLES - 2) * PERIOD
+AC_SWEEP = "dec 40 100 10g"
+OP_LIMIT_MV = 20.0
+
+
+class LoopBenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Stage:
+    tag: str
+    cell: str
+    k: float
+    ko: float
+    load_to_vcmi_ff: float
+    load_to_ground_ff: float
+
+
+def mim_side(cap_ff):
+    """Side of a square cap_mim_m3_1 of the given capacitance at the typical corner, um."""
+    side = (-0.76 + math.sqrt(0.76 ** 2 + 8 * cap_ff)) / 4
+    return round(max(side, 2.0), 2)
+
+
+def stage_list(which):
+    from betapipe.sizing import STAGE_K, output_scale, next_load_ff
+
+    stages = []
+    numbers = [1] if which == "mdac1" else [2, 3, 4, 5, 6]
+    for number in numbers:
+        to_vcmi, to_ground = next_load_ff(number)
+        cell = "mdac1" if number == 1 else "mdac"
+        stages.append(Stage(str(number), cell, STAGE_K[number - 1], output_scale(number), to_vcmi, to_ground))
+    return stages
+
+
+# deck text
+
+def _sources(static, vdd):
+    lines = ["* shared supply and references"]
+    if static:
+        lines.append(f"VDDA vdda 0 DC {vdd}")
+    else:
+        lines.append("VDDA vdda 0 PWL(0 0 100n {vdd})")
+    lines += ["VSSA vssa 0 0", "VSUP vsup 0 {vdd}",
+              "VREFP refp_s 0 1.05", "VREFN refn_s 0 0.55", "VVCM vcm_s 0 0.8",
+              "RREFP refp_s refp 10", "RREFN refn_s refn 10", "RVCM vcm_s vcm 10", ""]
+
+    # ph1 high from 201 ns, ph2 high from 251 ns, 0.5 ns edges, stage-1 order
+    lines.append("* phases, held in the amplification phase for the static deck")
+    phases = [("ph1", "0 {vdd}", 201, 47.5, 0), ("ph1b", "{vdd} 0", 201, 47.5, 1),
+              ("ph1e", "0 {vdd}", 201, 46.5, 0), ("ph1eb", "{vdd} 0", 201, 46.5, 1),
+              ("ph2", "0 {vdd}", 251, 47.5, 2), ("ph2b", "{vdd} 0", 251, 47.5, 3),
+              ("selz", "0 {vdd}", 251, 47.5, 2), ("selzb", "{vdd} 0", 251, 47.5, 3)]
+    for name, levels, delay, width, kind in phases:
+        if static:
+            level = {0: 0, 1: "{vdd}", 2: "{vdd}", 3: 0}[kind]
+            lines.append(f"V{name.upper()} {name}_s 0 DC {level}")
+        else:
+            lines.append(f"V{name.upper()} {name}_s 0 PULSE({levels} {delay}n 0.5n 0.5n {width}n 100n)")
+    lines.append("")
+    return lines
+
+
+def _stage(stage, static, closure):
+    t = stage.tag
+    lines = [f"* stage {t}, k = {stage.k}, ko = {stage.ko:.3f}"]
+    if static:
+        lines.append(f"VDUT{t} vdu{t} 0 DC {{vdd}}")
+    else:
+        lines.append(f"VDUT{t} vdu{t} 0 PWL(0 0 100n {{vdd}})")
+    lines += [f"IBIAS{t} vdda ibias{t} 10u", f"RIBIAS{t} vdda ibias{t} 1meg", f"CIBIAS{t} vdda ibias{t} 1p",
+              f"XBIAS{t} ibias{t} vbn{t} vbnc{t} vbp{t} vbpc{t} vcmi{t} vdda vssa bias",
+              f"RINP{t} vcm inp{t} 50", f"RINN{t} vcm inn{t} 50"]
+    for name in ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "selz", "selzb"):
+        lines.append(f"R{name.upper()}{t} {name}_s {name}{t} 50")
+    lines += [f"RSELP{t} vssa selp{t} 50", f"RSELN{t} vssa seln{t} 50",
+              f"RSELPB{t} vsup selpb{t} 50", f"RSELNB{t} vsup selnb{t} 50"]
+    ports = ("inp inn outp outn fbp fbn cmo cmi c1o c1i sump sumn vcmi refp refn vcm selp selpb selz selzb "
+             "seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vdu vssa").split()
+    shared = {"refp", "refn", "vcm", "vssa"}
+    nodes = " ".join(port if port in shared else f"{port}{t}" for port in ports)
+    params = "" if stage.cell == "mdac1" else f" k={stage.k} ko={stage.ko:.4f}"
+    lines.append(f"XDUT{t} {nodes} {stage.cell}{params}")
+
+    # loop breaks, series voltage and shunt current at each port
+    lines += [f"VFBP{t} fbp{t} outp{t} DC 0 AC 0", f"VFBN{t} fbn{t} outn{t} DC 0 AC 0 180",
+              f"IFBP{t} 0 fbp{t} DC 0 AC 0", f"IFBN{t} 0 fbn{t} DC 0 AC 0 180",
+              f"VCMB{t} cmi{t} cmo{t} DC 0 AC 0", f"ICMB{t} 0 cmi{t} DC 0 AC 0",
+              f"VC1B{t} c1i{t} c1o{t} DC 0 AC 0", f"IC1B{t} 0 c1i{t} DC 0 AC 0"]
+
+    # next stage's sampling caps to its vcmi, comparators and wiring to ground
+    side_v, side_g = mim_side(stage.load_to_vcmi_ff), mim_side(stage.load_to_ground_ff)
+    for out in ("outp", "outn"):
+        if stage.load_to_vcmi_ff > 0:
+            lines.append(f"XL{out.upper()}{t} {out}{t} vcmi{t} sky130_fd_pr__cap_mim_m3_1 w={side_v} l={side_v}")
+        lines.append(f"XW{out.upper()}{t} {out}{t} vssa sky130_fd_pr__cap_mim_m3_1 w={side_g} l={side_g}")
+
+    if static:
+        # The 10 Gohm paths stand in for the charge held on C1 and C2, and the 100 Mohm path for
+        # the charge on the CMFB caps. Their shifts are the transient's, so the .op lands on the
+        # transient's levels. The CMFB path is lower because a picoampere of junction leakage
+        # on cmo would shift the output common mode by tens of mV through 10 Gohm.
+        lines += [f"VSHP{t} shp{t} outp{t} DC {closure['shift_p']:.6f}", f"RDCP{t} shp{t} sump{t} 10g",
+                  f"VSHN{t} shn{t} outn{t} DC {closure['shift_n']:.6f}", f"RDCN{t} shn{t} sumn{t} 10g",
+                  f"RAVP{t} outp{t} cma{t} 200meg", f"RAVN{t} outn{t} cma{t} 200meg",
+                  f"VSHC{t} cmq{t} cma{t} DC {closure['shift_cm']:.6f}", f"RCMQ{t} cmq{t} cmo{t} 100meg"]
+    lines.append("")
+    return lines
+
+
+def deck(stages, header, netlist, static, vdd, closures=None, nodeset=None, control=""):
+    lines = ["Betapipe MDAC loops" + (" static amplification phase" if static else " clocked transient"),
+             f".include {header}", f".include {netlist}", ""]
+    lines += _sources(static, vdd)
+    for stage in stages:
+        lines += _stage(stage, static, (closures or {}).get(stage.tag))
+    if nodeset:
+        items = [f"v({name})={value:.6g}" for name, value in nodeset.items()]
+        for start in range(0, len(items), 6):
+            lines.append(".nodeset " + " ".join(items[start:start + 6]))
+    lines += ["", ".control", "set noaskquit", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ngspice runs and their outputs
+
+def run_ngspice(deck_text, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    fatal = re.search(r"(?im)^(error|.*\bfatal\b|.*singular matrix|.*timestep too small|.*no convergence|"
+                      r".*could not find a valid modelname|.*unknown subckt)", log)
+    if done.returncode != 0 or fatal:
+        detail = fatal.group(0) if fatal else f"exit {done.returncode}"
+        raise LoopBenchError(f"ngspice {name} failed: {detail.strip()} (see {path.with_suffix('.log')})")
+    return log
+
+
+def printed(log):
+    values = {}
+    for name, value in re.findall(r"(?m)^\s*([\w().#:+-]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", log):
+        values[name.lower()] = float(value)
+    return values
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ngspice ascii raw file."""
+    text = Path(path).read_text()
+    head, _, body = text.partition("Values:")
+    names = re.findall(r"(?m)^[ \t]+(\d+)[ \t]+(\S+)[ \t]+(\w+)", head.partition("\nVariables:")[2])
+    count = len(names)
+    numbers = body.split()
+    if count == 0 or len(numbers) < count + 1:
+        raise LoopBenchError(f"{path} holds no transient data")
+    points = len(numbers) // (count + 1)
+    last = numbers[(points - 1) * (count + 1) + 1:points * (count + 1)]
+    nodes = {}
+    for (_, name, kind), value in zip(names, last):
+        name = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
+        if kind == "voltage" and "#" not in name:
+            nodes[name] = float(value)
+    return nodes
+
+
+def read_wrdata(path, names):
+    """Complex vectors from an ngspice wrdata file of AC vectors, with their frequency."""
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != 3 * len(names) or rows.shape[0] < 10:
+        raise LoopBenchError(f"{path} does not hold the {len(names)} vectors asked for")
+    freq = rows[:, 0]
+    return freq, {name: rows[:, 3 * i + 1] + 1j * rows[:, 3 * i + 2] for i, name in enumerate(names)}
+
+
+# Middlebrook's loop gain and its margins
+
+def middlebrook(tv, ti):
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def crossover(freq, loop):
+    """Unity-gain frequency and phase margin of a negative-feedback loop gain T (T > 0 at DC)."""
+    magnitude = np.abs(loop)
+    if not np.all(np.isfinite(loop)):
+        raise LoopBenchError("loop gain is not finite")
+
+    # The 10 Gohm closure shunts the loop at the lowest frequencies, so the crossover is taken
+    # after the peak of the loop gain.
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise LoopBenchError("loop gain never rises above 1")
+    below = np.nonzero(magnitude[peak:] < 1)[0]
+    if len(below) == 0:
+        raise LoopBenchError("loop gain never falls through 1")
+    i = peak + below[0]
+
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    x0, x1 = math.log10(freq[i - 1]), math.log10(freq[i])
+    y0, y1 = math.log10(magnitude[i - 1]), math.log10(magnitude[i])
+    fraction = y0 / (y0 - y1)
+    ugf = 10 ** (x0 + fraction * (x1 - x0))
+
+    # Phase at the crossover is taken in (-360, 0], where a negative-feedback loop lives.
+    phase_at = (phase[i - 1] + fraction * (phase[i] - phase[i - 1])) % 360
+    if phase_at > 0:
+        phase_at -= 360
+    return ugf, 180 + phase_at
+
+
+def dc_gain_db(freq, gain, low=1e3, high=1e4):
+    window = (freq >= low) & (freq <= high)
+    if not window.any():
+        raise LoopBenchError("no AC points between 1 kHz and 10 kHz")
+    return float(np.mean(20 * np.log10(np.abs(gain[window]))))
+
+
+PROBES = {
+    "fb": (("VFBP", "VFBN"), ("IFBP", "IFBN")),
+    "cm": (("VCMB",), ("ICMB",)),
+    "c1": (("VC1B",), ("IC1B",)),
+}
+
+
+def probe_control(tags, folder_names):
+    """Six AC runs, one per injection, every stage injected at once."""
+    lines = []
+    for port, (volts, amps) in PROBES.items():
+        for kind, sources in (("v", volts), ("i", amps)):
+            for tag in tags:
+                for source in sources:
+                    lines.append(f"alter @{source}{tag}[acmag] = 1")
+            lines.append(f"ac {AC_SWEEP}")
+            vectors = []
+            for tag in tags:
+                if port == "fb" and kind == "v":
+                    vectors += [f"v(outp{tag})", f"v(outn{tag})", f"v(fbp{tag})", f"v(fbn{tag})",
+                                f"v(sump{tag})", f"v(sumn{tag})"]
+                elif port == "fb":
+                    vectors += [f"i(VFBP{tag})", f"i(VFBN{tag})"]
+                elif kind == "v":
+                    vectors += [f"v({port}o{tag})", f"v({port}i{tag})"]
+                else:
+                    vectors += [f"i(V{port.upper()}B{tag})"]
+            lines.append(f"wrdata {folder_names[(port, kind)]} " + " ".join(vectors))
+            for tag in tags:
+                for source in sources:
+                    lines.append(f"alter @{source}{tag}[acmag] = 0")
+    return "\n".join(lines), vectors
+
+
+def probe_files():
+    return {(port, kind): f"ac_{port}_{kind}.txt" for port in PROBES for kind in ("v", "i")}
+
+
+def measure_loops(netlist_text, folder, tags, before=""):
+    """Run the six probe injections on a static netlist and return every stage's loop figures."""
+    control, _ = probe_control(tags, probe_files())
+    text = f"{netlist_text}\n.control\nset noaskquit\n{before}\n{control}\n.endc\n.end\n"
+    log = run_ngspice(text, folder, "loops")
+    return loop_figures(folder, tags), log
+
+
+def loop_figures(folder, tags):
+    """Loop gains of every stage from the six AC files."""
+    files = probe_files()
+    data = {}
+    for (port, kind), name in files.items():
+        names = []
+        for tag in tags:
+            if port == "fb" and kind == "v":
+                names += [f"outp{tag}", f"outn{tag}", f"fbp{tag}", f"fbn{tag}", f"sump{tag}", f"sumn{tag}"]
+            elif port == "fb":
+                names += [f"ifbp{tag}", f"ifbn{tag}"]
+            elif kind == "v":
+                names += [f"{port}o{tag}", f"{port}i{tag}"]
+            else:
+                names += [f"i{port}{tag}"]
+        data[(port, kind)] = read_wrdata(Path(folder) / name, names)
+
+    results = {}
+    for tag in tags:
+        freq, v = data[("fb", "v")]
+        _, i = data[("fb", "i")]
+        tv = -(v[f"outp{tag}"] - v[f"outn{tag}"]) / (v[f"fbp{tag}"] - v[f"fbn{tag}"])
+        injected = (i[f"ifbp{tag}"] - i[f"ifbn{tag}"]) / 2
+        ti = injected / (1 - injected)
+        amplifier = (v[f"outp{tag}"] - v[f"outn{tag}"]) / (v[f"sump{tag}"] - v[f"sumn{tag}"])
+        figures = {"dc_gain_db": dc_gain_db(freq, amplifier)}
+        figures["ugf_hz"], figures["pm_deg"] = crossover(freq, middlebrook(tv, ti))
+        for port in ("cm", "c1"):
+            _, v = data[(port, "v")]
+            _, i = data[(port, "i")]
+            tv = -v[f"{port}o{tag}"] / v[f"{port}i{tag}"]
+            ti = i[f"i{port}{tag}"] / (1 - i[f"i{port}{tag}"])
+            figures[f"{port}_ugf_hz"], figures[f"{port}_pm_deg"] = crossover(freq, middlebrook(tv, ti))
+        results[tag] = figures
+    return results
+
+
+# the bench
+
+def transient_control(stages):
+    lines = [f"tran 0.2n {T_END * 1e9:.1f}n {(T_END - PERIOD) * 1e9:.1f}n 0.5n"]
+    start, stop = (T_END - PERIOD) * 1e9, T_END * 1e9
+    for stage in stages:
+        t = stage.tag
+        lines.append(f"meas tran idut{t} avg i(VDUT{t}) from={start:.1f}n to={stop:.1f}n")
+    lines += ["meas tran vsup_end find v(vsup) at=" + f"{stop - 0.1:.1f}n",
+              "linearize", "set filetype=ascii", "write tran_end.raw"]
+    return "\n".join(lines)
+
+
+def settled_levels(nodes, stage):
+    t = stage.tag
+    sump, sumn = nodes[f"sump{t}"], nodes[f"sumn{t}"]
+    outp, outn = nodes[f"outp{t}"], nodes[f"outn{t}"]
+    return {"sump": sump, "sumn": sumn, "ocm": (outp + outn) / 2, "cmo": nodes[f"cmo{t}"],
+            "shift_p": sump - outp, "shift_n": sumn - outn, "shift_cm": nodes[f"cmo{t}"] - (outp + outn) / 2}
+
+
+def run(which, folder, header, netlist, vdd):
+    folder = Path(folder)
+    stages = stage_list(which)
+    tags = [stage.tag for stage in stages]
+
+    log = run_ngspice(deck(stages, header, netlist, False, vdd, control=transient_control(stages)), folder, "tran")
+    values = printed(log)
+    raw = folder / "tran_end.raw"
+    nodes = read_raw_last(raw)
+    raw.unlink()
+    power = {}
+    for stage in stages:
+        current = values.get(f"idut{stage.tag}")
+        if current is None or not math.isfinite(current):
+            raise LoopBenchError(f"stage {stage.tag} supply current was not measured")
+        power[stage.tag] = -current * vdd * 1e6
+    settled = {stage.tag: settled_levels(nodes, stage) for stage in stages}
+
+    checks = " ".join(f"v(sump{t}) v(sumn{t}) v(outp{t}) v(outn{t}) v(cmo{t})" for t in tags)
+    static = deck(stages, header, netlist, True, vdd, closures=settled, nodeset=nodes)
+    static = static[:static.index(".control")]
+    loops, log = measure_loops(static, folder, tags, before=f"op\nprint {checks}")
+    op = printed(log)
+
+    report = {}
+    for stage in stages:
+        t = stage.tag
+        level = settled[t]
+        try:
+            now = {"sump": op[f"v(sump{t})"], "sumn": op[f"v(sumn{t})"],
+                   "ocm": (op[f"v(outp{t})"] + op[f"v(outn{t})"]) / 2, "cmo": op[f"v(cmo{t})"]}
+        except KeyError as missing:
+            raise LoopBenchError(f"operating point of stage {t} was not printed ({missing})") from None
+        error = max(abs(now[name] - level[name]) for name in now)
+        figures = dict(loops[t])
+        figures.update({"op_error_mv": 1000 * error, "vsum_op_v": now["sump"], "vocm_op_v": now["ocm"],
+                        "vcmo_op_v": now["cmo"], "vsum_tran_v": level["sump"], "vocm_tran_v": level["ocm"],
+                        "vcmo_tran_v": level["cmo"], "power_uw": power[t], "ko": stage.ko})
+        figures["cmfb_pm_deg"] = min(figures["cm_pm_deg"], figures["c1_pm_deg"])
+        report[t] = figures
+    return report
+
+
+def print_figures(which, report):
+    lines = []
+    if which == "mdac1":
+        f = report["1"]
+        for name in ("vsum_tran_v", "vsum_op_v", "vocm_tran_v", "vocm_op_v", "vcmo_tran_v", "vcmo_op_v"):
+            lines.append((name, f[name]))
+        lines += [("op_error_mv", f["op_error_mv"]), ("dc_gain_db", f["dc_gain_db"]), ("pm_deg", f["pm_deg"]),
+                  ("sccmfb_pm_deg", f["cm_pm_deg"]), ("c1_pm_deg", f["c1_pm_deg"]),
+                  ("cmfb_pm_deg", f["cmfb_pm_deg"]), ("ugf_mhz", f["ugf_hz"] / 1e6),
+                  ("sccmfb_ugf_mhz", f["cm_ugf_hz"] / 1e6), ("c1_ugf_mhz", f["c1_ugf_hz"] / 1e6),
+                  ("stage1_power_uw", f["power_uw"])]
+    else:
+        for tag, f in report.items():
+            lines += [(f"s{tag}_op_error_mv", f["op_error_mv"]), (f"s{tag}_dc_gain_db", f["dc_gain_db"]),
+                      (f"s{tag}_pm_deg", f["pm_deg"]), (f"s{tag}_sccmfb_pm_deg", f["cm_pm_deg"]),
+                      (f"s{tag}_c1_pm_deg", f["c1_pm_deg"]), (f"s{tag}_ugf_mhz", f["ugf_hz"] / 1e6),
+                      (f"s{tag}_power_uw", f["power_uw"])]
+        lines += [("pm_deg", min(f["pm_deg"] for f in report.values())),
+                  ("cmfb_pm_deg", min(f["cmfb_pm_deg"] for f in report.values())),
+                  ("op_error_mv", max(f["op_error_mv"] for f in report.values())),
+                  ("min_dc_gain_db", min(f["dc_gain_db"] for f in report.values()))]
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("mdac1", "stages"):
+        print("usage: python3 -m betapipe.loops mdac1|stages", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        print(f"loops: environment not set by signoff ({missing})", file=sys.stderr)
+        return 2
+    try:
+        report = run(argv[1], folder, header, netlist, vdd)
+    except (LoopBenchError, OSError, ValueError) as fault:
+        print(f"loops: {fault}", file=sys.stderr)
+        return 1
+    print_figures(argv[1], report)
+    worst = max(f["op_error_mv"] for f in report.values())
+    if worst > OP_LIMIT_MV:
+        print(f"loops: operating point {worst:.1f} mV from the transient, beyond {OP_LIMIT_MV:.0f} mV",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
