@@ -38,6 +38,7 @@ vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_s clk 50
 
 * input between +0.49 V and -0.49 V differential, stepping at the start of each sampling phase
+* The fifth and sixth samples give full-scale residues of opposite sign.
 vinp inp_s 0 PULSE(0.555 1.045 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
 rinp inp_s vinp 50
 vinn inn_s 0 PULSE(1.045 0.555 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
@@ -47,28 +48,32 @@ rinn inn_s vinn 50
 
 .control
 tran 0.2n 660n
-meas tran t_high when v(ph2e)=v(ph2eb) fall=6
-meas tran t_low when v(ph2e)=v(ph2eb) fall=5
-meas tran fast_high find v(r1p,r1n) at=t_high
-meas tran fast_low find v(r1p,r1n) at=t_low
+let residue = v(r1p) - v(r1n)
+meas tran t_second when v(ph2e)=v(ph2eb) fall=6
+meas tran t_first when v(ph2e)=v(ph2eb) fall=5
+meas tran fast_second find residue at=t_second
+meas tran fast_first find residue at=t_first
+set fast_second_v = $&fast_second
+set fast_first_v = $&fast_first
 
 * the same samples with ten times the amplification phase give the final values
 alterparam tclk=1u
 reset
-tran 2n 6.6u
-meas tran t_high when v(ph2e)=v(ph2eb) fall=6
-meas tran t_low when v(ph2e)=v(ph2eb) fall=5
-meas tran slow_high find v(r1p,r1n) at=t_high
-meas tran slow_low find v(r1p,r1n) at=t_low
+tran 0.2n 6.6u
+let residue = v(r1p) - v(r1n)
+meas tran t_second when v(ph2e)=v(ph2eb) fall=6
+meas tran t_first when v(ph2e)=v(ph2eb) fall=5
+meas tran slow_second find residue at=t_second
+meas tran slow_first find residue at=t_first
 
-let error_high = abs(fast_high - slow_high)*1000
-let error_low = abs(fast_low - slow_low)*1000
-let settle_error_mv = error_high
-if error_low > error_high
-  let settle_error_mv = error_low
+let error_second = abs($fast_second_v - slow_second)*1000
+let error_first = abs($fast_first_v - slow_first)*1000
+let settle_error_mv = error_second
+if error_first > error_second
+  let settle_error_mv = error_first
 end
-let residue_high_mv = slow_high*1000
-let residue_low_mv = slow_low*1000
-print residue_high_mv residue_low_mv error_high error_low settle_error_mv
+let residue_second_mv = slow_second*1000
+let residue_first_mv = slow_first*1000
+print residue_second_mv residue_first_mv error_second error_first settle_error_mv
 .endc
 .end
