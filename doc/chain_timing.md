@@ -1,0 +1,16 @@
+# Chain run time
+
+The chain bench converts 74 clock periods (six of start-up, the 64-sample record and four of
+latency) at 1.1k transistors, on one thread. Before the 64-sample record was run at every corner we
+timed a 10-cycle chain (1.06 us of transient, the same deck with an earlier stop) at tt and ff_cold.
+
+| Run | Options | ngspice time |
+|---|---|---|
+| 10 cycles, tt | reltol=1e-3 | about 40 s |
+| 10 cycles, tt | reltol=1e-3 trtol=1 | 169 s |
+| 10 cycles, ff_cold | reltol=1e-3 trtol=1 | 165 s |
+| 74 cycles, tt, `signoff sim signoff/betapipe.toml chain --corner tt` | reltol=1e-3 | 8 min 35 s |
+
+The project runs with trtol=1, because at ngspice's default the StrongARM latches can settle the
+wrong way within one long time step (see notes/cmp-timestep.md). From the 10-cycle runs a whole
+chain then takes about 21 minutes at tt and ff_cold, so the chain bench is given 45 minutes.
