@@ -361,7 +361,7 @@ def run(which, folder, header, netlist, vdd):
         power[stage.tag] = -current * vdd * 1e6
     settled = {stage.tag: settled_levels(nodes, stage) for stage in stages}
 
-    checks = " ".join(f"v(sump{t}) v(sumn{t}) v(outp{t}) v(outn{t}) v(cmo{t})" for t in tags)
+    checks = op_check_nodes(tags)
     static = deck(stages, header, netlist, True, vdd, closures=settled, nodeset=nodes)
     static = static[:static.index(".control")]
     loops, log = measure_loops(static, folder, tags, before=f"op\nprint {checks}")
@@ -371,11 +371,7 @@ def run(which, folder, header, netlist, vdd):
     for stage in stages:
         t = stage.tag
         level = settled[t]
-        try:
-            now = {"sump": op[f"v(sump{t})"], "sumn": op[f"v(sumn{t})"],
-                   "ocm": (op[f"v(outp{t})"] + op[f"v(outn{t})"]) / 2, "cmo": op[f"v(cmo{t})"]}
-        except KeyError as missing:
-            raise LoopBenchError(f"operating point of stage {t} was not printed ({missing})") from None
+        now = op_levels(op, t)
         error = max(abs(now[name] - level[name]) for name in now)
         figures = dict(loops[t])
         figures.update({"op_error_mv": 1000 * error, "vsum_op_v": now["sump"], "vocm_op_v": now["ocm"],
@@ -409,6 +405,20 @@ def print_figures(which, report):
                   ("min_dc_gain_db", min(f["dc_gain_db"] for f in report.values()))]
     for name, value in lines:
         print(f"{name} = {value:.6g}")
+
+
+def op_check_nodes(tags):
+    """The nodes that the operating-point check prints, for each stage tag."""
+    return " ".join(f"v(sump{t}) v(sumn{t}) v(outp{t}) v(outn{t}) v(cmo{t})" for t in tags)
+
+
+def op_levels(values, tag):
+    """Summing-node, output common-mode and cmo levels of one stage from printed .op values."""
+    try:
+        return {"sump": values[f"v(sump{tag})"], "sumn": values[f"v(sumn{tag})"],
+                "ocm": (values[f"v(outp{tag})"] + values[f"v(outn{tag})"]) / 2, "cmo": values[f"v(cmo{tag})"]}
+    except KeyError as missing:
+        raise LoopBenchError(f"operating point of stage {tag} was not printed ({missing})") from None
 
 
 def main(argv):

@@ -244,7 +244,7 @@ def run(folder, header, netlist, vdd, temp_c):
     # static deck: operating point, noise, poly check, capacitance
     text = static_deck(stages, header, netlist, vdd, settled, nodes)
     text += "\n".join(capacitance_lines(Path(netlist).read_text(), cells) + list(POLY_CHECK)) + "\n"
-    checks = " ".join(f"v(sump{t}) v(sumn{t}) v(outp{t}) v(outn{t}) v(cmo{t})" for t in tags)
+    checks = loops.op_check_nodes(tags)
     control = "\n".join([f"op\nprint {checks} v(rchk)", noise_control(tags), capacitance_control(cells)])
     log = loops.run_ngspice(f"{text}\n.control\nset noaskquit\n{control}\n.endc\n.end\n", folder, "noise")
     values = loops.printed(log)
@@ -254,11 +254,7 @@ def run(folder, header, netlist, vdd, temp_c):
     for stage in stages:
         t = stage.tag
         level = settled[t]
-        try:
-            now = {"sump": values[f"v(sump{t})"], "sumn": values[f"v(sumn{t})"],
-                   "ocm": (values[f"v(outp{t})"] + values[f"v(outn{t})"]) / 2, "cmo": values[f"v(cmo{t})"]}
-        except KeyError as missing:
-            raise NoiseBenchError(f"operating point of stage {t} was not printed ({missing})") from None
+        now = loops.op_levels(values, t)
         errors.append(max(abs(now[name] - level[name]) for name in now))
     figures["op_error_mv"] = 1000 * max(errors)
 
