@@ -27,11 +27,48 @@ current shrink along the pipeline while each output stage is sized for the load 
 
 ## Results
 
-The table is the sign-off run's own (spec/table.md of `signoff run signoff/betapipe.toml`), and
-every figure in it is from the schematic netlists, as stage 1 is not drawn yet. What is not met
-yet, and why, is listed in signoff/pending.
+The table below is spec/table.md of the sign-off run in CI (`bash .ci/run` on a clean clone of
+commit 07c29bb, 2026-12-22, 17 minutes on 8 cores). Figures marked "on the schematic" come from the
+schematic netlists, because stage 1 is not drawn yet. The logic rows come from the RTL in Icarus and
+from the routed netlist of the stock flow. The two model rows wait for the real-number model. The
+verdict of that run was SIGNOFF OPEN, with every failure on signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| SNDR, transistor chain, typical | at least 44 | 48.837 | dB | tt | 48.837 | 48.837 | met on the schematic |
+| SNDR, transistor chain, every corner | at least 41 | 43.135 | dB | ss_cold | 43.135 | 48.837 | met on the schematic |
+| stage-1 opamp DC gain | at least 60 | 66.692 | dB | ss_hot | 66.692 | 70.938 | met on the schematic |
+| stage-1 main loop phase margin | at least 60 | 73.549 | deg | tt | 73.549 | 78.983 | met on the schematic |
+| stage-1 CMFB loop phase margin | at least 60 | 78.498 | deg | ff_cold | 78.498 | 82.575 | met on the schematic |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | 64.086 | deg | tt | 64.086 | 67.622 | met on the schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 82.561 | deg | ff_cold | 82.561 | 85.595 | met on the schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | 1.8734 | mV | ss_hot | 0.1926 | 1.8734 | met on the schematic |
+| comparator offset sigma | at most 25 | 11.724 | mV | ss_cold, sigma of 50 samples | 11.724 | 11.724 | met on the schematic |
+| input-referred thermal noise, rms, estimate | at most 0.6 | 0.41172 | mV | ff_cold temp=85 | 0.36284 | 0.41172 | met on the schematic |
+| power at 10 MS/s | at most 6 | 2.0064 | mW | tt | 2.0064 | 2.0064 | met on the schematic |
+| power at 10 MS/s, stretch | at most 3.5 | 2.0064 | mW | tt | 2.0064 | 2.0064 | met on the schematic (stretch) |
+| model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 |  | % |  |  |  | not measured |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 |  | dB |  |  |  | not measured |
+| self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 | 42.916 | ns | tt | 42.916 | 42.916 | met |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met |
+| routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| non-overlap between ph1 and ph2, least | at least 1 | 1.1117 | ns | ff_cold | 1.1117 | 2.5868 | met on the schematic |
+| non-overlap between ph1 and ph2, greatest | at most 3 | 2.5868 | ns | ss_cold | 1.1117 | 2.5868 | met on the schematic |
+| early phase ahead of its phase, least | at least 0.5 | 0.56892 | ns | ff_cold | 0.56892 | 1.2695 | met on the schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | 1.2697 | ns | ss_cold | 0.56915 | 1.2697 | met on the schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | 15.253 | mV | ss_hot | 0.51865 | 15.253 | met on the schematic |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 11.425 | mV | ss_hot | 0.54504 | 11.425 | met on the schematic |
+| comparator offset sigma at the +0.125 V threshold | at most 25 | 10.642 | mV | ss_cold, sigma of 50 samples | 10.642 | 10.642 | met on the schematic |
+| comparator offset sigma at the -0.125 V threshold | at most 25 | 9.3453 | mV | ss_cold, sigma of 50 samples | 9.3453 | 9.3453 | met on the schematic |
+| comparator offset sigma at the 0 V flash threshold | at most 25 | 10.467 | mV | ss_cold, sigma of 50 samples | 10.467 | 10.467 | met on the schematic |
+| comparator offset sigma at the -0.25 V flash threshold | at most 25 | 13.05 | mV | ss_cold, sigma of 50 samples | 13.05 | 13.05 | met on the schematic |
+| strobe to DAC select, sub-ADC | at most 3 | 0.97013 | ns | ss_hot | 0.42825 | 0.97013 | met on the schematic |
+| overlap of any two DAC selects | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+
+The datasheet (doc/datasheet.md) gives the figures at each corner, and signoff/pending lists what is
+not met or not built yet, with its reason.
 
 ## Use
 

@@ -39,14 +39,18 @@ and the release figures are those of the whole `signoff run` in the README.
 | Stage-1 common-mode loops, lower margin, deg | 80.9 | 82.5 | 82.6 | 78.5 | 60 | loops-4c |
 | Stages 2 to 6, worst main-loop margin, deg | 64.1 | 67.6 | 65.0 | 64.5 | 60 | loops-4c |
 | Input-referred noise at 85 C, mV rms (estimate) | 0.384 | 0.363 | 0.363 | 0.412 | 0.6 | noise-4c |
+| Stage-1 residue error, full-scale step, mV | 0.20 | 1.64 | 1.87 | 0.19 | 2 | step-4c |
 
-The runs named here are these commands, run on 2026-12-22 with the netlists of this release:
+The runs named here are these commands, run on 2026-12-22 with the netlists of this release. The
+sign-off run in CI (commit 07c29bb, in the README) gave the same worst and least figures for every
+row.
 
 | Run | Command |
 |---|---|
 | chain-4c | `signoff sim signoff/betapipe.toml chain --corner tt,ss_cold,ss_hot,ff_cold` |
-| loops-4c | `signoff sim signoff/betapipe.toml mdac1_loop --corner C` and `stage_loops --corner C` for each corner C, by hand through the same commands before the benches were entered |
-| noise-4c | `signoff sim signoff/betapipe.toml noise --corner C` for each corner C |
+| loops-4c | `python3 -m betapipe.loops mdac1` and `python3 -m betapipe.loops stages` at each corner, with the header and netlist that signoff gives these benches |
+| noise-4c | `python3 -m betapipe.noise_bench` at each corner, the same way, at 85 C |
+| step-4c | `signoff sim signoff/betapipe.toml mdac1_step --corner C` for each corner C |
 | offset-ss | `signoff sim signoff/betapipe.toml comparator_offset --corner ss_cold`, 50 mismatch samples |
 
 Comparator offset sigma at 1.62 V, ss, -40 C over 50 samples (offset-ss) is 11.7 mV at the +0.25 V
