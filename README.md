@@ -79,7 +79,8 @@ make convert     # the converter at typical: SNDR, SFDR and power of the transis
 make test        # known-answer tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make sizing` prints the sizing script's tables. CI runs `bash .ci/run`, which installs what is
+`make sizing` prints the sizing script's tables, and exits non-zero while one of its own checks is
+unmet (at present the stage-1 switch tracking at ss_cold, described in doc/notes/amp-switch-tracking.md). CI runs `bash .ci/run`, which installs what is
 missing and runs `make test`.
 
 ## Tools

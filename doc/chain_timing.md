@@ -14,3 +14,7 @@ timed a 10-cycle chain (1.06 us of transient, the same deck with an earlier stop
 The project runs with trtol=1, because at ngspice's default the StrongARM latches can settle the
 wrong way within one long time step (see notes/cmp-timestep.md). From the 10-cycle runs a whole
 chain then takes about 21 minutes at tt and ff_cold, so the chain bench is given 45 minutes.
+
+In the sign-off run of CI on a clean clone of commit 07c29bb (8 cores, every bench side by side) the
+four chain runs took 15 min 54 s (tt), 16 min 34 s (ss_cold), 14 min 33 s (ss_hot) and 16 min 44 s
+(ff_cold), and the whole of CI took 17 minutes.
