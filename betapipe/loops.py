@@ -246,6 +246,17 @@ PROBES = {
 }
 
 
+def probe_vectors(port, kind, tag):
+    """(ngspice vector, column name) pairs that one injection writes for one stage."""
+    if port == "fb" and kind == "v":
+        return [(f"v({node}{tag})", f"{node}{tag}") for node in ("outp", "outn", "fbp", "fbn", "sump", "sumn")]
+    if port == "fb":
+        return [(f"i(VFBP{tag})", f"ifbp{tag}"), (f"i(VFBN{tag})", f"ifbn{tag}")]
+    if kind == "v":
+        return [(f"v({port}o{tag})", f"{port}o{tag}"), (f"v({port}i{tag})", f"{port}i{tag}")]
+    return [(f"i(V{port.upper()}B{tag})", f"i{port}{tag}")]
+
+
 def probe_control(tags, folder_names):
     """Six AC runs, one per injection, every stage injected at once."""
     lines = []
@@ -255,17 +266,7 @@ def probe_control(tags, folder_names):
                 for source in sources:
                     lines.append(f"alter @{source}{tag}[acmag] = 1")
             lines.append(f"ac {AC_SWEEP}")
-            vectors = []
-            for tag in tags:
-                if port == "fb" and kind == "v":
-                    vectors += [f"v(outp{tag})", f"v(outn{tag})", f"v(fbp{tag})", f"v(fbn{tag})",
-                                f"v(sump{tag})", f"v(sumn{tag})"]
-                elif port == "fb":
-                    vectors += [f"i(VFBP{tag})", f"i(VFBN{tag})"]
-                elif kind == "v":
-                    vectors += [f"v({port}o{tag})", f"v({port}i{tag})"]
-                else:
-                    vectors += [f"i(V{port.upper()}B{tag})"]
+            vectors = [vector for tag in tags for vector, _ in probe_vectors(port, kind, tag)]
             lines.append(f"wrdata {folder_names[(port, kind)]} " + " ".join(vectors))
             for tag in tags:
                 for source in sources:
@@ -290,16 +291,7 @@ def loop_figures(folder, tags):
     files = probe_files()
     data = {}
     for (port, kind), name in files.items():
-        names = []
-        for tag in tags:
-            if port == "fb" and kind == "v":
-                names += [f"outp{tag}", f"outn{tag}", f"fbp{tag}", f"fbn{tag}", f"sump{tag}", f"sumn{tag}"]
-            elif port == "fb":
-                names += [f"ifbp{tag}", f"ifbn{tag}"]
-            elif kind == "v":
-                names += [f"{port}o{tag}", f"{port}i{tag}"]
-            else:
-                names += [f"i{port}{tag}"]
+        names = [column for tag in tags for _, column in probe_vectors(port, kind, tag)]
         data[(port, kind)] = read_wrdata(Path(folder) / name, names)
 
     results = {}
