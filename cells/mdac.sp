@@ -3,22 +3,23 @@
 
 * C1 and C2, four 50 fF units each per side at k = 1
 * The units are 3 um wide so that they stay above the kit's 2 um MIM minimum down to k = 0.3.
-XC1P0 b1p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC1P1 b1p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC1P2 b1p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC1P3 b1p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2P0 b2p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2P1 b2p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2P2 b2p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2P3 b2p sump sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC1N0 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC1N1 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC1N2 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC1N3 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2N0 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2N1 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2N2 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
-XC2N3 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+* Summing nodes on the top plate, away from the bottom plate's substrate capacitance
+XC1P0 sump b1p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC1P1 sump b1p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC1P2 sump b1p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC1P3 sump b1p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2P0 sump b2p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2P1 sump b2p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2P2 sump b2p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2P3 sump b2p sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC1N0 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC1N1 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC1N2 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC1N3 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2N0 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2N1 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2N2 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
+XC2N3 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=3 l={(50*k-1.14)/6.38}
 
 * input tracking, opened on ph1 after the summing nodes
 XNI1P b1p ph1 inp vssa sky130_fd_pr__nfet_01v8_lvt w={6*k} l=0.15 ad={0.29*6*k} as={0.29*6*k} pd={2*6*k+0.58} ps={2*6*k+0.58}

@@ -4,22 +4,23 @@
 * unit array, rows 1 to 4 and columns 1 to 4 inside a ring of dummies
 * A is C1 and B is C2 of the positive side, C and D those of the negative side.
 * Every letter has its centroid at the array centre.
-XCA_R1C1 b1p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCB_R1C2 b2p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC_R1C3 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCD_R1C4 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC_R2C1 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCD_R2C2 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCA_R2C3 b1p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCB_R2C4 b2p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCB_R3C1 b2p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCA_R3C2 b1p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCD_R3C3 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC_R3C4 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCD_R4C1 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC_R4C2 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCB_R4C3 b2p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCA_R4C4 b1p sump sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* Summing nodes go on the top plate, since the met3 bottom plate carries about 1.2 fF per unit to substrate.
+XCA_R1C1 sump b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB_R1C2 sump b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCC_R1C3 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCD_R1C4 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCC_R2C1 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCD_R2C2 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA_R2C3 sump b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB_R2C4 sump b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB_R3C1 sump b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA_R3C2 sump b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCD_R3C3 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCC_R3C4 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCD_R4C1 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCC_R4C2 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB_R4C3 sump b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA_R4C4 sump b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * dummy ring
 XCX_R0C0 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
