@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build test unit signoff pending convert sizing clean
+.PHONY: all build test unit signoff pending convert sizing layout layout-plot clean
 
 all: build
 
@@ -34,6 +34,16 @@ convert:
 
 sizing:
 	$(PYTHON) -m betapipe.sizing
+
+# Stage 1 drawn by Magic's device generators, and its picture
+# Magic exits 0 even when the script stops on an error, so the GDS is removed first and must come back.
+layout:
+	rm -f build/gds/mdac1.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac1.tcl
+	test -s build/gds/mdac1.gds
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

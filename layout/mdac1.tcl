@@ -85,7 +85,7 @@ proc pin {name layer x y} {
 # Each device variant is generated once and placed by its diffusion's lower-left corner.
 set devcells [dict create]
 proc devcell {gen args} {
-    global devcells top
+    global devcells top_cell
     set key "$gen $args"
     if {[dict exists $devcells $key]} {
         return [dict get $devcells $key]
@@ -103,7 +103,7 @@ proc devcell {gen args} {
     select area ndiff,ndiffc,nfet,nfetlvt,pdiff,pdiffc,pfetlvt,ppres,xpc
     set found [select bbox]
     select clear
-    load $top
+    load $top_cell
     set info [list $cell {*}[lmap v $found {expr {$v * 0.005}}]]
     dict set devcells $key $info
     return $info
@@ -202,7 +202,7 @@ proc drop3 {key x y1} {
 # A metal4 line onto a metal2 track, through via3 and via2
 proc drop4 {key x y1} {
     set y [land $key $x]
-    vwire m4 $x $y1 [expr {$y + ($y < $y1 ? -0.5 : 0.5)}] 1.0
+    vwire m4 $x $y1 [expr {$y + ($y < $y1 ? -0.2 : 0.2)}] 0.5
     via via3 $x $y
     via via2 $x $y
 }
@@ -226,27 +226,41 @@ proc tapstrip {type y x1 x2 xspine} {
     via via2 $xspine $y
 }
 
-# MIM capacitor drawn by hand: met3 plate, capm, contact and met4 top.
+# MIM capacitors are drawn by hand: met3 plate, capm, contacts and met4.
 # The kit generator adds a met4 strap to the bottom plate beside every unit, which would cross the summing straps.
-proc mim {x y w l {below 0.2} {left 0.2} {right 0.2} {above 0.2}} {
-    rect m3 [expr {$x - $left}] [expr {$y - $below}] [expr {$x + $w + $right}] [expr {$y + $l + $above}]
+# The top plate is reached through a 1 um patch of contacts below its top edge at xc, not a full met4 cover:
+# the extraction counts met4 over the bottom plate on top of the capacitor itself (about 0.08 fF/um2).
+# The plate has a 1.2 um margin on the left for its met3 arm.
+proc mim {x y w l xc} {
+    rect m3 [expr {$x - 1.2}] [expr {$y - 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
     rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+    set x1 [expr {max($xc - 0.5, $x + 0.3)}]
+    set x2 [expr {min($xc + 0.5, $x + $w - 0.3)}]
+    rect mimcc $x1 [expr {$y + $l - 1.0}] $x2 [expr {$y + $l - 0.3}]
+    rect m4 [expr {$x1 - 0.05}] [expr {$y + $l - 1.05}] [expr {$x2 + 0.05}] [expr {$y + $l - 0.25}]
 }
 
-set top mdac1
-load $top
+# A sampling unit takes its top plate through a band of contacts across its middle, under the strap
+proc sampling_unit {x y w l} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 1.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    set yc [expr {$y + $l / 2.0}]
+    rect mimcc [expr {$x + 0.3}] [expr {$yc - 0.35}] [expr {$x + $w - 0.3}] [expr {$yc + 0.35}]
+}
+
+set top_cell mdac1
+load $top_cell
 snap internal
 
 # Floorplan, bottom to top: amplifier, switch rows, capacitor array
 set vdda_spine 1.0
 set vssa_spine 4.0
-set ys0 60.0
+set ys0 54.0
 
 # Switch block rows
 set n_gate_nets {ph1 ph1e ph2 selp selz seln}
 set p_gate_nets {ph1b ph1eb ph2b selpb selzb selnb}
-set channel_nets {cmo vbn rbn rtn rbp rtp outn outp sumn b1n fbn inn b2n refn vcm refp b2p fbp inp b1p vcmi sump}
+set channel_nets {cmo outn vbn rbn rtn rbp rtp outp sumn b1n fbn inn b2n refn vcm refp b2p fbp inp b1p vcmi sump}
 for {set k 0} {$k < 6} {incr k} {
     track sw/[lindex $n_gate_nets $k] [expr {$ys0 + 0.5 + $k * $track_pitch}]
 }
@@ -353,8 +367,7 @@ for {set r 1} {$r <= 4} {incr r} {
         set letter [lindex $letters [expr {($r - 1) * 4 + $c - 1}]]
         set x [unit_x $c]
         set y [unit_y $r]
-        mim $x $y $cap_unit_w $cap_unit_l 1.2
-        rect m4 [expr {$x + 0.15}] [expr {$y + 0.15}] [expr {$x + $cap_unit_w - 0.15}] [expr {$y + $cap_unit_l - 0.15}]
+        sampling_unit $x $y $cap_unit_w $cap_unit_l
         via via2 [expr {$x + [dict get $column_offset [dict get $bottom_net $letter]]}] [expr {$y - 0.65}]
     }
 }
@@ -415,22 +428,277 @@ set strap_y {}
 for {set r 1} {$r <= 4} {incr r} {
     set y [expr {[unit_y $r] + $cap_unit_l / 2.0}]
     if {$r % 2} {
-        hwire m4 $y [expr {[unit_x 1] + 0.15}] $sump_x 1.0
-        hwire m4 $y [expr {[unit_x 3] + 0.15}] $sumn_right 1.0
+        hwire m4 $y [expr {[unit_x 1] + 0.25}] $sump_x 1.0
+        hwire m4 $y [expr {[unit_x 3] + 0.25}] $sumn_right 1.0
     } else {
-        hwire m4 $y $sump_x [expr {[unit_x 4] + $cap_unit_w - 0.15}] 1.0
-        hwire m4 $y $sumn_left [expr {[unit_x 2] + $cap_unit_w - 0.15}] 1.0
+        hwire m4 $y $sump_x [expr {[unit_x 4] + $cap_unit_w - 0.25}] 1.0
+        hwire m4 $y $sumn_left [expr {[unit_x 2] + $cap_unit_w - 0.25}] 1.0
     }
 }
 set sum_exit [expr {$ring_bottom - 1.0}]
-vwire m4 $sump_x [expr {[unit_y 1] + $cap_unit_l / 2.0 + 0.5}] $sum_exit 1.0
-vwire m4 $sumn_right [expr {[unit_y 3] + $cap_unit_l / 2.0 - 0.5}] [expr {$sumn_join + 0.5}] 1.0
-vwire m4 $sumn_left [expr {$sumn_join + 0.5}] $sum_exit 1.0
-hwire m4 $sumn_join $sumn_left $sumn_right 1.0
+set sum_w 0.5
+vwire m4 $sump_x [expr {[unit_y 1] + $cap_unit_l / 2.0 + 0.5}] $sum_exit $sum_w
+vwire m4 $sumn_right [expr {[unit_y 3] + $cap_unit_l / 2.0 - 0.5}] [expr {$sumn_join + $sum_w / 2}] $sum_w
+vwire m4 $sumn_left [expr {$sumn_join + $sum_w / 2}] $sum_exit $sum_w
+hwire m4 $sumn_join $sumn_left $sumn_right $sum_w
 
-vwire m4 $sump_x $sum_exit [dict get $tracks sw/sump] 1.0
 drop4 sw/sump $sump_x $sum_exit
 drop4 sw/sumn $sumn_left $sum_exit
+
+# Amplifier rows, bottom to top: N2 (output sinks and tail), N1 (input pair, cascodes),
+# P1 (loads, cascodes), P2 (output sources). Each row is 1-D common centroid with a dummy at each end.
+proc row {x y side gap units} {
+    foreach unit $units {
+        lassign $unit name model nf w l source drain gate
+        set finger [expr {double($w) / $nf}]
+        set yb [expr {$side eq "up" ? $y : $y - $finger}]
+        set dev [mos $name $model $w $l $nf $side $x $yb]
+        dict set ::devs $name $dev
+        set x [expr {$x + $nf * ($l + 0.29) + 0.29 + $gap}]
+    }
+    return $x
+}
+proc wire_unit {name sdgroup gategroup source drain gate {ytap 0}} {
+    set dev [dict get $::devs $name]
+    set count [llength [dict get $dev columns]]
+    for {set k 0} {$k < $count} {incr k} {
+        sd_to $dev $k $sdgroup/[expr {$k % 2 ? $drain : $source}]
+    }
+    if {$gate eq "tap"} {
+        gate_to_tap $dev $ytap
+    } else {
+        gate_to $dev 0 $gategroup/$gate
+    }
+}
+
+set x_ota 27.0
+set n_model sky130_fd_pr__nfet_01v8
+set nlvt_model sky130_fd_pr__nfet_01v8_lvt
+set plvt_model sky130_fd_pr__pfet_01v8_lvt
+
+track ng2/vbn 1.0
+track ng2/cmi 1.7
+set ptap_n2 2.8
+set yN2t 14.0
+set k 0
+foreach net {outp vssa outn tail x1 d1 d2 x2} {
+    track nn/$net [expr {14.8 + $k * $track_pitch}]
+    incr k
+}
+set yN1b 20.5
+set ptap_n1 26.7
+set k 0
+foreach net {sumn sump vbnc c1i vbpc} {
+    track np/$net [expr {27.5 + $k * $track_pitch}]
+    incr k
+}
+set ntap_p1 31.2
+set yP1t 37.3
+foreach {net slot} {x1 0 y1 1 y2 2 x2 3 vdda 4 outp 5 outn 7} {
+    track pp/$net [expr {38.1 + $slot * $track_pitch}]
+}
+set yP2b 43.8
+set ntap_p2 49.9
+track pg2/x1 50.7
+track pg2/c1o 51.4
+track pg2/x2 52.1
+
+set unit_n2 [expr {$out_n_w / 2.0}]
+set unit_n1 [expr {$in_w / 2.0}]
+set unit_p1 [expr {$load_w / 2.0}]
+set unit_p2 [expr {$out_p_w / 2.0}]
+set n2 [list \
+    [list XDN2A $n_model 1 [expr {$unit_n2 / 2}] $out_n_l vssa vssa tap] \
+    [list XM8A $n_model 2 $unit_n2 $out_n_l vssa outp cmi] \
+    [list XM9A $n_model 2 $unit_n2 $out_n_l vssa outn cmi] \
+    [list XM5 $n_model 4 $tail_w $tail_l vssa tail vbn] \
+    [list XM9B $n_model 2 $unit_n2 $out_n_l vssa outn cmi] \
+    [list XM8B $n_model 2 $unit_n2 $out_n_l vssa outp cmi] \
+    [list XDN2B $n_model 1 [expr {$unit_n2 / 2}] $out_n_l vssa vssa tap]]
+set n1 [list \
+    [list XDN1A $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
+    [list XM1A $nlvt_model 2 $unit_n1 $in_l tail d1 sumn] \
+    [list XM2A $nlvt_model 2 $unit_n1 $in_l tail d2 sump] \
+    [list XM2B $nlvt_model 2 $unit_n1 $in_l tail d2 sump] \
+    [list XM1B $nlvt_model 2 $unit_n1 $in_l tail d1 sumn] \
+    [list XDN1B $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
+    [list XDN1C $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
+    [list XM1CA $nlvt_model 2 $unit_n1 $in_l d1 x1 vbnc] \
+    [list XM2CA $nlvt_model 2 $unit_n1 $in_l d2 x2 vbnc] \
+    [list XM2CB $nlvt_model 2 $unit_n1 $in_l d2 x2 vbnc] \
+    [list XM1CB $nlvt_model 2 $unit_n1 $in_l d1 x1 vbnc] \
+    [list XDN1D $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap]]
+# The loads and the output sources share one finger width, so that their current ratio is the one simulated
+set p_finger 5.0
+set load_fingers [expr {int(round($load_w / 2.0 / $p_finger))}]
+set out_fingers [expr {int(round($out_p_w / 2.0 / $p_finger))}]
+set p1 [list \
+    [list XDP1A $plvt_model 1 $p_finger $load_l vdda vdda tap] \
+    [list XM3A $plvt_model $load_fingers $unit_p1 $load_l vdda y1 c1i] \
+    [list XM4A $plvt_model $load_fingers $unit_p1 $load_l vdda y2 c1i] \
+    [list XM4B $plvt_model $load_fingers $unit_p1 $load_l vdda y2 c1i] \
+    [list XM3B $plvt_model $load_fingers $unit_p1 $load_l vdda y1 c1i] \
+    [list XDP1B $plvt_model 1 $p_finger $load_l vdda vdda tap] \
+    [list XDP1C $plvt_model 1 $p_finger $load_l vdda vdda tap] \
+    [list XM3CA $plvt_model $load_fingers $unit_p1 $load_l y1 x1 vbpc] \
+    [list XM4CA $plvt_model $load_fingers $unit_p1 $load_l y2 x2 vbpc] \
+    [list XM4CB $plvt_model $load_fingers $unit_p1 $load_l y2 x2 vbpc] \
+    [list XM3CB $plvt_model $load_fingers $unit_p1 $load_l y1 x1 vbpc] \
+    [list XDP1D $plvt_model 1 $p_finger $load_l vdda vdda tap]]
+set p2 [list \
+    [list XDP2A $plvt_model 1 $p_finger $out_p_l vdda vdda tap] \
+    [list XM6A $plvt_model $out_fingers $unit_p2 $out_p_l vdda outp x1] \
+    [list XM7A $plvt_model $out_fingers $unit_p2 $out_p_l vdda outn x2] \
+    [list XM7B $plvt_model $out_fingers $unit_p2 $out_p_l vdda outn x2] \
+    [list XM6B $plvt_model $out_fingers $unit_p2 $out_p_l vdda outp x1] \
+    [list XDP2B $plvt_model 1 $p_finger $out_p_l vdda vdda tap]]
+
+set devs [dict create]
+set n2_right [row $x_ota $yN2t down 0.8 $n2]
+# Rows of l = 0.5 keep every source/drain column on one 0.79 um grid, so that stubs
+# from the rows above and below a channel either line up or clear each other.
+set n1_right [row $x_ota $yN1b up 0.5 $n1]
+set p1_right [row $x_ota $yP1t down 0.5 $p1]
+set p2_right [row [expr {$x_ota + 4 * ($out_p_l + 0.29)}] $yP2b up 0.5 $p2]
+foreach unit $n2 {
+    lassign $unit name model nf w l source drain gate
+    wire_unit $name nn ng2 $source $drain $gate $ptap_n2
+}
+foreach unit $n1 {
+    lassign $unit name model nf w l source drain gate
+    wire_unit $name nn np $source $drain $gate $ptap_n1
+}
+foreach unit $p1 {
+    lassign $unit name model nf w l source drain gate
+    wire_unit $name pp np $source $drain $gate $ntap_p1
+}
+foreach unit $p2 {
+    lassign $unit name model nf w l source drain gate
+    wire_unit $name pp pg2 $source $drain $gate $ntap_p2
+}
+
+# Amplifier taps, each tied at its left end to the supply track of the nearest channel
+proc rowtap {type y x1 x2 key} {
+    set diffusion [dict get {psc psd nsc nsd} $type]
+    rect $diffusion [expr {$x1 - 0.15}] [expr {$y - 0.21}] [expr {$x2 + 0.15}] [expr {$y + 0.21}]
+    rect $type $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    set xend [expr {$x1 - 0.8}]
+    rect li $xend [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    via mcon $xend $y
+    set yt [land $key $xend]
+    vwire m1 $xend $y $yt 0.29
+    via via1 $xend $yt
+}
+set ota_right [expr {max($n2_right, $n1_right, $p1_right, $p2_right)}]
+rowtap psc $ptap_n2 $x_ota $n2_right nn/vssa
+rowtap psc $ptap_n1 $x_ota $n1_right nn/vssa
+rowtap nsc $ntap_p1 $x_ota $p1_right pp/vdda
+rowtap nsc $ntap_p2 $x_ota $p2_right pp/vdda
+rect nwell [expr {$x_ota - 1.5}] [expr {$ntap_p1 - 0.5}] [expr {$ota_right + 0.5}] [expr {$ntap_p2 + 0.5}]
+
+# Amplifier ties: supplies to the spines, inter-row risers on metal3 at the left edge
+land nn/vssa $vssa_spine
+via via2 $vssa_spine [dict get $tracks nn/vssa]
+land pp/vdda $vdda_spine
+via via2 $vdda_spine [dict get $tracks pp/vdda]
+set riser_x [expr {$x_ota - 2.2}]
+proc riser {x keys} {
+    set ys {}
+    foreach key $keys {
+        lappend ys [land $key $x]
+    }
+    set ys [lsort -real $ys]
+    vwire m3 $x [lindex $ys 0] [lindex $ys end] 0.4
+    foreach key $keys {
+        via via2 $x [dict get $::tracks $key]
+    }
+}
+riser [expr {$riser_x - 1.6}] {nn/outp pp/outp sw/outp}
+riser [expr {$riser_x - 0.8}] {ng2/vbn sw/vbn}
+riser $riser_x {nn/outn pp/outn sw/outn}
+riser [expr {$ota_right + 0.8}] {nn/x1 pp/x1 pg2/x1}
+riser [expr {$ota_right + 2.4}] {nn/x2 pp/x2 pg2/x2}
+drop4 np/sump $sump_x $sum_exit
+drop4 np/sumn $sumn_left $sum_exit
+foreach net {cmi vbnc c1i vbpc} group {ng2 np np np} {
+    pin $net m2 [lindex [lsort -real [dict get $reach $group/$net]] 0] [dict get $tracks $group/$net]
+}
+
+# First-stage averaging resistors, left of the amplifier: ten 50 um segments each, joined at their heads.
+# Every terminal ends at the top, where the x1, x2 and c1o tracks pass over the heads.
+set ra_segment [expr {double($ra_l) / $ra_segments}]
+set ra_info [devcell sky130_fd_pr__res_high_po_0p35 l $ra_segment nx [expr {2 * $ra_segments}] guard 0]
+set ra_left 5.8
+set ra_top 52.7
+set ra_bottom [expr {$ra_top - ([lindex $ra_info 4] - [lindex $ra_info 2])}]
+place XRA $ra_info $ra_left $ra_bottom
+proc stripe {k} { return [expr {$::ra_left + 0.175 + $k * 0.83}] }
+proc jumper {k y} { rect m1 [expr {[stripe $k] - 0.125}] [expr {$y - 0.15}] [expr {[stripe [expr {$k + 1}]] + 0.125}] [expr {$y + 0.15}] }
+set last [expr {2 * $ra_segments - 1}]
+for {set k 0} {$k < $last} {incr k} {
+    jumper $k [expr {$k % 2 ? $ra_top - 1.5 : $ra_bottom + 1.0}]
+}
+foreach {k key} [list 0 pg2/x1 $last pg2/x2 [expr {$ra_segments - 1}] pg2/c1o] {
+    via via1 [stripe $k] [land $key [stripe $k]]
+}
+
+# CMFB capacitors and the first-stage bypass capacitors, right of the amplifier.
+# A top plate is reached by met4 from a via3 1.5 um clear of its capm; a bottom plate by a met3 arm to its left.
+proc top_drop {x ycap key} {
+    set yv [expr {$ycap + 1.8}]
+    land $key $x
+    vwire m3 $x [dict get $::tracks $key] $yv 0.4
+    via via2 $x [dict get $::tracks $key]
+    via via3 $x $yv
+    rect m4 [expr {$x - 0.5}] [expr {$ycap - 1.0}] [expr {$x + 0.5}] [expr {$yv + 0.2}]
+}
+proc plate_drop {x ycap key} {
+    set y [land $key $x]
+    vwire m3 $x [expr {$ycap - 0.5}] $y 0.4
+    via via2 $x $y
+}
+set cm_top 48.5
+set cm_bottom [expr {$cm_top - $cs_l}]
+foreach {x upper lower} {70.0 outp cmo 75.0 outn cmo 80.0 rtp rbp 85.0 rtn rbn} {
+    mim $x $cm_bottom $cs_w $cs_l [expr {$x + $cs_w / 2.0}]
+    top_drop [expr {$x + $cs_w / 2.0}] $cm_top sw/$upper
+    plate_drop [expr {$x - 0.7}] $cm_top sw/$lower
+}
+set ca_top 48.0
+foreach {x upper} {90.0 x1 97.0 x2} {
+    set xt [expr {$x + $ca_w / 2.0}]
+    mim $x [expr {$ca_top - $ca_l}] $ca_w $ca_l $xt
+    set yt [land pg2/$upper $xt]
+    rect m4 [expr {$xt - 0.5}] [expr {$ca_top - 1.0}] [expr {$xt + 0.5}] [expr {$yt + 0.2}]
+    via via3 $xt $yt
+    via via2 $xt $yt
+    plate_drop [expr {$x - 0.7}] $ca_top pg2/c1o
+}
+
+# Miller capacitors below, nulling resistors above them; z1 and z2 rise on met4 to the resistor heads
+set cc_bottom 0.5
+set cc_top [expr {$cc_bottom + $cc_l}]
+set rz_info [devcell sky130_fd_pr__res_high_po_1p41 l $rz_l guard 0]
+set rz_bottom 21.0
+set rz_top [expr {$rz_bottom + [lindex $rz_info 4] - [lindex $rz_info 2]}]
+foreach {x out side rz} {70.0 outp x1 XRZ1 87.0 outn x2 XRZ2} {
+    mim $x $cc_bottom $cc_w $cc_l [expr {$x + 7.0}]
+    set y [land nn/$out [expr {$x + 1.0}]]
+    vwire m3 [expr {$x + 1.0}] [expr {$cc_top - 0.5}] $y 0.4
+    via via2 [expr {$x + 1.0}] $y
+    set xr [expr {$x + 7.0}]
+    place $rz $rz_info [expr {$xr - $rz_w / 2.0}] $rz_bottom
+    set y [land nn/$side $xr]
+    vwire m1 $xr $y [expr {$rz_bottom + 0.8}] 0.5
+    via via1 $xr $y
+    set yz [expr {$rz_top - 0.8}]
+    via via1 $xr $yz
+    via via2 $xr $yz
+    via via3 $xr $yz
+    vwire m4 $xr [expr {$cc_top - 1.0}] [expr {$yz + 0.2}] 1.0
+}
+rect m2 19.0 [expr {[dict get $tracks np/vbpc] - 0.16}] 21.0 [expr {[dict get $tracks np/vbpc] + 0.16}]
+pin vbp m2 20.0 [dict get $tracks np/vbpc]
 
 # Supply spines and the finish
 set layout_top [expr {$sumn_join + 1.0}]
@@ -440,15 +708,11 @@ pin vdda m3 $vdda_spine [expr {$layout_top - 1.0}]
 pin vssa m3 $vssa_spine [expr {$layout_top - 1.0}]
 pin sump m4 $sump_x $sum_exit
 pin sumn m4 $sumn_left $sum_exit
+foreach {net key} {outp sw/outp outn sw/outn vbn sw/vbn cmo sw/cmo c1o pg2/c1o} {
+    pin $net m2 [lindex [lsort -real [dict get $reach $key]] end] [dict get $tracks $key]
+}
 draw_tracks
 
-select top cell
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "DRC $why: [llength $boxes] first at [lmap v [lindex $boxes 0] {expr {$v * 0.005}}]"
-}
 file mkdir build/gds
 gds write build/gds/mdac1.gds
 quit -noprompt
