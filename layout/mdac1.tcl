@@ -252,29 +252,72 @@ set top_cell mdac1
 load $top_cell
 snap internal
 
-# Floorplan, bottom to top: amplifier, switch rows, capacitor array
+# Floorplan, bottom to top: amplifier, switch rows, capacitor array; supply spines on the left.
+# Every row height below follows from the sizes above.
 set vdda_spine 1.0
 set vssa_spine 4.0
-set ys0 54.0
+set ra_left 5.8
+set x_ota 27.0
 
-# Switch block rows
+# amplifier rows and their channels
+set unit_n2 [expr {$out_n_w / 2.0}]
+set unit_n1 [expr {$in_w / 2.0}]
+set unit_p1 [expr {$load_w / 2.0}]
+set unit_p2 [expr {$out_p_w / 2.0}]
+set p_finger 5.0
+set load_fingers [expr {max(1, int(round($unit_p1 / $p_finger)))}]
+set out_fingers [expr {max(1, int(round($unit_p2 / $p_finger)))}]
+set n2_finger [expr {max($unit_n2 / 2.0, $tail_w / 4.0)}]
+set n1_finger [expr {$unit_n1 / 2.0}]
+set p1_finger [expr {$unit_p1 / $load_fingers}]
+set p2_finger [expr {$unit_p2 / $out_fingers}]
+
+track ng2/vbn 1.0
+track ng2/cmi 1.7
+set ptap_n2 2.8
+set yN2t [expr {$ptap_n2 + 1.2 + $n2_finger}]
+foreach {net slot} {outp 0 vssa 1 outn 2 tail 3 x1 4 d1 5 d2 6 x2 7} {
+    track nn/$net [expr {$yN2t + 0.8 + $slot * $track_pitch}]
+}
+set yN1b [expr {$yN2t + 1.6 + 7 * $track_pitch}]
+set ptap_n1 [expr {$yN1b + $n1_finger + 1.2}]
+foreach {net slot} {sumn 0 sump 1 vbnc 2 c1i 3 vbpc 4} {
+    track np/$net [expr {$ptap_n1 + 0.8 + $slot * $track_pitch}]
+}
+set ntap_p1 [expr {$ptap_n1 + 1.7 + 4 * $track_pitch}]
+set yP1t [expr {$ntap_p1 + 1.1 + $p1_finger}]
+foreach {net slot} {x1 0 y1 1 y2 2 x2 3 vdda 4 outp 5 outn 7} {
+    track pp/$net [expr {$yP1t + 0.8 + $slot * $track_pitch}]
+}
+set yP2b [expr {$yP1t + 1.6 + 7 * $track_pitch}]
+set ntap_p2 [expr {$yP2b + $p2_finger + 1.1}]
+foreach {net slot} {x1 0 c1o 1 x2 2} {
+    track pg2/$net [expr {$ntap_p2 + 0.8 + $slot * $track_pitch}]
+}
+set ra_top [expr {$ntap_p2 + 0.8 + 2 * $track_pitch + 0.6}]
+
+# switch rows: N gate tracks, N row, source/drain channel, P row, P gate tracks.
+# The nets that leave the channel downwards take its lowest tracks, those arriving from the array its highest.
+set ys0 [expr {$ra_top + 1.3}]
 set n_gate_nets {ph1 ph1e ph2 selp selz seln}
 set p_gate_nets {ph1b ph1eb ph2b selpb selzb selnb}
 set channel_nets {cmo outn vbn rbn rtn rbp rtp outp sumn b1n fbn inn b2n refn vcm refp b2p fbp inp b1p vcmi sump}
+set n_tallest [expr {max($sw_n_w, $sum_n_w, $rst_n_w, $cm_n_w)}]
+set p_tallest [expr {max($sw_p_w / 2.0, $sum_p_w / 2.0, $rst_p_w / 2.0, $cm_p_w)}]
 for {set k 0} {$k < 6} {incr k} {
     track sw/[lindex $n_gate_nets $k] [expr {$ys0 + 0.5 + $k * $track_pitch}]
 }
 set ptap_y [expr {$ys0 + 4.9}]
-set yN [expr {$ys0 + 12.0}]
+set yN [expr {$ptap_y + 1.1 + $n_tallest}]
 for {set k 0} {$k < [llength $channel_nets]} {incr k} {
     track sw/[lindex $channel_nets $k] [expr {$yN + 0.8 + $k * $track_pitch}]
 }
 set yP [expr {$yN + 1.6 + [llength $channel_nets] * $track_pitch}]
-set ntap_y [expr {$yP + 7.2}]
+set ntap_y [expr {$yP + $p_tallest + 1.2}]
 for {set k 0} {$k < 6} {incr k} {
-    track sw/[lindex $p_gate_nets $k] [expr {$yP + 8.0 + $k * $track_pitch}]
+    track sw/[lindex $p_gate_nets $k] [expr {$ntap_y + 0.8 + $k * $track_pitch}]
 }
-set switch_top [expr {$yP + 8.0 + 6 * $track_pitch}]
+set switch_top [expr {$ntap_y + 0.8 + 6 * $track_pitch}]
 
 # One transmission gate: PMOS above the channel, NMOS below it and to the right.
 # Net a is on the outer columns, net b on the inner one.
@@ -471,42 +514,9 @@ proc wire_unit {name sdgroup gategroup source drain gate {ytap 0}} {
     }
 }
 
-set x_ota 27.0
 set n_model sky130_fd_pr__nfet_01v8
 set nlvt_model sky130_fd_pr__nfet_01v8_lvt
 set plvt_model sky130_fd_pr__pfet_01v8_lvt
-
-track ng2/vbn 1.0
-track ng2/cmi 1.7
-set ptap_n2 2.8
-set yN2t 14.0
-set k 0
-foreach net {outp vssa outn tail x1 d1 d2 x2} {
-    track nn/$net [expr {14.8 + $k * $track_pitch}]
-    incr k
-}
-set yN1b 20.5
-set ptap_n1 26.7
-set k 0
-foreach net {sumn sump vbnc c1i vbpc} {
-    track np/$net [expr {27.5 + $k * $track_pitch}]
-    incr k
-}
-set ntap_p1 31.2
-set yP1t 37.3
-foreach {net slot} {x1 0 y1 1 y2 2 x2 3 vdda 4 outp 5 outn 7} {
-    track pp/$net [expr {38.1 + $slot * $track_pitch}]
-}
-set yP2b 43.8
-set ntap_p2 49.9
-track pg2/x1 50.7
-track pg2/c1o 51.4
-track pg2/x2 52.1
-
-set unit_n2 [expr {$out_n_w / 2.0}]
-set unit_n1 [expr {$in_w / 2.0}]
-set unit_p1 [expr {$load_w / 2.0}]
-set unit_p2 [expr {$out_p_w / 2.0}]
 set n2 [list \
     [list XDN2A $n_model 1 [expr {$unit_n2 / 2}] $out_n_l vssa vssa tap] \
     [list XM8A $n_model 2 $unit_n2 $out_n_l vssa outp cmi] \
@@ -529,9 +539,6 @@ set n1 [list \
     [list XM1CB $nlvt_model 2 $unit_n1 $in_l d1 x1 vbnc] \
     [list XDN1D $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap]]
 # The loads and the output sources share one finger width, so that their current ratio is the one simulated
-set p_finger 5.0
-set load_fingers [expr {int(round($load_w / 2.0 / $p_finger))}]
-set out_fingers [expr {int(round($out_p_w / 2.0 / $p_finger))}]
 set p1 [list \
     [list XDP1A $plvt_model 1 $p_finger $load_l vdda vdda tap] \
     [list XM3A $plvt_model $load_fingers $unit_p1 $load_l vdda y1 c1i] \
@@ -627,9 +634,7 @@ foreach net {cmi vbnc c1i vbpc} group {ng2 np np np} {
 # First-stage averaging resistors, left of the amplifier: ten 50 um segments each, joined at their heads.
 # Every terminal ends at the top, where the x1, x2 and c1o tracks pass over the heads.
 set ra_segment [expr {double($ra_l) / $ra_segments}]
-set ra_info [devcell sky130_fd_pr__res_high_po_0p35 l $ra_segment nx [expr {2 * $ra_segments}] guard 0]
-set ra_left 5.8
-set ra_top 52.7
+set ra_info [devcell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $ra_w]] l $ra_segment nx [expr {2 * $ra_segments}] guard 0]
 set ra_bottom [expr {$ra_top - ([lindex $ra_info 4] - [lindex $ra_info 2])}]
 place XRA $ra_info $ra_left $ra_bottom
 proc stripe {k} { return [expr {$::ra_left + 0.175 + $k * 0.83}] }
@@ -657,15 +662,18 @@ proc plate_drop {x ycap key} {
     vwire m3 $x [expr {$ycap - 0.5}] $y 0.4
     via via2 $x $y
 }
-set cm_top 48.5
+set x_passive [expr {$ota_right + 5.3}]
+set cm_top [expr {[dict get $tracks pg2/x1] - 2.2}]
 set cm_bottom [expr {$cm_top - $cs_l}]
-foreach {x upper lower} {70.0 outp cmo 75.0 outn cmo 80.0 rtp rbp 85.0 rtn rbn} {
+foreach {offset upper lower} {0 outp cmo 5 outn cmo 10 rtp rbp 15 rtn rbn} {
+    set x [expr {$x_passive + $offset}]
     mim $x $cm_bottom $cs_w $cs_l [expr {$x + $cs_w / 2.0}]
     top_drop [expr {$x + $cs_w / 2.0}] $cm_top sw/$upper
     plate_drop [expr {$x - 0.7}] $cm_top sw/$lower
 }
-set ca_top 48.0
-foreach {x upper} {90.0 x1 97.0 x2} {
+set ca_top [expr {$cm_top - 0.5}]
+foreach {offset upper} {20 x1 27 x2} {
+    set x [expr {$x_passive + $offset}]
     set xt [expr {$x + $ca_w / 2.0}]
     mim $x [expr {$ca_top - $ca_l}] $ca_w $ca_l $xt
     set yt [land pg2/$upper $xt]
@@ -676,12 +684,13 @@ foreach {x upper} {90.0 x1 97.0 x2} {
 }
 
 # Miller capacitors below, nulling resistors above them; z1 and z2 rise on met4 to the resistor heads
-set cc_bottom 0.5
-set cc_top [expr {$cc_bottom + $cc_l}]
-set rz_info [devcell sky130_fd_pr__res_high_po_1p41 l $rz_l guard 0]
-set rz_bottom 21.0
+set cc_top [expr {[dict get $tracks nn/outp] - 1.19}]
+set cc_bottom [expr {$cc_top - $cc_l}]
+set rz_info [devcell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rz_w]] l $rz_l guard 0]
+set rz_bottom [expr {[dict get $tracks nn/x2] + 1.3}]
 set rz_top [expr {$rz_bottom + [lindex $rz_info 4] - [lindex $rz_info 2]}]
-foreach {x out side rz} {70.0 outp x1 XRZ1 87.0 outn x2 XRZ2} {
+foreach {offset out side rz} {0 outp x1 XRZ1 17 outn x2 XRZ2} {
+    set x [expr {$x_passive + $offset}]
     mim $x $cc_bottom $cc_w $cc_l [expr {$x + 7.0}]
     set y [land nn/$out [expr {$x + 1.0}]]
     vwire m3 [expr {$x + 1.0}] [expr {$cc_top - 0.5}] $y 0.4
