@@ -7,8 +7,8 @@ PYTHON ?= python3
 
 all: build
 
-# Nothing is compiled ahead of the run: the decks, RTL and flow are built by the benches that use them.
-build:
+# Only the stage-1 GDS is drawn ahead of the run. The decks, RTL and flow are built by the benches that use them.
+build: layout
 	$(PYTHON) -m compileall -q betapipe
 
 unit:
