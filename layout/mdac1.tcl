@@ -281,7 +281,7 @@ foreach {net slot} {outp 0 vssa 1 outn 2 tail 3 x1 4 d1 5 d2 6 x2 7} {
 }
 set yN1b [expr {$yN2t + 1.6 + 7 * $track_pitch}]
 set ptap_n1 [expr {$yN1b + $n1_finger + 1.2}]
-foreach {net slot} {sumn 0 sump 1 vbnc 2 c1i 3 vbpc 4} {
+foreach {net slot} {sumn 0 vbnc 1 sump 2 c1i 3 vbpc 4} {
     track np/$net [expr {$ptap_n1 + 0.8 + $slot * $track_pitch}]
 }
 set ntap_p1 [expr {$ptap_n1 + 1.7 + 4 * $track_pitch}]
@@ -298,10 +298,11 @@ set ra_top [expr {$ntap_p2 + 0.8 + 2 * $track_pitch + 0.6}]
 
 # switch rows: N gate tracks, N row, source/drain channel, P row, P gate tracks.
 # The nets that leave the channel downwards take its lowest tracks, those arriving from the array its highest.
+# The summing nodes sit between quiet nets: a bottom-plate track beside one adds to its C1 or C2 alone.
 set ys0 [expr {$ra_top + 1.3}]
 set n_gate_nets {ph1 ph1e ph2 selp selz seln}
 set p_gate_nets {ph1b ph1eb ph2b selpb selzb selnb}
-set channel_nets {cmo outn vbn rbn rtn rbp rtp outp sumn b1n fbn inn b2n refn vcm refp b2p fbp inp b1p vcmi sump}
+set channel_nets {cmo outn vbn rbn rtn rbp rtp outp vcm sumn vcmi sump refp b1n fbn inn b2n refn b2p fbp inp b1p}
 set n_tallest [expr {max($sw_n_w, $sum_n_w, $rst_n_w, $cm_n_w)}]
 set p_tallest [expr {max($sw_p_w / 2.0, $sum_p_w / 2.0, $rst_p_w / 2.0, $cm_p_w)}]
 for {set k 0} {$k < 6} {incr k} {
@@ -319,57 +320,67 @@ for {set k 0} {$k < 6} {incr k} {
 }
 set switch_top [expr {$ntap_y + 0.8 + 6 * $track_pitch}]
 
-# One transmission gate: PMOS above the channel, NMOS below it and to the right.
-# Net a is on the outer columns, net b on the inner one.
-proc tg {name x nw pw pnf a b g gb} {
+# One transmission gate: PMOS above the channel, NMOS below it and beside it, to the right or,
+# mirrored, to the left. Net a is on the outer columns of the PMOS, net b on the inner one.
+proc tg {name x nw pw pnf a b g gb mirrored} {
     global yN yP sw_n_l sw_p_l
-    set p [mos XP$name sky130_fd_pr__pfet_01v8_lvt $pw $sw_p_l $pnf up $x $yP]
-    set xn [expr {$x + $pnf * ($sw_p_l + 0.29) + 0.29 + 0.5}]
+    set p_width [expr {$pnf * ($sw_p_l + 0.29) + 0.29}]
+    set n_width [expr {$sw_n_l + 0.58}]
+    if {$mirrored} {
+        set xn $x
+        set xp [expr {$x + $n_width + 0.5}]
+        set n_nets [list $b $a]
+    } else {
+        set xp $x
+        set xn [expr {$x + $p_width + 0.5}]
+        set n_nets [list $a $b]
+    }
+    set p [mos XP$name sky130_fd_pr__pfet_01v8_lvt $pw $sw_p_l $pnf up $xp $yP]
     set n [mos XN$name sky130_fd_pr__nfet_01v8_lvt $nw $sw_n_l 1 down $xn [expr {$yN - $nw}]]
     gate_to $p 0 sw/$gb
     gate_to $n 0 sw/$g
     for {set k 0} {$k <= $pnf} {incr k} {
         sd_to $p $k sw/[expr {$k % 2 ? $b : $a}]
     }
-    sd_to $n 0 sw/$a
-    sd_to $n 1 sw/$b
+    sd_to $n 0 sw/[lindex $n_nets 0]
+    sd_to $n 1 sw/[lindex $n_nets 1]
 }
 
-# Switches, left to right, mirrored about the output reset
+# Switches, left to right, mirrored about the output reset and about the middle of the CMFB
 set tg_pitch 3.4
 set xs0 8.0
 set switches {
-    SP  sum  sump vcmi ph1e ph1eb
-    I1P sw   b1p  inp  ph1  ph1b
-    F1P sw   b1p  fbp  ph2  ph2b
-    I2P sw   b2p  inp  ph1  ph1b
-    DPP sw   b2p  refp selp selpb
-    DZP sw   b2p  vcm  selz selzb
-    DNP sw   b2p  refn seln selnb
-    RS  rst  outp outn ph1  ph1b
-    DNN sw   b2n  refp seln selnb
-    DZN sw   b2n  vcm  selz selzb
-    DPN sw   b2n  refn selp selpb
-    I2N sw   b2n  inn  ph1  ph1b
-    F1N sw   b1n  fbn  ph2  ph2b
-    I1N sw   b1n  inn  ph1  ph1b
-    SN  sum  sumn vcmi ph1e ph1eb
-    1   cm   rtp  vcm  ph1  ph1b
-    3   cm   rbp  vbn  ph1  ph1b
-    5   cm   rtp  outp ph2  ph2b
-    7   cm   rbp  cmo  ph2  ph2b
-    8   cm   rbn  cmo  ph2  ph2b
-    6   cm   rtn  outn ph2  ph2b
-    4   cm   rbn  vbn  ph1  ph1b
-    2   cm   rtn  vcm  ph1  ph1b
+    SP  sum  sump vcmi ph1e ph1eb 0
+    I1P sw   b1p  inp  ph1  ph1b  0
+    F1P sw   b1p  fbp  ph2  ph2b  0
+    I2P sw   b2p  inp  ph1  ph1b  0
+    DPP sw   b2p  refp selp selpb 0
+    DZP sw   b2p  vcm  selz selzb 0
+    DNP sw   b2p  refn seln selnb 0
+    RS  rst  outp outn ph1  ph1b  0
+    DNN sw   b2n  refp seln selnb 1
+    DZN sw   b2n  vcm  selz selzb 1
+    DPN sw   b2n  refn selp selpb 1
+    I2N sw   b2n  inn  ph1  ph1b  1
+    F1N sw   b1n  fbn  ph2  ph2b  1
+    I1N sw   b1n  inn  ph1  ph1b  1
+    SN  sum  sumn vcmi ph1e ph1eb 1
+    1   cm   rtp  vcm  ph1  ph1b  0
+    3   cm   rbp  vbn  ph1  ph1b  0
+    5   cm   rtp  outp ph2  ph2b  0
+    7   cm   rbp  cmo  ph2  ph2b  0
+    8   cm   rbn  cmo  ph2  ph2b  1
+    6   cm   rtn  outn ph2  ph2b  1
+    4   cm   rbn  vbn  ph1  ph1b  1
+    2   cm   rtn  vcm  ph1  ph1b  1
 }
 set x $xs0
-foreach {name kind a b g gb} $switches {
+foreach {name kind a b g gb mirrored} $switches {
     switch $kind {
-        sw  { tg $name $x $sw_n_w $sw_p_w 2 $a $b $g $gb }
-        sum { tg $name $x $sum_n_w $sum_p_w 2 $a $b $g $gb }
-        rst { tg $name $x $rst_n_w $rst_p_w 2 $a $b $g $gb }
-        cm  { tg $name $x $cm_n_w $cm_p_w 1 $a $b $g $gb }
+        sw  { tg $name $x $sw_n_w $sw_p_w 2 $a $b $g $gb $mirrored }
+        sum { tg $name $x $sum_n_w $sum_p_w 2 $a $b $g $gb $mirrored }
+        rst { tg $name $x $rst_n_w $rst_p_w 2 $a $b $g $gb $mirrored }
+        cm  { tg $name $x $cm_n_w $cm_p_w 1 $a $b $g $gb $mirrored }
     }
     set x [expr {$x + $tg_pitch}]
 }
