@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build test unit signoff pending convert sizing clean
+.PHONY: all build test unit signoff pending convert sizing crossings chain_mc clean
 
 all: build
 
@@ -34,6 +34,17 @@ convert:
 
 sizing:
 	$(PYTHON) -m betapipe.sizing
+
+# Outside CI: each block's shortest bench once at every crossing; doc/crossings.md records the runs
+CROSSINGS := ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot,ff_highrc_hot_lowv
+CROSSING_BENCHES := mdac1_loop stage_loops mdac1_step subadc_timing clockgen_timing
+crossings:
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim signoff/crossings/crossings.toml comparator_offset --corner $(CROSSINGS) --samples 10 --out build/crossings/comparator
+
+# Outside CI: the chain at tt and ss_cold with eight fixed-seed mismatch samples each
+chain_mc:
+	signoff sim signoff/betapipe.toml chain --corner tt,ss_cold --samples 8 --out build/chain_mc
 
 clean:
 	rm -rf build

@@ -54,7 +54,7 @@ rinn inn_s vinn 50
 
 .save v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0)
 + v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
-+ v(vdda) v(refp_s) v(refn_s) v(vcm_s) v(ibias)
++ v(vdda) v(refp_s) v(refn_s) v(vcm_s) v(ibias) v(xdut.ph1e) v(inp_s) v(inn_s)
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
 
 .control
@@ -63,9 +63,12 @@ let supply = -v(vdda)*i(vdda) - v(vdda)*i(vddd) - v(refp_s)*i(vrefp) - v(refn_s)
 meas tran power_w avg supply from=650n to=7050n
 let power_mw = power_w*1000
 print power_mw
-linearize v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0) v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
+
+* stage-1 sampling instants on the simulator's own time points, before linearize blurs the edges
 set wr_singlescale
 set wr_vecnames
+wrdata sampling.txt v(xdut.ph1e) v(inp_s) v(inn_s)
+linearize v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0) v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
 wrdata codes.txt v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0) v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
 .endc
 .end

@@ -16,6 +16,10 @@ SAMPLES = 64
 CYCLES = 29
 LATENCY = 4
 LEAD = 2e-9
+# ph1e falls about a nanosecond after clk rises; a window well short of a half period finds it
+SAMPLE_WINDOW = 20e-9
+CODES = 256
+FULL_SCALE_PEAK = 0.5
 
 
 def read_waveforms(path):
@@ -40,18 +44,41 @@ def clock_edges(time, clock, threshold):
     return found
 
 
-def replay_lines(waves, vdd):
+def replayed_edges(waves, vdd):
+    """Clock edges that the replay uses, from the first rising edge on."""
     time = waves["time"]
     edges = clock_edges(time, waves["clk"], vdd / 2)
     while edges and edges[0][1] != "r":
         edges.pop(0)
+    return [(when, kind) for when, kind in edges if when - LEAD >= time[0]]
+
+
+def replay_lines(waves, vdd):
+    time = waves["time"]
     lines = []
-    for when, kind in edges:
-        if when - LEAD < time[0]:
-            continue
+    for when, kind in replayed_edges(waves, vdd):
         bits = ["1" if np.interp(when - LEAD, time, waves[node]) > vdd / 2 else "0" for node in CODE_NODES]
         lines.append(kind + " " + " ".join(bits[index] + bits[index + 1] for index in range(0, len(bits), 2)))
     return lines
+
+
+def sampling_instants(rising, sampling, vdd):
+    """Instant at which ph1e falls after each of the given rising clock edges."""
+    falls = [when for when, kind in clock_edges(sampling["time"], sampling["xdut.ph1e"], vdd / 2) if kind == "f"]
+    instants = []
+    for edge in rising:
+        after = [when for when in falls if edge < when < edge + SAMPLE_WINDOW]
+        if not after:
+            raise ValueError(f"ph1e did not fall within {SAMPLE_WINDOW * 1e9:.0f} ns of the clock edge at {edge * 1e9:.2f} ns")
+        instants.append(after[0])
+    return np.array(instants)
+
+
+def ideal_codes(sampling, instants):
+    """Codes of an ideal 8-bit quantizer on the source's differential input at each instant."""
+    differential = sampling["inp_s"] - sampling["inn_s"]
+    level = np.interp(instants, sampling["time"], differential)
+    return np.clip(np.floor(CODES / 2 * (level / FULL_SCALE_PEAK + 1)), 0, CODES - 1).astype(int)
 
 
 def main():
@@ -72,6 +99,15 @@ def main():
     figures = sine_figures(codes, CYCLES)
     for name in ("sndr_db", "sfdr_db", "enob", "signal_dbfs"):
         print(f"{name} = {figures[name]:.4f}")
+
+    # the same tone through an ideal quantizer at stage 1's own sampling instants
+    sampling = read_waveforms(folder / "sampling.txt")
+    if missing := [node for node in ("xdut.ph1e", "inp_s", "inn_s") if node not in sampling]:
+        raise ValueError(f"sampling.txt lacks {missing}")
+    rising = [when for when, kind in replayed_edges(waves, vdd) if kind == "r"]
+    instants = sampling_instants(rising[FIRST_SAMPLE:FIRST_SAMPLE + SAMPLES], sampling, vdd)
+    ideal = sine_figures(ideal_codes(sampling, instants), CYCLES)
+    print(f"sndr_ideal_db = {ideal['sndr_db']:.4f}")
 
 
 if __name__ == "__main__":

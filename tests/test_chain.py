@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from betapipe.chain import clock_edges, read_waveforms, replay_lines
+from betapipe.chain import clock_edges, ideal_codes, read_waveforms, replay_lines, sampling_instants
 from betapipe.rtl import replay
 
 
@@ -75,3 +75,32 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_text("time v(clk)\n0 0\n1e-9\n")
     with pytest.raises(ValueError):
         read_waveforms(path)
+
+
+def sampling_record(falls, level):
+    time = np.arange(0, 500e-9, 0.1e-9)
+    ph1e = np.full_like(time, 1.8)
+    for when in falls:
+        ph1e[(time >= when) & (time < when + 40e-9)] = 0.0
+    return {"time": time, "xdut.ph1e": ph1e, "inp_s": 0.8 + level(time) / 2, "inn_s": 0.8 - level(time) / 2}
+
+
+def test_sampling_instants_follow_each_rising_edge():
+    record = sampling_record([51.2e-9, 151.2e-9, 251.2e-9], lambda t: 0 * t)
+    instants = sampling_instants([50e-9, 150e-9, 250e-9], record, 1.8)
+    assert instants == pytest.approx([51.15e-9, 151.15e-9, 251.15e-9], abs=0.06e-9)
+
+
+def test_sampling_instant_missing_fails():
+    record = sampling_record([51.2e-9], lambda t: 0 * t)
+    with pytest.raises(ValueError):
+        sampling_instants([50e-9, 150e-9], record, 1.8)
+
+
+def test_ideal_codes_of_known_levels():
+    # a ramp of 1 V/us through 0.25 V at 250 ns: codes 192, 128 at 0 V and 253 at 0.49 V
+    record = sampling_record([], lambda t: (t - 250e-9) * 1e6 + 0.25)
+    codes = ideal_codes(record, np.array([250e-9, 0.0, 490e-9]))
+    assert list(codes) == [192, 128, 253]
+    record = sampling_record([], lambda t: -0.25 + 0 * t)
+    assert list(ideal_codes(record, np.array([100e-9]))) == [64]
