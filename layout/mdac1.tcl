@@ -19,8 +19,12 @@ set tail_w 32
 set tail_l 4
 set in_w 20
 set in_l 0.5
+set ncasc_w 20
+set ncasc_l 0.5
 set load_w 10
 set load_l 0.5
+set pcasc_w 10
+set pcasc_l 0.5
 set out_p_w 60
 set out_p_l 0.5
 set out_n_w 40
@@ -28,7 +32,7 @@ set out_n_l 1
 
 set ra_w 0.35
 set ra_l 500
-set ra_segments 10
+set ra_segment_l 50
 set ca_w 4
 set ca_l 4
 set rz_w 1.41
@@ -256,40 +260,48 @@ snap internal
 # Every row height below follows from the sizes above.
 set vdda_spine 1.0
 set vssa_spine 4.0
+# The averaging resistors are an even number of segments each, so that both ends come out at the top
+set ra_segments [expr {2 * int(ceil($ra_l / $ra_segment_l / 2.0))}]
+set ra_pitch [expr {$ra_w + 0.48}]
 set ra_left 5.8
-set x_ota 27.0
+set x_ota [expr {$ra_left + 2 * $ra_segments * $ra_pitch + 4.6}]
 
 # amplifier rows and their channels
 set unit_n2 [expr {$out_n_w / 2.0}]
 set unit_n1 [expr {$in_w / 2.0}]
+set unit_nc [expr {$ncasc_w / 2.0}]
 set unit_p1 [expr {$load_w / 2.0}]
+set unit_pc [expr {$pcasc_w / 2.0}]
 set unit_p2 [expr {$out_p_w / 2.0}]
 set p_finger 5.0
 set load_fingers [expr {max(1, int(round($unit_p1 / $p_finger)))}]
+set pcasc_fingers [expr {max(1, int(round($unit_pc / $p_finger)))}]
 set out_fingers [expr {max(1, int(round($unit_p2 / $p_finger)))}]
 set n2_finger [expr {max($unit_n2 / 2.0, $tail_w / 4.0)}]
-set n1_finger [expr {$unit_n1 / 2.0}]
-set p1_finger [expr {$unit_p1 / $load_fingers}]
+set n1_finger [expr {max($unit_n1, $unit_nc) / 2.0}]
+set p1_finger [expr {max($unit_p1 / $load_fingers, $unit_pc / $pcasc_fingers)}]
 set p2_finger [expr {$unit_p2 / $out_fingers}]
 
 track ng2/vbn 1.0
 track ng2/cmi 1.7
 set ptap_n2 2.8
 set yN2t [expr {$ptap_n2 + 1.2 + $n2_finger}]
-foreach {net slot} {outp 0 vssa 1 outn 2 tail 3 x1 4 d1 5 d2 6 x2 7} {
-    track nn/$net [expr {$yN2t + 0.8 + $slot * $track_pitch}]
+# A channel's lower row lands on its low tracks (nl) and its upper row on its high ones (nh), so that
+# stubs from the two rows never overlap. A net that both rows use gets a track on each side.
+foreach {net slot} {nl/outp 0 nl/vssa 1 nl/outn 2 nl/tail 3 nh/tail 4 nh/x1 5 nh/d1 6 nh/d2 7 nh/x2 8 nh/vssa 9} {
+    track $net [expr {$yN2t + 0.8 + $slot * $track_pitch}]
 }
-set yN1b [expr {$yN2t + 1.6 + 7 * $track_pitch}]
+set yN1b [expr {$yN2t + 1.6 + 9 * $track_pitch}]
 set ptap_n1 [expr {$yN1b + $n1_finger + 1.2}]
 foreach {net slot} {sumn 0 vbnc 1 sump 2 c1i 3 vbpc 4} {
     track np/$net [expr {$ptap_n1 + 0.8 + $slot * $track_pitch}]
 }
 set ntap_p1 [expr {$ptap_n1 + 1.7 + 4 * $track_pitch}]
 set yP1t [expr {$ntap_p1 + 1.1 + $p1_finger}]
-foreach {net slot} {x1 0 y1 1 y2 2 x2 3 vdda 4 outp 5 outn 7} {
-    track pp/$net [expr {$yP1t + 0.8 + $slot * $track_pitch}]
+foreach {net slot} {pl/x1 0 pl/y1 1 pl/y2 2 pl/x2 3 pl/vdda 4 ph/vdda 5 ph/outp 6 ph/outn 8} {
+    track $net [expr {$yP1t + 0.8 + $slot * $track_pitch}]
 }
-set yP2b [expr {$yP1t + 1.6 + 7 * $track_pitch}]
+set yP2b [expr {$yP1t + 1.6 + 8 * $track_pitch}]
 set ntap_p2 [expr {$yP2b + $p2_finger + 1.1}]
 foreach {net slot} {x1 0 c1o 1 x2 2} {
     track pg2/$net [expr {$ntap_p2 + 0.8 + $slot * $track_pitch}]
@@ -544,32 +556,32 @@ set n1 [list \
     [list XM1B $nlvt_model 2 $unit_n1 $in_l tail d1 sumn] \
     [list XDN1B $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
     [list XDN1C $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
-    [list XM1CA $nlvt_model 2 $unit_n1 $in_l d1 x1 vbnc] \
-    [list XM2CA $nlvt_model 2 $unit_n1 $in_l d2 x2 vbnc] \
-    [list XM2CB $nlvt_model 2 $unit_n1 $in_l d2 x2 vbnc] \
-    [list XM1CB $nlvt_model 2 $unit_n1 $in_l d1 x1 vbnc] \
-    [list XDN1D $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap]]
+    [list XM1CA $nlvt_model 2 $unit_nc $ncasc_l d1 x1 vbnc] \
+    [list XM2CA $nlvt_model 2 $unit_nc $ncasc_l d2 x2 vbnc] \
+    [list XM2CB $nlvt_model 2 $unit_nc $ncasc_l d2 x2 vbnc] \
+    [list XM1CB $nlvt_model 2 $unit_nc $ncasc_l d1 x1 vbnc] \
+    [list XDN1D $nlvt_model 1 [expr {$unit_nc / 2}] $ncasc_l vssa vssa tap]]
 # The loads and the output sources share one finger width, so that their current ratio is the one simulated
 set p1 [list \
-    [list XDP1A $plvt_model 1 $p_finger $load_l vdda vdda tap] \
+    [list XDP1A $plvt_model 1 [expr {$unit_p1 / $load_fingers}] $load_l vdda vdda tap] \
     [list XM3A $plvt_model $load_fingers $unit_p1 $load_l vdda y1 c1i] \
     [list XM4A $plvt_model $load_fingers $unit_p1 $load_l vdda y2 c1i] \
     [list XM4B $plvt_model $load_fingers $unit_p1 $load_l vdda y2 c1i] \
     [list XM3B $plvt_model $load_fingers $unit_p1 $load_l vdda y1 c1i] \
-    [list XDP1B $plvt_model 1 $p_finger $load_l vdda vdda tap] \
-    [list XDP1C $plvt_model 1 $p_finger $load_l vdda vdda tap] \
-    [list XM3CA $plvt_model $load_fingers $unit_p1 $load_l y1 x1 vbpc] \
-    [list XM4CA $plvt_model $load_fingers $unit_p1 $load_l y2 x2 vbpc] \
-    [list XM4CB $plvt_model $load_fingers $unit_p1 $load_l y2 x2 vbpc] \
-    [list XM3CB $plvt_model $load_fingers $unit_p1 $load_l y1 x1 vbpc] \
-    [list XDP1D $plvt_model 1 $p_finger $load_l vdda vdda tap]]
+    [list XDP1B $plvt_model 1 [expr {$unit_p1 / $load_fingers}] $load_l vdda vdda tap] \
+    [list XDP1C $plvt_model 1 [expr {$unit_pc / $pcasc_fingers}] $pcasc_l vdda vdda tap] \
+    [list XM3CA $plvt_model $pcasc_fingers $unit_pc $pcasc_l y1 x1 vbpc] \
+    [list XM4CA $plvt_model $pcasc_fingers $unit_pc $pcasc_l y2 x2 vbpc] \
+    [list XM4CB $plvt_model $pcasc_fingers $unit_pc $pcasc_l y2 x2 vbpc] \
+    [list XM3CB $plvt_model $pcasc_fingers $unit_pc $pcasc_l y1 x1 vbpc] \
+    [list XDP1D $plvt_model 1 [expr {$unit_pc / $pcasc_fingers}] $pcasc_l vdda vdda tap]]
 set p2 [list \
-    [list XDP2A $plvt_model 1 $p_finger $out_p_l vdda vdda tap] \
+    [list XDP2A $plvt_model 1 $p2_finger $out_p_l vdda vdda tap] \
     [list XM6A $plvt_model $out_fingers $unit_p2 $out_p_l vdda outp x1] \
     [list XM7A $plvt_model $out_fingers $unit_p2 $out_p_l vdda outn x2] \
     [list XM7B $plvt_model $out_fingers $unit_p2 $out_p_l vdda outn x2] \
     [list XM6B $plvt_model $out_fingers $unit_p2 $out_p_l vdda outp x1] \
-    [list XDP2B $plvt_model 1 $p_finger $out_p_l vdda vdda tap]]
+    [list XDP2B $plvt_model 1 $p2_finger $out_p_l vdda vdda tap]]
 
 set devs [dict create]
 set n2_right [row $x_ota $yN2t down 0.8 $n2]
@@ -580,19 +592,19 @@ set p1_right [row $x_ota $yP1t down 0.5 $p1]
 set p2_right [row [expr {$x_ota + 4 * ($out_p_l + 0.29)}] $yP2b up 0.5 $p2]
 foreach unit $n2 {
     lassign $unit name model nf w l source drain gate
-    wire_unit $name nn ng2 $source $drain $gate $ptap_n2
+    wire_unit $name nl ng2 $source $drain $gate $ptap_n2
 }
 foreach unit $n1 {
     lassign $unit name model nf w l source drain gate
-    wire_unit $name nn np $source $drain $gate $ptap_n1
+    wire_unit $name nh np $source $drain $gate $ptap_n1
 }
 foreach unit $p1 {
     lassign $unit name model nf w l source drain gate
-    wire_unit $name pp np $source $drain $gate $ntap_p1
+    wire_unit $name pl np $source $drain $gate $ntap_p1
 }
 foreach unit $p2 {
     lassign $unit name model nf w l source drain gate
-    wire_unit $name pp pg2 $source $drain $gate $ntap_p2
+    wire_unit $name ph pg2 $source $drain $gate $ntap_p2
 }
 
 # Amplifier taps, each tied at its left end to the supply track of the nearest channel
@@ -608,17 +620,16 @@ proc rowtap {type y x1 x2 key} {
     via via1 $xend $yt
 }
 set ota_right [expr {max($n2_right, $n1_right, $p1_right, $p2_right)}]
-rowtap psc $ptap_n2 $x_ota $n2_right nn/vssa
-rowtap psc $ptap_n1 $x_ota $n1_right nn/vssa
-rowtap nsc $ntap_p1 $x_ota $p1_right pp/vdda
-rowtap nsc $ntap_p2 $x_ota $p2_right pp/vdda
+rowtap psc $ptap_n2 $x_ota $n2_right nl/vssa
+rowtap psc $ptap_n1 $x_ota $n1_right nh/vssa
+rowtap nsc $ntap_p1 $x_ota $p1_right pl/vdda
+rowtap nsc $ntap_p2 $x_ota $p2_right ph/vdda
 rect nwell [expr {$x_ota - 1.5}] [expr {$ntap_p1 - 0.5}] [expr {$ota_right + 0.5}] [expr {$ntap_p2 + 0.5}]
 
 # Amplifier ties: supplies to the spines, inter-row risers on metal3 at the left edge
-land nn/vssa $vssa_spine
-via via2 $vssa_spine [dict get $tracks nn/vssa]
-land pp/vdda $vdda_spine
-via via2 $vdda_spine [dict get $tracks pp/vdda]
+foreach {key spine} [list nl/vssa $vssa_spine nh/vssa $vssa_spine pl/vdda $vdda_spine ph/vdda $vdda_spine] {
+    via via2 $spine [land $key $spine]
+}
 set riser_x [expr {$x_ota - 2.2}]
 proc riser {x keys} {
     set ys {}
@@ -631,11 +642,12 @@ proc riser {x keys} {
         via via2 $x [dict get $::tracks $key]
     }
 }
-riser [expr {$riser_x - 1.6}] {nn/outp pp/outp sw/outp}
+riser [expr {$riser_x - 2.4}] {nl/tail nh/tail}
+riser [expr {$riser_x - 1.6}] {nl/outp ph/outp sw/outp}
 riser [expr {$riser_x - 0.8}] {ng2/vbn sw/vbn}
-riser $riser_x {nn/outn pp/outn sw/outn}
-riser [expr {$ota_right + 0.8}] {nn/x1 pp/x1 pg2/x1}
-riser [expr {$ota_right + 2.4}] {nn/x2 pp/x2 pg2/x2}
+riser $riser_x {nl/outn ph/outn sw/outn}
+riser [expr {$ota_right + 0.8}] {nh/x1 pl/x1 pg2/x1}
+riser [expr {$ota_right + 2.4}] {nh/x2 pl/x2 pg2/x2}
 drop4 np/sump $sump_x $sum_exit
 drop4 np/sumn $sumn_left $sum_exit
 foreach net {cmi vbnc c1i vbpc} group {ng2 np np np} {
@@ -648,7 +660,7 @@ set ra_segment [expr {double($ra_l) / $ra_segments}]
 set ra_info [devcell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $ra_w]] l $ra_segment nx [expr {2 * $ra_segments}] guard 0]
 set ra_bottom [expr {$ra_top - ([lindex $ra_info 4] - [lindex $ra_info 2])}]
 place XRA $ra_info $ra_left $ra_bottom
-proc stripe {k} { return [expr {$::ra_left + 0.175 + $k * 0.83}] }
+proc stripe {k} { return [expr {$::ra_left + $::ra_w / 2.0 + $k * $::ra_pitch}] }
 proc jumper {k y} { rect m1 [expr {[stripe $k] - 0.125}] [expr {$y - 0.15}] [expr {[stripe [expr {$k + 1}]] + 0.125}] [expr {$y + 0.15}] }
 set last [expr {2 * $ra_segments - 1}]
 for {set k 0} {$k < $last} {incr k} {
@@ -676,15 +688,16 @@ proc plate_drop {x ycap key} {
 set x_passive [expr {$ota_right + 5.3}]
 set cm_top [expr {[dict get $tracks pg2/x1] - 2.2}]
 set cm_bottom [expr {$cm_top - $cs_l}]
-foreach {offset upper lower} {0 outp cmo 5 outn cmo 10 rtp rbp 15 rtn rbn} {
-    set x [expr {$x_passive + $offset}]
+set cm_pitch [expr {$cs_w + 3.0}]
+foreach {slot upper lower} {0 outp cmo 1 outn cmo 2 rtp rbp 3 rtn rbn} {
+    set x [expr {$x_passive + $slot * $cm_pitch}]
     mim $x $cm_bottom $cs_w $cs_l [expr {$x + $cs_w / 2.0}]
     top_drop [expr {$x + $cs_w / 2.0}] $cm_top sw/$upper
     plate_drop [expr {$x - 0.7}] $cm_top sw/$lower
 }
 set ca_top [expr {$cm_top - 0.5}]
-foreach {offset upper} {20 x1 27 x2} {
-    set x [expr {$x_passive + $offset}]
+foreach {slot upper} {0 x1 1 x2} {
+    set x [expr {$x_passive + 4 * $cm_pitch + $slot * ($ca_w + 3.0)}]
     set xt [expr {$x + $ca_w / 2.0}]
     mim $x [expr {$ca_top - $ca_l}] $ca_w $ca_l $xt
     set yt [land pg2/$upper $xt]
@@ -695,20 +708,20 @@ foreach {offset upper} {20 x1 27 x2} {
 }
 
 # Miller capacitors below, nulling resistors above them; z1 and z2 rise on met4 to the resistor heads
-set cc_top [expr {[dict get $tracks nn/outp] - 1.19}]
+set cc_top [expr {[dict get $tracks nl/outp] - 1.19}]
 set cc_bottom [expr {$cc_top - $cc_l}]
 set rz_info [devcell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rz_w]] l $rz_l guard 0]
-set rz_bottom [expr {[dict get $tracks nn/x2] + 1.3}]
+set rz_bottom [expr {[dict get $tracks nh/vssa] + 1.3}]
 set rz_top [expr {$rz_bottom + [lindex $rz_info 4] - [lindex $rz_info 2]}]
-foreach {offset out side rz} {0 outp x1 XRZ1 17 outn x2 XRZ2} {
-    set x [expr {$x_passive + $offset}]
+foreach {slot out side rz} {0 outp x1 XRZ1 1 outn x2 XRZ2} {
+    set x [expr {$x_passive + $slot * ($cc_w + 4.0)}]
     mim $x $cc_bottom $cc_w $cc_l [expr {$x + 7.0}]
-    set y [land nn/$out [expr {$x + 1.0}]]
+    set y [land nl/$out [expr {$x + 1.0}]]
     vwire m3 [expr {$x + 1.0}] [expr {$cc_top - 0.5}] $y 0.4
     via via2 [expr {$x + 1.0}] $y
     set xr [expr {$x + 7.0}]
     place $rz $rz_info [expr {$xr - $rz_w / 2.0}] $rz_bottom
-    set y [land nn/$side $xr]
+    set y [land nh/$side $xr]
     vwire m1 $xr $y [expr {$rz_bottom + 0.8}] 0.5
     via via1 $xr $y
     set yz [expr {$rz_top - 0.8}]
