@@ -2,6 +2,7 @@
 * Copy a holds the amplification phase and is driven at fb, so its summing nodes move by C1 over the
 * whole node. Copy b holds the sampling phase and is driven at the input, so they move by C1 + C2.
 * The amplifiers are held off and the references stay quiet, as they are while charge moves.
+* beta is copy a's summing-node swing, the feedback factor with the input devices off.
 
 xa in_a in_a outp_a outn_a fb_a fb_a cmo_a cmi_a c1o_a c1i_a sump_a sumn_a vcmi refp refn vcm
 + 0 vdda vdda 0 0 vdda 0 vdda 0 vdda vdda 0 vbn_a vbnc_a vbp_a vbpc_a vdda 0 mdac1
@@ -62,6 +63,10 @@ let worst = error_p
 if error_n > error_p
   let worst = error_n
 end
+let beta_p = mag(v(sump_a))
+let beta_n = mag(v(sumn_a))
+echo "beta_p = $&beta_p"
+echo "beta_n = $&beta_n"
 echo "c2_c1_error_p_pct = $&error_p"
 echo "c2_c1_error_n_pct = $&error_n"
 echo "c2_c1_error_pct = $&worst"
