@@ -424,7 +424,15 @@ set letters {
 }
 set top_net {A sump B sump C sumn D sumn}
 set bottom_net {A b1p B b2p C b1n D b2n}
-set column_offset {b1p 0.6 b2p 1.8 b1n 3.0 b2n 4.2}
+# Bottom-plate tracks under each column. A summing trunk in a gap faces the outer track of the column
+# on each side: sump in the centre gap faces b1n and b2n, sumn in the outer gaps b1p and b2p, so that
+# what one side couples from the other adds to its C1 and its C2 alike.
+proc column_offset {c net} {
+    if {$c <= 2} {
+        return [dict get {b1p 0.6 b2p 1.8 b2n 3.0 b1n 4.2} $net]
+    }
+    return [dict get {b2n 0.6 b1n 1.8 b1p 3.0 b2p 4.2} $net]
+}
 set array_exit [expr {$ya5 - 2.2}]
 
 # inner units: bottom plate reaches down for its via2, column tracks on metal2 below
@@ -434,12 +442,12 @@ for {set r 1} {$r <= 4} {incr r} {
         set x [unit_x $c]
         set y [unit_y $r]
         sampling_unit $x $y $cap_unit_w $cap_unit_l
-        via via2 [expr {$x + [dict get $column_offset [dict get $bottom_net $letter]]}] [expr {$y - 0.65}]
+        via via2 [expr {$x + [column_offset $c [dict get $bottom_net $letter]]}] [expr {$y - 0.65}]
     }
 }
 for {set c 1} {$c <= 4} {incr c} {
-    dict for {net offset} $column_offset {
-        set x [expr {[unit_x $c] + $offset}]
+    foreach net {b1p b2p b1n b2n} {
+        set x [expr {[unit_x $c] + [column_offset $c $net]}]
         vwire m2 $x [expr {[unit_y 1] - 0.4}] [expr {$array_exit - 0.2}] 0.4
         via via2 $x $array_exit
         drop3 sw/$net $x $array_exit

@@ -1,25 +1,32 @@
 * C2/C1 of the drawn stage-1 array on each side, from the summing-node swing of two copies
-* Copy a holds the amplification phase and is driven at fb, so its summing nodes move by C1 over the
-* whole node. Copy b holds the sampling phase and is driven at the input, so they move by C1 + C2.
+* Copy a holds the amplification phase and is driven differentially at fb, so its summing nodes move
+* by C1 over the whole node. Copy b holds the sampling phase and is driven differentially at the input,
+* so they move by C1 + C2. Coupling from the other side's plates then counts with the sign it has in use.
 * The amplifiers are held off and the references stay quiet, as they are while charge moves.
 * beta is copy a's summing-node swing, the feedback factor with the input devices off.
 
-xa in_a in_a outp_a outn_a fb_a fb_a cmo_a cmi_a c1o_a c1i_a sump_a sumn_a vcmi refp refn vcm
+xa inp_a inn_a outp_a outn_a fbp_a fbn_a cmo_a cmi_a c1o_a c1i_a sump_a sumn_a vcmi refp refn vcm
 + 0 vdda vdda 0 0 vdda 0 vdda 0 vdda vdda 0 vbn_a vbnc_a vbp_a vbpc_a vdda 0 mdac1
-xb in_b in_b outp_b outn_b fb_b fb_b cmo_b cmi_b c1o_b c1i_b sump_b sumn_b vcmi refp refn vcm
+xb inp_b inn_b outp_b outn_b fbp_b fbn_b cmo_b cmi_b c1o_b c1i_b sump_b sumn_b vcmi refp refn vcm
 + 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda vbn_b vbnc_b vbp_b vbpc_b vdda 0 mdac1
 
 vdda vdda 0 {vdd}
 
 * drive points through real source impedances
-vfb_a fb_a_s 0 0.8 ac 1
-rfb_a fb_a_s fb_a 25
+vfbp_a fbp_a_s 0 0.8 ac 1
+rfbp_a fbp_a_s fbp_a 50
+vfbn_a fbn_a_s 0 0.8 ac 1 180
+rfbn_a fbn_a_s fbn_a 50
 vin_a in_a_s 0 0.8
-rin_a in_a_s in_a 25
+rinp_a in_a_s inp_a 50
+rinn_a in_a_s inn_a 50
 vfb_b fb_b_s 0 0.8
-rfb_b fb_b_s fb_b 25
-vin_b in_b_s 0 0.8 ac 1
-rin_b in_b_s in_b 25
+rfbp_b fb_b_s fbp_b 50
+rfbn_b fb_b_s fbn_b 50
+vinp_b inp_b_s 0 0.8 ac 1
+rinp_b inp_b_s inp_b 50
+vinn_b inn_b_s 0 0.8 ac 1 180
+rinn_b inn_b_s inn_b 50
 vvcm vcm_s 0 0.8
 rvcm vcm_s vcm 10
 vrefp refp_s 0 1.05
