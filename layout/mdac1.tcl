@@ -278,8 +278,8 @@ set load_fingers [expr {max(1, int(round($unit_p1 / $p_finger)))}]
 set pcasc_fingers [expr {max(1, int(round($unit_pc / $p_finger)))}]
 set out_fingers [expr {max(1, int(round($unit_p2 / $p_finger)))}]
 set n2_finger [expr {max($unit_n2 / 2.0, $tail_w / 4.0)}]
-set n1_finger [expr {max($unit_n1, $unit_nc) / 2.0}]
-set p1_finger [expr {max($unit_p1 / $load_fingers, $unit_pc / $pcasc_fingers)}]
+set n1_finger [expr {max($unit_n1 / 2.0, $unit_nc / 2.0, $sum_n_w)}]
+set p1_finger [expr {max($unit_p1 / $load_fingers, $unit_pc / $pcasc_fingers, $sum_p_w / 2.0)}]
 set p2_finger [expr {$unit_p2 / $out_fingers}]
 
 track ng2/vbn 1.0
@@ -288,20 +288,23 @@ set ptap_n2 2.8
 set yN2t [expr {$ptap_n2 + 1.2 + $n2_finger}]
 # A channel's lower row lands on its low tracks (nl) and its upper row on its high ones (nh), so that
 # stubs from the two rows never overlap. A net that both rows use gets a track on each side.
-foreach {net slot} {nl/outp 0 nl/vssa 1 nl/outn 2 nl/tail 3 nh/tail 4 nh/x1 5 nh/d1 6 nh/d2 7 nh/x2 8 nh/vssa 9} {
+# The summing-node switches sit in rows N1 and P1, next to the input pair. Their tracks keep a quiet
+# net or an empty slot on each side, and none runs beside x1 or x2.
+foreach {net slot} {nl/outp 0 nl/vssa 1 nl/outn 2 nl/tail 3 nh/tail 4 nh/x1 5 nh/d1 6 nh/d2 7 nh/x2 8 nh/vssa 9
+                    nh/sump 10 nh/vcmi 11 nh/sumn 12} {
     track $net [expr {$yN2t + 0.8 + $slot * $track_pitch}]
 }
-set yN1b [expr {$yN2t + 1.6 + 9 * $track_pitch}]
+set yN1b [expr {$yN2t + 1.6 + 12 * $track_pitch}]
 set ptap_n1 [expr {$yN1b + $n1_finger + 1.2}]
-foreach {net slot} {sumn 0 vbnc 1 sump 2 c1i 3 vbpc 4} {
+foreach {net slot} {ph1e 0 sumn 2 vbnc 3 sump 4 ph1eb 6 c1i 7 vbpc 8} {
     track np/$net [expr {$ptap_n1 + 0.8 + $slot * $track_pitch}]
 }
-set ntap_p1 [expr {$ptap_n1 + 1.7 + 4 * $track_pitch}]
+set ntap_p1 [expr {$ptap_n1 + 1.7 + 8 * $track_pitch}]
 set yP1t [expr {$ntap_p1 + 1.1 + $p1_finger}]
-foreach {net slot} {pl/x1 0 pl/y1 1 pl/y2 2 pl/x2 3 pl/vdda 4 ph/vdda 5 ph/outp 6 ph/outn 8} {
+foreach {net slot} {pl/sump 0 pl/vcmi 1 pl/sumn 2 pl/vdda 3 pl/x1 4 pl/y1 5 pl/y2 6 pl/x2 7 ph/vdda 8 ph/outp 9 ph/outn 11} {
     track $net [expr {$yP1t + 0.8 + $slot * $track_pitch}]
 }
-set yP2b [expr {$yP1t + 1.6 + 8 * $track_pitch}]
+set yP2b [expr {$yP1t + 1.6 + 11 * $track_pitch}]
 set ntap_p2 [expr {$yP2b + $p2_finger + 1.1}]
 foreach {net slot} {x1 0 c1o 1 x2 2} {
     track pg2/$net [expr {$ntap_p2 + 0.8 + $slot * $track_pitch}]
@@ -312,25 +315,25 @@ set ra_top [expr {$ntap_p2 + 0.8 + 2 * $track_pitch + 0.6}]
 # The nets that leave the channel downwards take its lowest tracks, those arriving from the array its highest.
 # The summing nodes sit between quiet nets: a bottom-plate track beside one adds to its C1 or C2 alone.
 set ys0 [expr {$ra_top + 1.3}]
-set n_gate_nets {ph1 ph1e ph2 selp selz seln}
-set p_gate_nets {ph1b ph1eb ph2b selpb selzb selnb}
-set channel_nets {cmo outn vbn rbn rtn rbp rtp outp vcm sumn vcmi sump refp b1n fbn inn b2n refn b2p fbp inp b1p}
-set n_tallest [expr {max($sw_n_w, $sum_n_w, $rst_n_w, $cm_n_w)}]
-set p_tallest [expr {max($sw_p_w / 2.0, $sum_p_w / 2.0, $rst_p_w / 2.0, $cm_p_w)}]
-for {set k 0} {$k < 6} {incr k} {
+set n_gate_nets {ph1 ph2 selp selz seln}
+set p_gate_nets {ph1b ph2b selpb selzb selnb}
+set channel_nets {cmo outn vbn rbn rtn rbp rtp outp vcm refp b1n fbn inn b2n refn b2p fbp inp b1p}
+set n_tallest [expr {max($sw_n_w, $rst_n_w, $cm_n_w)}]
+set p_tallest [expr {max($sw_p_w / 2.0, $rst_p_w / 2.0, $cm_p_w)}]
+for {set k 0} {$k < [llength $n_gate_nets]} {incr k} {
     track sw/[lindex $n_gate_nets $k] [expr {$ys0 + 0.5 + $k * $track_pitch}]
 }
-set ptap_y [expr {$ys0 + 4.9}]
+set ptap_y [expr {$ys0 + 1.0 + [llength $n_gate_nets] * $track_pitch}]
 set yN [expr {$ptap_y + 1.1 + $n_tallest}]
 for {set k 0} {$k < [llength $channel_nets]} {incr k} {
     track sw/[lindex $channel_nets $k] [expr {$yN + 0.8 + $k * $track_pitch}]
 }
 set yP [expr {$yN + 1.6 + [llength $channel_nets] * $track_pitch}]
 set ntap_y [expr {$yP + $p_tallest + 1.2}]
-for {set k 0} {$k < 6} {incr k} {
+for {set k 0} {$k < [llength $p_gate_nets]} {incr k} {
     track sw/[lindex $p_gate_nets $k] [expr {$ntap_y + 0.8 + $k * $track_pitch}]
 }
-set switch_top [expr {$ntap_y + 0.8 + 6 * $track_pitch}]
+set switch_top [expr {$ntap_y + 0.8 + [llength $p_gate_nets] * $track_pitch}]
 
 # One transmission gate: PMOS above the channel, NMOS below it and beside it, to the right or,
 # mirrored, to the left. Net a is on the outer columns of the PMOS, net b on the inner one.
@@ -358,11 +361,11 @@ proc tg {name x nw pw pnf a b g gb mirrored} {
     sd_to $n 1 sw/[lindex $n_nets 1]
 }
 
-# Switches, left to right, mirrored about the output reset and about the middle of the CMFB
+# Switches, left to right, mirrored about the output reset and about the middle of the CMFB.
+# The summing-node switches are in the amplifier rows.
 set tg_pitch 3.4
 set xs0 8.0
 set switches {
-    SP  sum  sump vcmi ph1e ph1eb 0
     I1P sw   b1p  inp  ph1  ph1b  0
     F1P sw   b1p  fbp  ph2  ph2b  0
     I2P sw   b2p  inp  ph1  ph1b  0
@@ -376,7 +379,6 @@ set switches {
     I2N sw   b2n  inn  ph1  ph1b  1
     F1N sw   b1n  fbn  ph2  ph2b  1
     I1N sw   b1n  inn  ph1  ph1b  1
-    SN  sum  sumn vcmi ph1e ph1eb 1
     1   cm   rtp  vcm  ph1  ph1b  0
     3   cm   rbp  vbn  ph1  ph1b  0
     5   cm   rtp  outp ph2  ph2b  0
@@ -390,7 +392,6 @@ set x $xs0
 foreach {name kind a b g gb mirrored} $switches {
     switch $kind {
         sw  { tg $name $x $sw_n_w $sw_p_w 2 $a $b $g $gb $mirrored }
-        sum { tg $name $x $sum_n_w $sum_p_w 2 $a $b $g $gb $mirrored }
         rst { tg $name $x $rst_n_w $rst_p_w 2 $a $b $g $gb $mirrored }
         cm  { tg $name $x $cm_n_w $cm_p_w 1 $a $b $g $gb $mirrored }
     }
@@ -404,7 +405,7 @@ tapstrip nsc $ntap_y $xs0 $switch_right $vdda_spine
 rect nwell [expr {$xs0 - 1.0}] [expr {$yP - 1.0}] [expr {$switch_right + 1.0}] [expr {$ntap_y + 0.6}]
 
 # Switch block ports on their tracks
-foreach net [concat $n_gate_nets $p_gate_nets {inp inn fbp fbn refp refn vcm vcmi}] {
+foreach net [concat $n_gate_nets $p_gate_nets {inp inn fbp fbn refp refn vcm}] {
     pin $net m2 [lindex [lsort -real [dict get $reach sw/$net]] 0] [dict get $tracks sw/$net]
 }
 
@@ -412,7 +413,9 @@ foreach net [concat $n_gate_nets $p_gate_nets {inp inn fbp fbn refp refn vcm vcm
 # A and B are C1 and C2 of the positive side, C and D those of the negative side.
 set cap_gap 3.0
 set cap_pitch [expr {$cap_unit_w + $cap_gap}]
-set xa0 [expr {$xs0 + 7.5 * $tg_pitch - 2.5 * $cap_pitch - $cap_unit_w / 2.0}]
+set reset_index [expr {[lsearch -exact [lmap {name kind a b g gb m} $switches {set name}] RS]}]
+set switch_axis [expr {$xs0 + $reset_index * $tg_pitch + (2 * $sw_p_l + $sw_n_l + 1.65) / 2.0}]
+set xa0 [expr {$switch_axis - 2.5 * $cap_pitch - $cap_unit_w / 2.0}]
 set ya5 [expr {$switch_top + 4.5}]
 proc unit_x {c} { global xa0 cap_pitch; return [expr {$xa0 + $c * $cap_pitch}] }
 proc unit_y {r} { global ya5 cap_pitch; return [expr {$ya5 + (5 - $r) * $cap_pitch}] }
@@ -493,7 +496,8 @@ for {set r 0} {$r <= 5} {incr r} {
 }
 hwire m3 [expr {[unit_y 3] + $cap_unit_l / 2.0}] [expr {$vssa_spine - 1.0}] $ring_left 1.0
 
-# summing straps on met4: sump down the centre gap, sumn down both outer gaps, joined above the ring
+# Summing straps on met4: sump down the centre gap, sumn down both outer gaps, joined above the ring.
+# sumn leaves through the right-hand gap, over the amplifier's right half where its switch is.
 set sump_x [expr {[unit_x 3] - $cap_gap / 2.0}]
 set sumn_left [expr {[unit_x 1] - $cap_gap / 2.0}]
 set sumn_right [expr {[unit_x 5] - $cap_gap / 2.0}]
@@ -512,12 +516,16 @@ for {set r 1} {$r <= 4} {incr r} {
 set sum_exit [expr {$ring_bottom - 1.0}]
 set sum_w 0.5
 vwire m4 $sump_x [expr {[unit_y 1] + $cap_unit_l / 2.0 + 0.5}] $sum_exit $sum_w
-vwire m4 $sumn_right [expr {[unit_y 3] + $cap_unit_l / 2.0 - 0.5}] [expr {$sumn_join + $sum_w / 2}] $sum_w
-vwire m4 $sumn_left [expr {$sumn_join + $sum_w / 2}] $sum_exit $sum_w
+vwire m4 $sumn_right [expr {$sumn_join + $sum_w / 2}] $sum_exit $sum_w
+
+# Below the array sumn steps into the gap before the negative flip switch, where the nearest
+# plates are b2n and fbn: over the flip switch itself it would add to C1 alone.
+set flip_index [lsearch -exact [lmap {name kind a b g gb m} $switches {set name}] F1N]
+set sumn_x [expr {$xs0 + $flip_index * $tg_pitch - ($tg_pitch - (2 * $sw_p_l + $sw_n_l + 1.65)) / 2.0}]
+hwire m4 $sum_exit [expr {min($sumn_x, $sumn_right) - $sum_w / 2}] [expr {max($sumn_x, $sumn_right) + $sum_w / 2}] $sum_w
+vwire m4 $sumn_left [expr {$sumn_join + $sum_w / 2}] [expr {[unit_y 4] + $cap_unit_l / 2.0 - 0.5}] $sum_w
 hwire m4 $sumn_join $sumn_left $sumn_right $sum_w
 
-drop4 sw/sump $sump_x $sum_exit
-drop4 sw/sumn $sumn_left $sum_exit
 
 # Amplifier rows, bottom to top: N2 (output sinks and tail), N1 (input pair, cascodes),
 # P1 (loads, cascodes), P2 (output sources). Each row is 1-D common centroid with a dummy at each end.
@@ -557,12 +565,14 @@ set n2 [list \
     [list XM8B $n_model 2 $unit_n2 $out_n_l vssa outp cmi] \
     [list XDN2B $n_model 1 [expr {$unit_n2 / 2}] $out_n_l vssa vssa tap]]
 set n1 [list \
+    [list XNSP $nlvt_model 1 $sum_n_w $sw_n_l sump vcmi ph1e] \
     [list XDN1A $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
     [list XM1A $nlvt_model 2 $unit_n1 $in_l tail d1 sumn] \
     [list XM2A $nlvt_model 2 $unit_n1 $in_l tail d2 sump] \
     [list XM2B $nlvt_model 2 $unit_n1 $in_l tail d2 sump] \
     [list XM1B $nlvt_model 2 $unit_n1 $in_l tail d1 sumn] \
     [list XDN1B $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
+    [list XNSN $nlvt_model 1 $sum_n_w $sw_n_l sumn vcmi ph1e] \
     [list XDN1C $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
     [list XM1CA $nlvt_model 2 $unit_nc $ncasc_l d1 x1 vbnc] \
     [list XM2CA $nlvt_model 2 $unit_nc $ncasc_l d2 x2 vbnc] \
@@ -571,12 +581,14 @@ set n1 [list \
     [list XDN1D $nlvt_model 1 [expr {$unit_nc / 2}] $ncasc_l vssa vssa tap]]
 # The loads and the output sources share one finger width, so that their current ratio is the one simulated
 set p1 [list \
+    [list XPSP $plvt_model 2 $sum_p_w $sw_p_l sump vcmi ph1eb] \
     [list XDP1A $plvt_model 1 [expr {$unit_p1 / $load_fingers}] $load_l vdda vdda tap] \
     [list XM3A $plvt_model $load_fingers $unit_p1 $load_l vdda y1 c1i] \
     [list XM4A $plvt_model $load_fingers $unit_p1 $load_l vdda y2 c1i] \
     [list XM4B $plvt_model $load_fingers $unit_p1 $load_l vdda y2 c1i] \
     [list XM3B $plvt_model $load_fingers $unit_p1 $load_l vdda y1 c1i] \
     [list XDP1B $plvt_model 1 [expr {$unit_p1 / $load_fingers}] $load_l vdda vdda tap] \
+    [list XPSN $plvt_model 2 $sum_p_w $sw_p_l sumn vcmi ph1eb] \
     [list XDP1C $plvt_model 1 [expr {$unit_pc / $pcasc_fingers}] $pcasc_l vdda vdda tap] \
     [list XM3CA $plvt_model $pcasc_fingers $unit_pc $pcasc_l y1 x1 vbpc] \
     [list XM4CA $plvt_model $pcasc_fingers $unit_pc $pcasc_l y2 x2 vbpc] \
@@ -656,9 +668,12 @@ riser [expr {$riser_x - 0.8}] {ng2/vbn sw/vbn}
 riser $riser_x {nl/outn ph/outn sw/outn}
 riser [expr {$ota_right + 0.8}] {nh/x1 pl/x1 pg2/x1}
 riser [expr {$ota_right + 2.4}] {nh/x2 pl/x2 pg2/x2}
-drop4 np/sump $sump_x $sum_exit
-drop4 np/sumn $sumn_left $sum_exit
-foreach net {cmi vbnc c1i vbpc} group {ng2 np np np} {
+foreach group {pl np nh} {
+    drop4 $group/sump $sump_x $sum_exit
+    drop4 $group/sumn $sumn_x $sum_exit
+}
+riser [expr {$riser_x - 3.2}] {nh/vcmi pl/vcmi}
+foreach net {cmi vbnc c1i vbpc ph1e ph1eb} group {ng2 np np np np np} {
     pin $net m2 [lindex [lsort -real [dict get $reach $group/$net]] 0] [dict get $tracks $group/$net]
 }
 
@@ -748,8 +763,8 @@ vwire m3 $vssa_spine 0 $layout_top 2.0
 pin vdda m3 $vdda_spine [expr {$layout_top - 1.0}]
 pin vssa m3 $vssa_spine [expr {$layout_top - 1.0}]
 pin sump m4 $sump_x $sum_exit
-pin sumn m4 $sumn_left $sum_exit
-foreach {net key} {outp sw/outp outn sw/outn vbn sw/vbn cmo sw/cmo c1o pg2/c1o} {
+pin sumn m4 $sumn_x $sum_exit
+foreach {net key} {outp sw/outp outn sw/outn vbn sw/vbn cmo sw/cmo c1o pg2/c1o vcmi pl/vcmi} {
     pin $net m2 [lindex [lsort -real [dict get $reach $key]] end] [dict get $tracks $key]
 }
 draw_tracks
