@@ -1,26 +1,28 @@
 # Stage-1 layout (mdac1)
 
-Stage 1's core is drawn by one Magic script, layout/mdac1.tcl, with the kit's device generators for every MOS and resistor. `make layout` writes build/gds/mdac1.gds, and signoff/mdac1.toml holds it to both DRC decks, LVS against cells/mdac1.sp with its ota and sccmfb, and capacitance extraction. Every device size is a variable at the top of the script, and the row heights, resistor segmentation and capacitor positions follow from those sizes, so a resize in the netlists is a one-line change here. The picture in doc/img/mdac1_layout.png comes from `make layout-plot`.
+Stage 1's core is drawn by one Magic script, layout/mdac1.tcl, which places every MOS and resistor with the kit's device generators and draws every wire. `make layout` writes build/gds/mdac1.gds, and signoff/mdac1.toml holds it to both DRC decks, to LVS against cells/mdac1.sp with its ota and sccmfb, and extracts it with capacitance only. Every device size is a variable at the top of the script. Row heights, finger counts, resistor segments and capacitor positions follow from those sizes, so a resize in the netlists is a one-line change there. `make layout-plot` draws doc/img/mdac1_layout.png from the GDS.
 
 ## Floorplan
 
-From the bottom up there are three bands, with the vdda and vssa spines on met3 along the left edge.
+There are three bands, with the vdda and vssa spines on met3 along the left edge.
 
 | Band | Contents |
 |---|---|
-| Amplifier | Four transistor rows (N2: output sinks and tail; N1: input pair and cascodes; P1: loads and cascodes; P2: output sources). The averaging resistors lie to their left, the Miller capacitors with the nulling resistors above them and the CMFB and bypass capacitors to their right. |
-| Switches | One row of 23 transmission gates: the 15 of the MDAC, mirrored about the output reset, then the 8 of the CMFB. PMOS above a shared source/drain channel, NMOS below it, gate tracks outside both. |
-| Array | The 4 x 4 C1/C2 array inside its ring of 20 dummies. |
+| Amplifier (bottom) | Four transistor rows: N2 (output sinks and tail), N1 (input pair, cascodes, summing-node NMOS), P1 (loads, cascodes, summing-node PMOS), P2 (output sources). The averaging resistors lie to their left. To their right are the Miller capacitors with the nulling resistors above them, then the CMFB and bypass capacitors. |
+| Switches (middle) | One row of 21 transmission gates: the 13 bottom-plate and reset gates of the MDAC, mirrored about the output reset, then the 8 CMFB gates, mirrored about their middle. PMOS above a source/drain channel, NMOS below it, gate tracks outside both. |
+| Array (top) | The 4 x 4 C1/C2 array inside its ring of 20 dummies, centred on the output reset. |
 
-Each transistor row sits between a channel of horizontal met2 tracks on its source/drain side and one on its gate side, with a tap strip between the row and its gate tracks. A row that shares a channel with the row across it lands on its own half of the tracks, and a net that both rows use (vssa, tail, vdda) gets one track in each half. Stubs from the two rows therefore never overlap, whatever their finger pitch. Risers on met3 join the channels.
+Each transistor row has a channel of horizontal met2 tracks on its source/drain side and one on its gate side, with its tap strip between the devices and the gate tracks. Where two rows face each other across a channel, each lands on its own half of the tracks, and a net that both use (vssa, tail, vdda) has a track in each half. Stubs from the two rows then never overlap, whatever their finger pitch. Met3 risers join the channels.
+
+The summing-node switches sit in rows N1 and P1 next to the input pair rather than in the switch row. Their tracks there are a few microns long, where in the switch row they ran 25 um and 38 um to reach the summing lines.
 
 ## Matching
 
-The array is placed exactly as the schematic names its units (XCA_R1C1 is row 1, column 1, counted from the top left inside the ring). A and B are C1 and C2 of the positive side, C and D those of the negative side, and every letter has its centroid at the array centre. The dummies have both plates on vssa. The summing nodes go only to top plates. Each row joins its two same-side units with a met4 strap across a contact band in the middle of each unit: sump comes down the centre gap and sumn down the two outer gaps, which are joined above the ring. The bottom plates reach met2 column tracks under the array through via2 on a 1.2 um tab below each unit, four tracks per column.
+The array is placed exactly as the schematic names its units (XCA_R1C1 is row 1, column 1, counted from the top left inside the ring). A and B are C1 and C2 of the positive side, C and D those of the negative side, and every letter has its centroid at the array centre. The dummies have both plates on vssa. The summing nodes go only to top plates. In each row a met4 strap joins the two same-side units across a band of contacts in the middle of each unit. sump runs down the centre gap. sumn runs down the two outer gaps, which are joined above the ring, and leaves through the right one. Each bottom plate reaches a met2 column track under the array through a via2 on a 1.2 um tab below its unit, four tracks per column. The outermost track of each column is chosen so that a summing trunk in a gap faces the other side's C1 and C2 alike (sump faces b1n and b2n, sumn faces b1p and b2p).
 
-In the amplifier every pair is a one-dimensional ABBA with a dummy at each end: M1/M2, M1C/M2C, M3/M4, M3C/M4C and M6/M7, and M8/M9 on either side of the tail M5. Dummies have gate, source and drain on their row's supply. The loads and output sources use one finger width (5 um), because with 2.5 um load fingers the ratio of the output current to the load current was not the one simulated (see below).
+In the amplifier every pair is a one-dimensional ABBA with a dummy at each end: M1/M2, M1C/M2C, M3/M4, M3C/M4C and M6/M7, and M8/M9 on either side of the tail M5. Dummies have gate, source and drain on their row's supply. The PMOS rows use one finger width, 5 um, for loads, cascodes and output sources.
 
-The negative half of the switch row is the mirror image of the positive half, NMOS and PMOS swapped within each gate, so every bottom plate and summing node sees the same neighbours on both sides.
+The negative half of the switch row is the mirror image of the positive half, with NMOS and PMOS swapped within each gate, so each bottom plate has the same neighbours as its partner on the other side. sump comes down over the output reset, on the mirror axis. sumn comes down in the gap between the negative input and flip switches, where its nearest plates are b2n and fbn.
 
 ## Layers
 
@@ -32,18 +34,33 @@ The negative half of the switch row is the mirror image of the positive half, NM
 | met3 | MIM bottom plates, risers between channels, bottom-plate drops to the switch channel, supply spines |
 | met4 | MIM top plates, summing-node straps and drops |
 
-A MIM top plate is contacted through a small patch of via3 (a band across each array unit, a 1 um patch below the top edge of every other capacitor), not covered with met4. Magic counts met4 over the met3 plate as capacitance on top of the capacitor itself, about 0.08 fF/um2 on the top-plate net.
+A MIM top plate is contacted through a small patch of via3 (a band across each array unit, a 1 um patch below the top edge of every other capacitor) and is not covered with met4. Magic counts met4 over the met3 plate as capacitance on top of the capacitor itself, about 0.08 fF/um2 on the top-plate net.
 
 ## Results
 
-FIGURES
+DRC is clean in the kit's KLayout deck and in Magic's full rules (`signoff run signoff/mdac1.toml --only drc`), and the extraction gives 897 fF of wiring capacitance in all. LVS matches every device but the nulling resistors, whose width the netlist does not have yet (see below). The layout fault in tests/faults/c2_unit_on_c1.patch, one C2 unit typed as C1, is caught by LVS.
+
+The table compares the extracted stage with its schematic in the loop bench and in the ratio bench of the drawn array (layout/mdac1_ratio.sp), from `signoff sim signoff/mdac1.toml mdac1_loop mdac1_ratio --corner C` for each corner C, and with `--schematic` at tt. The loop bench runs the bias block as a schematic, so it holds no row in the configuration. The ratio bench drives the two copies of the stage differentially with the amplifier off, and beta is the summing-node swing per volt at fb.
+
+| Figure | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_cold |
+|---|---|---|---|---|
+| main loop DC gain, dB | 68.0 | 67.6 | 71.0 | 69.4 |
+| main loop phase margin, deg | 73.6 | 67.7 | 70.9 | 67.9 |
+| main loop unity-gain frequency, MHz | 66.8 | 59.5 | 63.0 | 81.5 |
+| CMFB loop phase margin, deg | 114.4 | 115.1 | 108.2 | 113.2 |
+| first-stage CM loop phase margin, deg | 80.9 | 78.6 | 80.0 | 76.2 |
+| stage-1 power, uW | 614 | 606 | 536 | 795 |
+| beta, positive / negative side | 0.427 / 0.427 | 0.405 / 0.396 | 0.414 / 0.405 | 0.388 / 0.378 |
+| C2/C1 against 1, worse side, % | 0.000 | 0.128 | 0.110 | 0.150 |
+
+In the extracted netlist of the tt run the summing nodes carry 32 fF (sump) and 44 fF (sumn) of wiring, the outputs 63 fF and 59 fF, and x1 and x2 41 fF each. The summing-node wiring lowers beta by 5 % and 7 %, and with it the unit-gain frequency by 11 %. The residue settling row, at 1.87 mV of its 2 mV on the schematic in the CI sign-off run that the README records, must therefore be checked again with the extracted stage. sumn carries 12 fF more than sump because it needs the join above the ring and a second trunk. Its extra capacitance is mostly to the substrate, so it lowers that side's beta without moving C2/C1.
 
 ## Failures met on the way
 
-- **Contacts painted alone.** The first switch rows had 1608 Magic DRC errors, almost all via and metal enclosures. A Magic contact type covers only the cut and its minimum surround, so the script now paints metal pads around every contact. Stacked via2 and via3 also broke the met3 minimum area (0.24 um2), which a 0.5 um met3 pad fixes.
-- **Averaging resistor chain.** The first chain joined the second resistor's segments at the wrong ends, and LVS found six resistors where the schematic has four. The rule is now that segment k joins k+1 at the bottom for even k and at the top for odd k, with an even number of segments per resistor so that both ends come out at the top. A top jumper left a met1 notch of 0.09 um against the c1o via, so the top jumpers sit 1.5 um below the resistor ends.
-- **Finger width and current ratio.** With the loads in 2.5 um fingers and the output sources in 7.5 um fingers, the extracted stage drew 502 uW against 614 uW on the schematic. The narrow load fingers have a different threshold, so the output stage ran at less than the current the schematic gives it. With 5 um fingers for both, the extracted stage draws 604 uW (loop bench at tt).
+- **Contacts painted alone.** The first switch rows had 1608 Magic DRC errors, almost all via and metal enclosures. A Magic contact type covers only the cut and its minimum surround, so the script paints metal pads around every contact. Stacked via2 and via3 also broke the met3 minimum area (0.24 um2), which a 0.5 um met3 pad fixes.
+- **Averaging resistor chain.** The first chain joined the second resistor's segments at the wrong ends, and LVS found six resistors where the schematic has four. Segment k now joins k+1 at the bottom for even k and at the top for odd k, with an even number of segments per resistor so that both ends come out at the top. A top jumper also left a 0.09 um met1 notch against the c1o via, so the top jumpers sit 1.5 um below the resistor ends.
+- **Finger width and current ratio.** With the loads in 2.5 um fingers and the output sources in 7.5 um fingers, the extracted stage drew 502 uW against 614 uW on the schematic at tt, with 66.2 dB of gain. The narrow load fingers have a different threshold, so the output stage ran below the current the schematic gives it. With 5 um fingers for both, it draws 606 uW.
 - **Stubs from facing rows.** P1 and P2 stubs that both landed on the one vdda track came 0.055 um apart and broke met1 spacing. Each row now has its own half of the channel.
-- **Top plates under met4.** With met4 over the whole of every top plate, the extraction put 15.4 fF between outp and z1 (the Miller capacitor's own plates) and about 11 fF between each summing node and its bottom plates. The contact patches brought sump from 50 fF to 36 fF and sumn from 65 fF to 49 fF, and the first-stage output tracks were reordered so that outp and outn no longer run side by side (18.8 fF to 5.6 fF of coupling).
-- **A bottom-plate track beside a summing track.** In the first switch channel sumn ran next to b1n for 37 um, which added 2.5 fF to C1 of the negative side alone: C2/C1 was 1.0 % low there. The summing tracks now sit between quiet nets (vcm, vcmi, refp). The remaining 0.2 % came from the switch row, where the negative summing switch had an input switch's inn beside it and the positive one did not, and mirroring the negative half brought both sides under 0.02 %.
-- **Nulling resistors.** cells/ota.sp gives XRZ1 and XRZ2 w = 1 um, which res_high_po is not drawn at. They are drawn at w = 1.41 um and l = 6.5 um, which keeps their resistance, and LVS reports the width until the netlist takes a kit width.
+- **Top plates under met4.** With met4 over the whole of every top plate, the extraction put 15.4 fF between outp and z1 (the Miller capacitor's own plates) and about 11 fF between each summing node and each of its two bottom-plate nets. The contact patches brought sump from 50 fF to 36 fF and sumn from 65 fF to 49 fF. The output tracks were also reordered so that outp and outn no longer run side by side, which took their coupling from 18.8 fF to 5.6 fF.
+- **Bottom-plate wiring beside a summing line.** In the first switch channel sumn ran next to b1n for 37 um, which added 2.5 fF to C1 of the negative side alone, so C2/C1 was 1.0 % low there. The summing tracks were put between quiet nets and the negative half of the switch row was mirrored. The ratio bench then showed that a common-mode drive hides coupling between the sides, so it now drives differentially, and that showed 0.25 % on the positive side from sump's trunk facing b2n but not b1n. Reordering the column tracks and moving the summing switches beside the input pair gave the figures above.
+- **Nulling resistors.** cells/ota.sp gives XRZ1 and XRZ2 w = 1 um, which res_high_po is not drawn at. They are drawn at w = 1.41 um and l = 6.5 um, which keeps their resistance, and LVS reports the difference until the netlist takes a kit width. The extracted figures above use the drawn resistors.
