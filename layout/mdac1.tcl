@@ -42,9 +42,8 @@ set cc_l 13.11
 set cs_w 2
 set cs_l 11.24
 
-# Grid and rules used by the wiring
+# Track pitch of every channel
 set track_pitch 0.7
-set track_w 0.32
 
 # Drawing helpers
 proc f {v} { return [format %.3f $v] }
@@ -70,7 +69,6 @@ set contacts {
     via1 {0.26 0.32 0.32 m1 m2}
     via2 {0.28 0.4 0.4 m2 m3}
     via3 {0.32 0.5 0.4 m3 m4}
-    via4 {1.18 1.6 1.6 m4 m5}
 }
 proc via {type x y} {
     global contacts
@@ -225,7 +223,7 @@ proc tapstrip {type y x1 x2 xspine} {
     rect $diffusion [expr {$x1 - 0.15}] [expr {$y - 0.21}] [expr {$x2 + 0.15}] [expr {$y + 0.21}]
     rect $type $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect li $xspine [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
-    via mcon [expr {$xspine}] $y
+    via mcon $xspine $y
     via via1 $xspine $y
     via via2 $xspine $y
 }
@@ -256,7 +254,7 @@ set top_cell mdac1
 load $top_cell
 snap internal
 
-# Floorplan, bottom to top: amplifier, switch rows, capacitor array; supply spines on the left.
+# Floorplan, bottom to top: amplifier, switch rows, capacitor array, with the supply spines on the left.
 # Every row height below follows from the sizes above.
 set vdda_spine 1.0
 set vssa_spine 4.0
@@ -311,9 +309,8 @@ foreach {net slot} {x1 0 c1o 1 x2 2} {
 }
 set ra_top [expr {$ntap_p2 + 0.8 + 2 * $track_pitch + 0.6}]
 
-# switch rows: N gate tracks, N row, source/drain channel, P row, P gate tracks.
+# Switch rows: N gate tracks, N row, source/drain channel, P row, P gate tracks.
 # The nets that leave the channel downwards take its lowest tracks, those arriving from the array its highest.
-# The summing nodes sit between quiet nets: a bottom-plate track beside one adds to its C1 or C2 alone.
 set ys0 [expr {$ra_top + 1.3}]
 set n_gate_nets {ph1 ph2 selp selz seln}
 set p_gate_nets {ph1b ph2b selpb selzb selnb}
@@ -425,7 +422,6 @@ set letters {
     B A D C
     D C B A
 }
-set top_net {A sump B sump C sumn D sumn}
 set bottom_net {A b1p B b2p C b1n D b2n}
 # Bottom-plate tracks under each column. A summing trunk in a gap faces the outer track of the column
 # on each side: sump in the centre gap faces b1n and b2n, sumn in the outer gaps b1p and b2p, so that
@@ -438,7 +434,7 @@ proc column_offset {c net} {
 }
 set array_exit [expr {$ya5 - 2.2}]
 
-# inner units: bottom plate reaches down for its via2, column tracks on metal2 below
+# Inner units and their column tracks
 for {set r 1} {$r <= 4} {incr r} {
     for {set c 1} {$c <= 4} {incr c} {
         set letter [lindex $letters [expr {($r - 1) * 4 + $c - 1}]]
@@ -457,7 +453,7 @@ for {set c 1} {$c <= 4} {incr c} {
     }
 }
 
-# dummy ring: one met3 plate per side, top plates tied to it through via3 on the outer margin
+# Dummy ring: one met3 plate per side, top plates tied to it through via3 on the outer margin
 set ring_left [expr {[unit_x 0] - 1.2}]
 set ring_right [expr {[unit_x 5] + $cap_unit_w + 1.2}]
 set ring_bottom [expr {[unit_y 5] - 1.2}]
@@ -502,7 +498,6 @@ set sump_x [expr {[unit_x 3] - $cap_gap / 2.0}]
 set sumn_left [expr {[unit_x 1] - $cap_gap / 2.0}]
 set sumn_right [expr {[unit_x 5] - $cap_gap / 2.0}]
 set sumn_join [expr {$ring_top + 1.0}]
-set strap_y {}
 for {set r 1} {$r <= 4} {incr r} {
     set y [expr {[unit_y $r] + $cap_unit_l / 2.0}]
     if {$r % 2} {
@@ -605,8 +600,6 @@ set p2 [list \
 
 set devs [dict create]
 set n2_right [row $x_ota $yN2t down 0.8 $n2]
-# Rows of l = 0.5 keep every source/drain column on one 0.79 um grid, so that stubs
-# from the rows above and below a channel either line up or clear each other.
 set n1_right [row $x_ota $yN1b up 0.5 $n1]
 set p1_right [row $x_ota $yP1t down 0.5 $p1]
 set p2_right [row [expr {$x_ota + 4 * ($out_p_l + 0.29)}] $yP2b up 0.5 $p2]
@@ -677,7 +670,7 @@ foreach net {cmi vbnc c1i vbpc ph1e ph1eb} group {ng2 np np np np np} {
     pin $net m2 [lindex [lsort -real [dict get $reach $group/$net]] 0] [dict get $tracks $group/$net]
 }
 
-# First-stage averaging resistors, left of the amplifier: ten 50 um segments each, joined at their heads.
+# First-stage averaging resistors, left of the amplifier, in segments joined at their heads.
 # Every terminal ends at the top, where the x1, x2 and c1o tracks pass over the heads.
 set ra_segment [expr {double($ra_l) / $ra_segments}]
 set ra_info [devcell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $ra_w]] l $ra_segment nx [expr {2 * $ra_segments}] guard 0]
@@ -753,10 +746,11 @@ foreach {slot out side rz} {0 outp x1 XRZ1 1 outn x2 XRZ2} {
     via via3 $xr $yz
     vwire m4 $xr [expr {$cc_top - 1.0}] [expr {$yz + 0.2}] 1.0
 }
-rect m2 19.0 [expr {[dict get $tracks np/vbpc] - 0.16}] 21.0 [expr {[dict get $tracks np/vbpc] + 0.16}]
-pin vbp m2 20.0 [dict get $tracks np/vbpc]
+# vbp reaches no device in this stage, so its port is a labelled stub of its own
+hwire m2 [dict get $tracks np/vbpc] [expr {$x_ota - 8.0}] [expr {$x_ota - 6.0}]
+pin vbp m2 [expr {$x_ota - 7.0}] [dict get $tracks np/vbpc]
 
-# Supply spines and the finish
+# Supply spines, ports and tracks
 set layout_top [expr {$sumn_join + 1.0}]
 vwire m3 $vdda_spine 0 $layout_top 2.0
 vwire m3 $vssa_spine 0 $layout_top 2.0
