@@ -1,4 +1,4 @@
-# Makes doc/img/mdac1_layout.png from build/gds/mdac1.gds; run with klayout -zz -r layout/plot.py
+# Makes doc/img/mdac1_layout.png from build/gds/mdac1.gds (run as klayout -zz -r layout/plot.py)
 import os
 
 import pya
