@@ -447,7 +447,7 @@ for {set r 1} {$r <= 4} {incr r} {
 for {set c 1} {$c <= 4} {incr c} {
     foreach net {b1p b2p b1n b2n} {
         set x [expr {[unit_x $c] + [column_offset $c $net]}]
-        vwire m2 $x [expr {[unit_y 1] - 0.4}] [expr {$array_exit - 0.2}] 0.4
+        vwire m2 $x [expr {[unit_y 1] - 0.4}] [expr {$array_exit - 0.2}] 0.25
         via via2 $x $array_exit
         drop3 sw/$net $x $array_exit
     }
