@@ -45,16 +45,25 @@ def mim_side(cap_ff):
     return round(max(side, 2.0), 2)
 
 
-def stage_list(which):
-    from betapipe.sizing import STAGE_K, output_scale, next_load_ff
+def stages_from(scales, kos, numbers=None):
+    """Stages at the given k and ko, stage 1 as mdac1, each loaded by the next stage at its own k."""
+    from betapipe.sizing import next_load_ff
 
     stages = []
-    numbers = [1] if which == "mdac1" else [2, 3, 4, 5, 6]
-    for number in numbers:
-        to_vcmi, to_ground = next_load_ff(number)
+    for number in numbers or range(1, len(scales) + 1):
+        to_vcmi, to_ground = next_load_ff(number, scales)
         cell = "mdac1" if number == 1 else "mdac"
-        stages.append(Stage(str(number), cell, STAGE_K[number - 1], output_scale(number), to_vcmi, to_ground))
+        stages.append(Stage(str(number), cell, scales[number - 1], kos[number - 1], to_vcmi, to_ground))
     return stages
+
+
+def stage_list(which):
+    """Stage 1 or stages 2 to 6 at the k and ko that the top level instantiates."""
+    from betapipe.sizing import written_stages
+
+    written = written_stages()
+    numbers = [1] if which == "mdac1" else [2, 3, 4, 5, 6]
+    return stages_from([k for k, _ in written], [ko for _, ko in written], numbers)
 
 
 # deck text

@@ -1,4 +1,4 @@
-"""Stage sizing of the Betapipe MDACs from the kit's device tables."""
+"""Stage sizing of the Betapipe MDACs from the kit's device tables and the circuit's operating point."""
 
 import hashlib
 import json
@@ -11,10 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-ALPHA = 0.6
-K_MIN = 0.3
+ROOT = Path(__file__).resolve().parent.parent
 STAGES = 6
-STAGE_K = [max(ALPHA ** i, K_MIN) for i in range(STAGES)]
+BOLTZMANN = 1.380649e-23
 
 # stage-1 capacitors per side, fF
 C1_FF = 200.0
@@ -22,12 +21,85 @@ COMPARATOR_INPUT_FF = 12.0
 WIRING_FF = 30.0
 # OTA input parasitic per side, a fraction of C1 (pair gate and summing-node wiring)
 INPUT_PARASITIC = 0.15
+CC_FF = 350.0
+GAMMA = 2 / 3
+
+# the specification's noise limit and range of alpha
+NOISE_LIMIT = 0.6e-3
+NOISE_TEMP = 85.0
+ALPHA_RANGE = (0.5, 1.0)
+# The amplification term counts only the OTA's input pair and loads, and leaves out the switches,
+# the CMFB and the output stage, so stages 2 to 6 may take only half of the remaining variance.
+NOISE_MARGIN = 2.0
+# the floor: comparators and wiring at a third of the next stage's C1 + C2
+FLOOR_SHARE = 1 / 3
 
 
-def next_load_ff(number):
+class SizingError(RuntimeError):
+    pass
+
+
+# alpha and the floor
+
+def floor_scale():
+    """k at which the next stage's two comparators and its wiring reach FLOOR_SHARE of its C1 + C2."""
+    fixed = 2 * COMPARATOR_INPUT_FF + WIRING_FF
+    return fixed / (FLOOR_SHARE * 2 * C1_FF)
+
+
+def stage_scales(alpha, k_min, digits=3):
+    """k of stages 1 to 6: alpha^(i-1), floored at k_min."""
+    scales = [max(alpha ** i, k_min) for i in range(STAGES)]
+    return [round(k, digits) for k in scales] if digits is not None else scales
+
+
+def later_stage_variance(stage1_variance, scales):
+    """Variance of stages 2 on at the converter's input, V^2.
+
+    Stage i at scale k has 1/k of stage 1's sampled and amplification noise (C1 and Cc follow k, and
+    beta and gm3/gm1 stay), and its input is 4^(i-1) below the converter's in power. Its sampled
+    noise is divided by 4^(i-1) and its amplification noise by 4^i, the same as stage 1's mix.
+    """
+    return sum(stage1_variance / (k * 4 ** index) for index, k in enumerate(scales) if index > 0)
+
+
+def solve_alpha(stage1_variance, k_min, limit=NOISE_LIMIT, margin=NOISE_MARGIN, bounds=ALPHA_RANGE):
+    """Smallest alpha within bounds whose stages 2 to 6 fit in the remainder of the limit over margin.
+
+    Returns (alpha, allowed variance of stages 2 to 6, their variance at that alpha).
+    """
+    if not (math.isfinite(stage1_variance) and stage1_variance > 0):
+        raise SizingError(f"stage-1 noise variance {stage1_variance!r} is not a positive number")
+    if not (0 < k_min <= 1 and margin >= 1 and 0 < bounds[0] < bounds[1] <= 1):
+        raise SizingError("k_min, margin or the alpha range is out of range")
+    allowed = (limit ** 2 - stage1_variance) / margin
+    if allowed <= 0:
+        raise SizingError("stage 1 alone uses the whole noise limit")
+
+    def later(alpha):
+        return later_stage_variance(stage1_variance, stage_scales(alpha, k_min, digits=None))
+
+    low, high = bounds
+    if later(high) > allowed:
+        raise SizingError(f"stages 2 to 6 do not fit even at alpha = {high}")
+    if later(low) <= allowed:
+        return low, allowed, later(low)
+    # the later stages' noise falls as alpha rises
+    for _ in range(60):
+        middle = (low + high) / 2
+        if later(middle) <= allowed:
+            high = middle
+        else:
+            low = middle
+    return high, allowed, later(high)
+
+
+# loads and output stages
+
+def next_load_ff(number, scales):
     """Load of stage number's outputs per side: (to the next stage's vcmi, to ground), fF."""
     if number < STAGES:
-        return 2 * C1_FF * STAGE_K[number], 2 * COMPARATOR_INPUT_FF + WIRING_FF
+        return 2 * C1_FF * scales[number], 2 * COMPARATOR_INPUT_FF + WIRING_FF
     return 0.0, 3 * COMPARATOR_INPUT_FF + WIRING_FF
 
 
@@ -38,18 +110,65 @@ def feedback_load_ff(k):
     return c1 * rest / (c1 + rest)
 
 
-def output_scale(number):
-    """ko of stage number.
+def stage_load_ff(number, scales):
+    return sum(next_load_ff(number, scales)) + feedback_load_ff(scales[number - 1])
+
+
+def output_scales(scales, digits=3):
+    """ko of stages 1 to 6.
 
     The crossover is the same in every stage (gm1 and Cc both follow k). The second pole is
     gm6 / (C_load + C_own), with gm6 and the output stage's own capacitance (CMFB caps, drains,
     first-stage node) both following ko, so ko cancels from C_own and keeping stage 1's ratio
     of second pole to crossover gives ko = C_load(i) / C_load(1).
     """
-    def load(n):
-        return sum(next_load_ff(n)) + feedback_load_ff(STAGE_K[n - 1])
+    first = stage_load_ff(1, scales)
+    return [round(stage_load_ff(number, scales) / first, digits) for number in range(1, STAGES + 1)]
 
-    return round(load(number) / load(1), 3)
+
+# stage scales as the netlists write them
+
+TOP = ROOT / "top/betapipe.sp"
+STEP_BENCH = ROOT / "benches/mdac1_step.sp"
+NUMBER = r"([0-9]*\.?[0-9]+)"
+
+
+def _instances(text):
+    """Logical lines of a netlist, continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    return lines
+
+
+def written_stages(path=TOP):
+    """(k, ko) of stages 1 to 6 as the top level instantiates them; stage 1 is mdac1 at k = ko = 1."""
+    found = {}
+    for line in _instances(Path(path).read_text()):
+        match = re.match(r"(?i)^xstage(\d)\s.*\sstage1$", line)
+        if match:
+            found[int(match.group(1))] = (1.0, 1.0)
+            continue
+        match = re.match(rf"(?i)^xstage(\d)\s.*\sstage\s+k={NUMBER}\s+ko={NUMBER}$", line)
+        if match:
+            found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+        elif re.match(r"(?i)^xstage\d", line):
+            raise SizingError(f"cannot read the scales of {line.split()[0]} in {path}")
+    if sorted(found) != list(range(1, STAGES + 1)) or found[1] != (1.0, 1.0):
+        raise SizingError(f"{path} does not instantiate stage 1 as stage1 and stages 2 to {STAGES} as stage")
+    return [found[number] for number in range(1, STAGES + 1)]
+
+
+def written_load_stage(path=STEP_BENCH):
+    """(k, ko) of the stage-2 load in the step bench."""
+    for line in _instances(Path(path).read_text()):
+        match = re.match(rf"(?i)^xstage2\s.*\sstage\s+k={NUMBER}\s+ko={NUMBER}$", line)
+        if match:
+            return float(match.group(1)), float(match.group(2))
+    raise SizingError(f"{path} has no readable stage-2 load")
 
 
 # cap_mim_m3_1 at the typical corner, and the device generator's smallest side
@@ -69,20 +188,34 @@ def mim_ff(w, l):
     return MIM_AREA_FF * w * l + MIM_PERIMETER_FF * 2 * (w + l)
 
 
-# supply current per stage at tt, uA: tail 40 k, output stage 2 x 120 ko
-TAIL_UA = 40.0
-OUTPUT_UA = 120.0
+# stage-1 noise at 85 C
+
+def stage1_beta():
+    return C1_FF / (2 * C1_FF + INPUT_PARASITIC * C1_FF)
 
 
-def stage_current_ua(number):
-    return TAIL_UA * STAGE_K[number - 1] + 2 * OUTPUT_UA * output_scale(number)
+def ota_output_noise(gm_pair, gm_load, temp_c):
+    """Closed-loop OTA output variance, V^2 differential: 2 kT gamma (1 + gm3/gm1) / (beta Cc)."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    return 2 * kt * GAMMA * (1 + gm_load / gm_pair) / (stage1_beta() * CC_FF * 1e-15)
+
+
+def sampled_noise(temp_c):
+    """kT/C of stage 1, V^2 differential, with C1 + C2 sampling each side."""
+    return 2 * BOLTZMANN * (temp_c + 273.15) / (2 * C1_FF * 1e-15)
+
+
+def stage1_variance(gm_pair, gm_load, temp_c):
+    """Stage-1 noise at the converter's input: sampled, plus amplification over 4."""
+    if not all(math.isfinite(g) and g > 0 for g in (gm_pair, gm_load)):
+        raise SizingError("the pair and load transconductances must be positive numbers")
+    return sampled_noise(temp_c) + ota_output_noise(gm_pair, gm_load, temp_c) / 4
 
 
 # device tables from the kit
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CACHE = Path("build/sizing")
-ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
 # process, supply and temperatures of each kit run: tt, then the extremes of the corners
 PROCESSES = {"tt": (1.8, [27]), "ss": (1.62, [-40, 85]), "ff": (1.98, [-40])}
@@ -96,10 +229,6 @@ SWITCH_LENGTHS = (0.15, 0.35)
 SWITCH_SWEEP = (0.45, 1.15, 0.01)
 SWITCH_TEMP = -40
 SWITCH_GROUPS = {"I": "input", "S": "summing", "F": "flip", "D": "dac", "RS": "reset"}
-
-
-class SizingError(RuntimeError):
-    pass
 
 
 def _mos(name, drain, gate, source, body, device, w, l):
@@ -237,58 +366,210 @@ def switch_widths(path, k=1.0, ko=1.0):
     return {group: tuple(pair) for group, pair in widths.items()}
 
 
-def stage_switches(number):
-    k = STAGE_K[number - 1]
+def stage_switches(number, scales, kos):
     if number == 1:
         return switch_widths(ROOT / "cells/mdac1.sp")
-    return switch_widths(ROOT / "cells/mdac.sp", k, output_scale(number))
+    return switch_widths(ROOT / "cells/mdac.sp", scales[number - 1], kos[number - 1])
 
 
-def switch_load_ff(number, group):
+def switch_load_ff(number, group, scales):
     """Capacitance that a switch charges, per side, fF."""
-    c1 = C1_FF * STAGE_K[number - 1]
-    return {"I": c1, "S": 2 * c1, "F": c1, "D": c1, "RS": sum(next_load_ff(number))}[group]
+    c1 = C1_FF * scales[number - 1]
+    return {"I": c1, "S": 2 * c1, "F": c1, "D": c1, "RS": sum(next_load_ff(number, scales))}[group]
 
 
-# input tracking of stage 1 at the highest input frequency
+# input tracking of stage 1 at the highest input frequency, full scale
 TRACK_FREQUENCY = 4.53e6
 TRACK_AMPLITUDE = 0.5
+SWING = (0.55, 1.05)
 LSB = 1.0 / 256
+# The part of the tracking error that moves with the signal is distortion; we hold it to half an LSB.
+MOVING_LIMIT = LSB / 2
+# The whole lag only delays the sample, but the sub-ADC sees the input without it, so the lag must
+# stay inside the comparator redundancy that 3 sigma of the specification's 25 mV offset leaves.
+REDUNDANCY = 0.125
+LAG_LIMIT = REDUNDANCY - 3 * 0.025
 SETTLE_WINDOW = 42e-9
-# A switch's time constant stays under 1/50 of the window, so it takes under a tenth of the
-# 5.5 time constants that settling to 2 mV from 0.5 V needs.
+# A switch in the amplification loop keeps its time constant under 1/50 of the window, so it takes
+# under a tenth of the 5.5 time constants that settling to 2 mV from 0.5 V needs.
 SETTLE_MARGIN = 50
+# A sampling or reset network only has to finish within its own phase, to 1e-4 in 9.2 time constants.
+PHASE_MARGIN = 10
 
 
 def tracking_error(c_unit_ff, r_input, r_summing):
-    """Tracking error of bottom-plate sampling, V differential: the summing switch carries C1 and C2."""
+    """Whole tracking lag of bottom-plate sampling, V differential: the summing switch carries C1 and C2."""
     tau = c_unit_ff * 1e-15 * (r_input + 2 * r_summing)
     return TRACK_AMPLITUDE * 2 * math.pi * TRACK_FREQUENCY * tau
 
 
-# stage-1 noise rule at 85 C
-CC_FF = 350.0
-PAIR_W = 20.0
-LOAD_W = 10.0
-GAMMA = 2 / 3
+def moving_error(c_unit_ff, r_spread):
+    """Part of the tracking error that moves with the signal, V differential: C1 times the input gate's spread."""
+    if not (math.isfinite(r_spread) and r_spread >= 0 and c_unit_ff > 0):
+        raise SizingError("a resistance spread must be a number of zero or more")
+    return TRACK_AMPLITUDE * 2 * math.pi * TRACK_FREQUENCY * c_unit_ff * 1e-15 * r_spread
 
 
-def stage1_beta():
-    return C1_FF / (2 * C1_FF + INPUT_PARASITIC * C1_FF)
+def swing_spread(signal, ron, swing=SWING):
+    """Largest less smallest on-resistance over the full-scale swing of one side."""
+    signal, ron = np.asarray(signal), np.asarray(ron)
+    inside = (signal >= swing[0] - 1e-9) & (signal <= swing[1] + 1e-9)
+    if inside.sum() < 2 or not np.all(np.isfinite(ron[inside])):
+        raise SizingError("the switch sweep does not cover the swing")
+    return float(ron[inside].max() - ron[inside].min())
 
 
-def ota_output_noise(gm_pair, gm_load, temp_c):
-    """Closed-loop OTA output variance, V^2 differential: 2 kT gamma (1 + gm3/gm1) / (beta Cc)."""
-    kt = 1.380649e-23 * (temp_c + 273.15)
-    return 2 * kt * GAMMA * (1 + gm_load / gm_pair) / (stage1_beta() * CC_FF * 1e-15)
+# operating points, from the loop bench's own decks
+
+OP_CORNERS = {"tt": ("tt", 27, 1.8, "nom"), "ss_hot": ("ss", 85, 1.62, "high")}
+OP_CELLS = ["mdac1", "mdac", "ota", "sccmfb", "bias"]
 
 
-def sweep_report(folder):
-    stages = {number: stage_switches(number) for number in range(1, STAGES + 1)}
-    gates = sorted({pair for widths in stages.values() for pair in widths.values()})
-    tables = {process: run_kit(process, gates if process != "tt" else [], folder / process)
-              for process in PROCESSES}
+def corner_header(process, temp, vdd, rescap):
+    """Model includes of one corner, as the sign-off header writes them."""
+    base = KIT_LIB.parent
+    lines = [f"* {process} {temp} C {vdd} V, passives {rescap}"]
+    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+              ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    pair = {"nom": "res_typical__cap_typical"}.get(rescap, f"res_{rescap}__cap_{rescap}")
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rescap}.spice",
+             f"continuous/parameters_cap_{rescap}.spice"]
+    files += [f"continuous/models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{pair}.spice", f"rescap/{pair}__lin.spice"]
+    lines += [f".include {base / name}" for name in files]
+    lines += [f".temp {temp}", f".param vdd={vdd}", ""]
+    return "\n".join(lines)
 
+
+def _device(tag, name, device, item):
+    return f"@m.xdut{tag}.xota.x{name}.msky130_fd_pr__{device}[{item}]"
+
+
+OP_VECTORS = {"tail": ("m5", "nfet_01v8", "id"), "pair_gm": ("m1", "nfet_01v8_lvt", "gm"),
+              "load_gm": ("m3", "pfet_01v8_lvt", "gm"), "output": ("m6", "pfet_01v8_lvt", "id")}
+
+
+def op_control(tags):
+    lines = ["op"]
+    for tag in tags:
+        for name, (device, model, item) in OP_VECTORS.items():
+            lines.append(f"let {name}_{tag} = abs({_device(tag, device, model, item)})")
+        lines.append("print " + " ".join(f"{name}_{tag}" for name in OP_VECTORS))
+    return "\n".join(lines)
+
+
+def read_operating_point(values, supply, tags):
+    """Per stage: tail and output-branch currents, pair and load gm, and the supply current, from printed values."""
+    result = {}
+    for tag in tags:
+        figures = {}
+        for name in OP_VECTORS:
+            value = values.get(f"{name}_{tag}")
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise SizingError(f"stage {tag} {name} was not printed by the operating point")
+            figures[name] = value
+        current = supply.get(tag)
+        if current is None or not math.isfinite(current) or current <= 0:
+            raise SizingError(f"stage {tag} supply current was not measured")
+        figures["supply"] = current
+        result[tag] = figures
+    return result
+
+
+def operating_point(scales, kos, corner, folder, numbers=None):
+    """The loop bench's settled transient and static .op of the numbered stages (every one by default) at one corner."""
+    from betapipe import loops
+
+    process, temp, vdd, rescap = OP_CORNERS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(corner_header(process, temp, vdd, rescap))
+    netlist.write_text("\n".join((ROOT / f"cells/{cell}.sp").read_text() for cell in OP_CELLS))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+    stages = loops.stages_from(scales, kos, numbers)
+    tags = [stage.tag for stage in stages]
+    try:
+        log = loops.run_ngspice(loops.deck(stages, header, netlist, False, vdd,
+                                           control=loops.transient_control(stages)), folder, "tran")
+        values = loops.printed(log)
+        nodes = loops.read_raw_last(folder / "tran_end.raw")
+        settled = {stage.tag: loops.settled_levels(nodes, stage) for stage in stages}
+        static = loops.deck(stages, header, netlist, True, vdd, closures=settled, nodeset=nodes,
+                            control=op_control(tags))
+        op = loops.printed(loops.run_ngspice(static, folder, "op"))
+    except loops.LoopBenchError as fault:
+        raise SizingError(str(fault)) from None
+    supply = {tag: -values[f"idut{tag}"] for tag in tags if f"idut{tag}" in values}
+    return read_operating_point(op, supply, tags), vdd
+
+
+def print_derivation(op_hot):
+    """Noise rule at 85 C from the stage-1 operating point, then alpha, k_min and the stage scales."""
+    stage = op_hot["1"]
+    gm_pair, gm_load = stage["pair_gm"], stage["load_gm"]
+    sampled = sampled_noise(NOISE_TEMP)
+    amplified = ota_output_noise(gm_pair, gm_load, NOISE_TEMP)
+    first = stage1_variance(gm_pair, gm_load, NOISE_TEMP)
+    k_min = floor_scale()
+    alpha, allowed, later = solve_alpha(first, k_min)
+    scales = stage_scales(alpha, k_min)
+
+    print("alpha derivation, stage-1 operating point at ss, 1.62 V, 85 C")
+    print(f"  pair gm = {gm_pair * 1e6:.0f} uS, load gm = {gm_load * 1e6:.0f} uS at {stage['tail'] * 1e6:.1f} uA of tail, "
+          f"beta = {stage1_beta():.3f}, Cc = {CC_FF:.0f} fF, crossover = "
+          f"{stage1_beta() * gm_pair / (2 * math.pi * CC_FF * 1e-15) / 1e6:.0f} MHz")
+    print(f"  stage 1 sampled, kT/C on C1 + C2 = {2 * C1_FF:.0f} fF per side    {math.sqrt(sampled) * 1e6:6.0f} uV")
+    print(f"  stage 1 amplification at its output, gamma {GAMMA:.2f}       {math.sqrt(amplified) * 1e6:6.0f} uV")
+    print(f"  stage 1 at the input, sampled + amplification / 4     {math.sqrt(first) * 1e6:6.0f} uV")
+    print(f"  remainder of the {NOISE_LIMIT * 1e3:.1f} mV limit                            "
+          f"{math.sqrt(NOISE_LIMIT ** 2 - first) * 1e6:6.0f} uV")
+    print(f"  allowed to stages 2 to 6, remainder variance / {NOISE_MARGIN:g}        {math.sqrt(allowed) * 1e6:6.0f} uV")
+    print(f"  stage i: stage 1 / (k_i 4^(i-1)), k_i = max(alpha^(i-1), k_min)")
+    at_floor = later_stage_variance(first, [1.0] + [k_min] * (STAGES - 1))
+    if at_floor <= allowed:
+        print(f"  stages 2 to 6 fit even with every one at k_min ({math.sqrt(at_floor) * 1e6:.0f} uV), "
+              f"so noise sets no lower bound and alpha takes the specification's {ALPHA_RANGE[0]}")
+    print(f"  stages 2 to 6 at alpha = {alpha:.3f}                          {math.sqrt(later) * 1e6:6.0f} uV")
+    print(f"  total estimate                                        {math.sqrt(first + later) * 1e6:6.0f} uV")
+    print(f"k_min: two comparators of {COMPARATOR_INPUT_FF:g} fF and {WIRING_FF:g} fF of wiring per side reach "
+          f"{FLOOR_SHARE:.3g} of C1 + C2 = {2 * C1_FF:g} k fF at k = {k_min:.3f}")
+    print(f"alpha = {alpha:.3f}")
+    print(f"k_min = {k_min:.3f}")
+    return scales
+
+
+def print_stages(scales, kos, op_typical, vdd):
+    print()
+    print("stage  k      ko     C1_ff  Cc_ff  pair_w  out_w  rz_sq  load_ff  tail_ua  out_ua  supply_ua  power_uw")
+    total = 0.0
+    for number in range(1, STAGES + 1):
+        k, ko = scales[number - 1], kos[number - 1]
+        point = op_typical[str(number)]
+        power = point["supply"] * vdd * 1e6
+        total += power
+        print(f"{number:5d}  {k:.3f}  {ko:.3f}  {C1_FF * k:5.0f}  {CC_FF * k:5.0f}  {20 * k:6.2f}  {60 * ko:5.1f}  "
+              f"{4.6 / ko:5.2f}  {stage_load_ff(number, scales):7.1f}  {point['tail'] * 1e6:7.1f}  "
+              f"{point['output'] * 1e6:6.1f}  {point['supply'] * 1e6:9.1f}  {power:8.1f}")
+    print(f"OTA and CMFB power at tt, 1.8 V, 27 C from the settled transient: stage 1 "
+          f"{op_typical['1']['supply'] * vdd * 1e3:.3f} mW, stages 2 to 6 "
+          f"{(total / 1e3 - op_typical['1']['supply'] * vdd * 1e3):.3f} mW, six stages {total / 1e3:.3f} mW")
+
+
+def print_mims(scales, kos):
+    print()
+    print("MIM sizes, um (smallest side allowed 2.0)")
+    worst = math.inf
+    for number in range(1, STAGES + 1):
+        for name, w, l in mim_units(scales[number - 1], kos[number - 1]):
+            worst = min(worst, w, l)
+            print(f"  stage {number} {name:16s} w = {w:6.2f}  l = {l:6.2f}  {mim_ff(w, l):6.1f} fF")
+    print(f"smallest MIM side = {worst:.2f} um")
+    return 0 if worst >= MIM_MIN_SIDE else 1
+
+
+def print_device_tables(tables):
     print()
     print(f"device tables, w = {TABLE_W:g} um, l = {TABLE_L:g} um, |vds| = {TABLE_VDS:g} V")
     print("device          corner  gm/id  id/w_ua_um  ft_ghz  gm/gds  delay_ps")
@@ -304,30 +585,9 @@ def sweep_report(folder):
                     print(f"{device:15s} {process}{temp:+d}  {curves['gm_id'][i]:5.1f}  {curves['density'][i] * 1e6:10.3f}  "
                           f"{curves['ft'][i] / 1e9:6.2f}  {curves['gain'][i]:6.1f}  {curves['delay'][i] * 1e12:8.1f}")
 
-    # stage-1 input pair at half the tail current
-    print()
-    density = TAIL_UA / 2 * 1e-6 / PAIR_W
-    load_density = TAIL_UA / 2 * 1e-6 / LOAD_W
-    for process, temp in (("tt", 27), ("ss", 85), ("ss", -40), ("ff", -40)):
-        vdd = PROCESSES[process][0]
-        pair = characteristics(tables[process]["devices"][f"nfet_01v8_lvt@{temp}"], vdd)
-        gm_id = at_density(pair, density, "gm_id")
-        gm = gm_id * TAIL_UA / 2 * 1e-6
-        crossing = stage1_beta() * gm / (2 * math.pi * CC_FF * 1e-15)
-        print(f"stage-1 pair {process}{temp:+d}: gm/id = {gm_id:.1f} /V, gm = {gm * 1e6:.0f} uS, "
-              f"beta = {stage1_beta():.3f}, Cc = {CC_FF:.0f} fF, crossover = {crossing / 1e6:.0f} MHz")
 
-    load = characteristics(tables["ss"]["devices"]["pfet_01v8_lvt@85"], PROCESSES["ss"][0])
-    pair = characteristics(tables["ss"]["devices"]["nfet_01v8_lvt@85"], PROCESSES["ss"][0])
-    gm_pair = at_density(pair, density, "gm_id") * TAIL_UA / 2 * 1e-6
-    gm_load = at_density(load, load_density, "gm_id") * TAIL_UA / 2 * 1e-6
-    sampled = 2 * 1.380649e-23 * 358.15 / (2 * C1_FF * 1e-15)
-    ota = ota_output_noise(gm_pair, gm_load, 85)
-    print(f"stage-1 noise rule at 85 C: sampled {math.sqrt(sampled) * 1e6:.0f} uV, OTA {math.sqrt(ota) * 1e6:.0f} uV "
-          f"at the output (gm3/gm1 = {gm_load / gm_pair:.2f}), share {math.sqrt(sampled + ota / 4) * 1e6:.0f} uV "
-          f"at the input before switch noise (budget 320 uV)")
-
-    # switch on-resistance and time constants
+def print_switches(tables, stages, scales):
+    """On-resistance sweeps, each group's time constant against its own rule, and stage-1 tracking."""
     failures = 0
     for process in ("ss", "ff"):
         sweep = tables[process]["switches"]
@@ -339,53 +599,86 @@ def sweep_report(folder):
         for number, widths in stages.items():
             for group, pair in widths.items():
                 values = ron[pair]
-                tau = values.max() * switch_load_ff(number, group) * 1e-15
+                tau = values.max() * switch_load_ff(number, group, scales) * 1e-15
                 print(f"{number:5d}  {SWITCH_GROUPS[group]:7s} {pair[0]:5.2f}  {pair[1]:5.2f}   "
                       + "  ".join(f"{v:5.0f}" for v in values[::10]) + f"  {values.max():5.0f}  {tau * 1e12:7.1f}")
-                if process == "ss" and tau > SETTLE_WINDOW / SETTLE_MARGIN:
+                if process != "ss":
+                    continue
+                if group in ("F", "D") and tau > SETTLE_WINDOW / SETTLE_MARGIN:
                     print(f"  unmet: stage {number} {SWITCH_GROUPS[group]} switch, tau above 1/{SETTLE_MARGIN} "
                           f"of the {SETTLE_WINDOW * 1e9:.0f} ns window")
                     failures += 1
+                if group == "RS" and tau > SETTLE_WINDOW / PHASE_MARGIN:
+                    print(f"  unmet: stage {number} reset switch, tau above 1/{PHASE_MARGIN} of the phase")
+                    failures += 1
+            if process == "ss" and number > 1:
+                # the next stage tracks a held residue, so its whole sampling network must settle in the phase
+                tau = C1_FF * scales[number - 1] * 1e-15 * (ron[widths["I"]].max() + 2 * ron[widths["S"]].max())
+                if tau > SETTLE_WINDOW / PHASE_MARGIN:
+                    print(f"  unmet: stage {number} sampling network, tau {tau * 1e12:.0f} ps above 1/{PHASE_MARGIN} of the phase")
+                    failures += 1
         if process == "ss":
             widths = stages[1]
-            error = tracking_error(C1_FF, ron[widths["I"]].max(), ron[widths["S"]].max())
-            print(f"stage-1 tracking error at {TRACK_FREQUENCY / 1e6:.2f} MHz, ss -40 C: {error * 1e3:.3f} mV "
-                  f"({error / LSB:.3f} LSB, limit 1/8 LSB)")
-            if error > LSB / 8:
-                # Ron falls as 1/W at a fixed length, so this is the width factor that meets 1/8 LSB.
-                print(f"  unmet: stage-1 input and summing switches need {error / (LSB / 8):.0f} times their width")
+            whole = tracking_error(C1_FF, ron[widths["I"]].max(), ron[widths["S"]].max())
+            spread = swing_spread(signal, ron[widths["I"]])
+            moving = moving_error(C1_FF, spread)
+            print(f"stage-1 input gate at ss -40 C over {SWING[0]:.2f} V to {SWING[1]:.2f} V: spread {spread:.0f} ohm, "
+                  f"C1 x spread = {C1_FF * spread * 1e-3:.1f} ps")
+            print(f"stage-1 tracking at {TRACK_FREQUENCY / 1e6:.2f} MHz, full scale, ss -40 C: moving part "
+                  f"{moving * 1e3:.3f} mV ({moving / LSB:.3f} LSB, limit {MOVING_LIMIT / LSB:.2f} LSB), whole lag "
+                  f"{whole * 1e3:.1f} mV (limit {LAG_LIMIT * 1e3:.0f} mV against the sub-ADC)")
+            if moving > MOVING_LIMIT:
+                # Ron falls as 1/W at a fixed length, so this is the width factor that meets the limit.
+                print(f"  unmet: stage-1 input gates need {moving / MOVING_LIMIT:.2f} times their width")
+                failures += 1
+            if whole > LAG_LIMIT:
+                print("  unmet: stage-1 sampling lag beyond the comparator redundancy")
                 failures += 1
     return failures
 
 
-def main(argv):
-    print(f"alpha = {ALPHA}")
-    print(f"k_min = {K_MIN}")
-    print()
-    print("stage  k      ko     load_ff  feedback_ff  current_ua  power_uw")
-    total = 0.0
-    for number in range(1, STAGES + 1):
-        k = STAGE_K[number - 1]
-        power = stage_current_ua(number) * 1.8
-        total += power
-        print(f"{number:5d}  {k:.3f}  {output_scale(number):.3f}  {sum(next_load_ff(number)):7.1f}  "
-              f"{feedback_load_ff(k):11.1f}  {stage_current_ua(number):10.1f}  {power:8.1f}")
-    print(f"OTA power, six stages = {total:.0f} uW")
-    print()
-    print("MIM sizes, um (smallest side allowed 2.0)")
-    worst = math.inf
-    for number in range(1, STAGES + 1):
-        for name, w, l in mim_units(STAGE_K[number - 1], output_scale(number)):
-            worst = min(worst, w, l)
-            print(f"  stage {number} {name:16s} w = {w:6.2f}  l = {l:6.2f}  {mim_ff(w, l):6.1f} fF")
-    print(f"smallest MIM side = {worst:.2f} um")
+def compare_written(scales, kos):
+    """Every stage's k and ko in the top level and the step bench against the derivation."""
+    failures = 0
+    derived = list(zip(scales, kos))
+    for number, (written, wanted) in enumerate(zip(written_stages(), derived), start=1):
+        if any(abs(a - b) > 1e-6 for a, b in zip(written, wanted)):
+            print(f"  unmet: top/betapipe.sp stage {number} has k = {written[0]:g}, ko = {written[1]:g}, "
+                  f"the derivation gives {wanted[0]:g}, {wanted[1]:g}")
+            failures += 1
+    load = written_load_stage()
+    if any(abs(a - b) > 1e-6 for a, b in zip(load, derived[1])):
+        print(f"  unmet: the step bench's stage-2 load has k = {load[0]:g}, ko = {load[1]:g}")
+        failures += 1
+    return failures
 
+
+def main(argv):
+    folder = Path("/tmp") / f"sizing_{os.getpid()}"
     try:
-        failures = sweep_report(Path("/tmp") / f"sizing_{os.getpid()}")
+        written = written_stages()
+        written_scales = [k for k, _ in written]
+        op_hot, _ = operating_point(written_scales, [ko for _, ko in written], "ss_hot", folder / "op_ss_hot", [1])
+        scales = print_derivation(op_hot)
+        kos = output_scales(scales)
+        op_typical, vdd = operating_point(scales, kos, "tt", folder / "op_tt")
+        print_stages(scales, kos, op_typical, vdd)
+        failures = print_mims(scales, kos)
+
+        stages = {number: stage_switches(number, scales, kos) for number in range(1, STAGES + 1)}
+        gates = sorted({pair for widths in stages.values() for pair in widths.values()})
+        tables = {process: run_kit(process, gates if process != "tt" else [], folder / process)
+                  for process in PROCESSES}
+        print_device_tables(tables)
+        failures += print_switches(tables, stages, scales)
+        print()
+        print("netlists against the derivation")
+        failures += compare_written(scales, kos)
     except (SizingError, OSError, ValueError) as fault:
         print(f"sizing: {fault}", file=sys.stderr)
         return 1
-    return 0 if worst >= MIM_MIN_SIDE and failures == 0 else 1
+    print(f"{failures} unmet")
+    return 0 if failures == 0 else 1
 
 
 if __name__ == "__main__":

@@ -1,29 +1,89 @@
+import math
+
 import pytest
 
-from betapipe import sizing
+from betapipe import loops, sizing
+
+
+def test_floor_where_comparators_and_wiring_reach_a_third():
+    # two comparators of 12 fF and 30 fF of wiring are 54 fF, a third of 400 fF x 0.405
+    assert sizing.floor_scale() == pytest.approx(3 * 54 / 400)
 
 
 def test_scale_factors_follow_alpha_to_the_floor():
-    assert sizing.STAGE_K == pytest.approx([1, 0.6, 0.36, 0.3, 0.3, 0.3])
+    assert sizing.stage_scales(0.5, 0.405) == pytest.approx([1, 0.5, 0.405, 0.405, 0.405, 0.405])
+    assert sizing.stage_scales(0.6, 0.3) == pytest.approx([1, 0.6, 0.36, 0.3, 0.3, 0.3])
+
+
+def test_later_stages_by_hand():
+    # stage 2 at k = 0.5 is 1 / (0.5 x 4) of stage 1, stage 3 at 0.25 is 1 / (0.25 x 16), and so on
+    scales = [1, 0.5, 0.25, 0.125, 0.0625, 0.03125]
+    assert sizing.later_stage_variance(1.0, scales) == pytest.approx(0.5 + 0.25 + 0.125 + 0.0625 + 0.03125)
+
+
+def test_alpha_solved_inside_the_range():
+    # With no floor in the way, stages 2 to 6 sum to V1 (1/(4 alpha) + ... + 1/(4 alpha)^5). At
+    # alpha = 0.75 that is V1 x 0.5 x (1 - 3^-5), so a limit of V1 x (1 + 2 x that) at margin 2
+    # must give back exactly 0.75.
+    later = 0.5 * (1 - 3.0 ** -5)
+    alpha, allowed, spent = sizing.solve_alpha(1.0, 0.01, limit=math.sqrt(1 + 2 * later), margin=2,
+                                               bounds=(0.5, 1.0))
+    assert alpha == pytest.approx(0.75, abs=1e-6)
+    assert allowed == pytest.approx(later)
+    assert spent == pytest.approx(later, rel=1e-6)
+
+
+def test_alpha_takes_the_lower_bound_when_noise_allows_less():
+    alpha, allowed, spent = sizing.solve_alpha((0.2e-3) ** 2, 0.405)
+    assert alpha == 0.5
+    assert spent < allowed
+
+
+def test_alpha_fails_when_nothing_fits():
+    with pytest.raises(sizing.SizingError):
+        sizing.solve_alpha((0.59e-3) ** 2, 0.405)
+    with pytest.raises(sizing.SizingError):
+        sizing.solve_alpha((0.7e-3) ** 2, 0.405)
+
+
+@pytest.mark.parametrize("variance", [-1e-8, 0.0, float("nan"), float("inf")])
+def test_alpha_refuses_a_garbled_noise(variance):
+    with pytest.raises(sizing.SizingError):
+        sizing.solve_alpha(variance, 0.405)
+
+
+def test_stage_1_noise_by_hand():
+    # kT/C on 400 fF per side at 85 C, 2 kT / 400 fF = 157 uV; OTA 2 kT gamma (1 + 0.5) / (beta Cc) over 4
+    kt = 1.380649e-23 * 358.15
+    sampled = 2 * kt / 400e-15
+    ota = 2 * kt * (2 / 3) * 1.5 / (200 / 430 * 350e-15)
+    assert sizing.stage1_variance(400e-6, 200e-6, 85) == pytest.approx(sampled + ota / 4, rel=1e-9)
+    assert math.sqrt(sampled) == pytest.approx(157e-6, rel=0.01)
+    with pytest.raises(sizing.SizingError):
+        sizing.stage1_variance(-400e-6, 200e-6, 85)
 
 
 def test_floor_stage_output_scale_by_hand():
-    # stage 4 drives stage 5 at k = 0.3 (120 fF), two comparators and wiring (54 fF), and its own
-    # C1 = 60 fF in series with C2 plus 15 % input parasitic (69 fF), 32.1 fF
-    # stage 1 drives 240 + 54 fF and 200 fF in series with 230 fF, 107.0 fF
-    assert sizing.output_scale(4) == pytest.approx((120 + 54 + 60 * 69 / 129) / (294 + 200 * 230 / 430), abs=1e-3)
-    assert sizing.output_scale(1) == 1
+    # stage 4 drives stage 5 at k = 0.405 (162 fF), two comparators and wiring (54 fF), and its own
+    # C1 = 81 fF in series with C2 plus 15 % input parasitic (93.15 fF), 43.33 fF
+    # stage 1 drives 200 + 54 fF and 200 fF in series with 230 fF, 107.0 fF
+    scales = sizing.stage_scales(0.5, 0.405)
+    kos = sizing.output_scales(scales)
+    assert kos[3] == pytest.approx((162 + 54 + 81 * 93.15 / 174.15) / (254 + 200 * 230 / 430), abs=1e-3)
+    assert kos[0] == 1
 
 
 def test_last_stage_drives_three_comparators():
-    assert sizing.next_load_ff(6) == (0.0, 3 * 12 + 30)
+    assert sizing.next_load_ff(6, sizing.stage_scales(0.5, 0.405)) == (0.0, 3 * 12 + 30)
 
 
 def test_mim_units_hold_their_capacitance_and_the_minimum():
     # a 3 um by 7.66 um unit is 2 fF/um2 x 22.98 um2 + 0.19 fF/um x 21.32 um, about 50 fF
     assert sizing.mim_ff(3.0, (50 - 1.14) / 6.38) == pytest.approx(50.0, abs=0.1)
+    scales = sizing.stage_scales(0.5, sizing.floor_scale())
+    kos = sizing.output_scales(scales)
     for number in range(1, 7):
-        for _, w, l in sizing.mim_units(sizing.STAGE_K[number - 1], sizing.output_scale(number)):
+        for _, w, l in sizing.mim_units(scales[number - 1], kos[number - 1]):
             assert min(w, l) >= sizing.MIM_MIN_SIDE
 
 
@@ -39,6 +99,56 @@ def test_stage_1_beta_and_ota_noise_by_hand():
 def test_tracking_error_by_hand():
     # 200 fF through 100 ohm and twice 50 ohm is 40 ps; 0.5 V x 2 pi x 4.53 MHz x 40 ps = 0.569 mV
     assert sizing.tracking_error(200, 100, 50) == pytest.approx(0.5 * 2 * 3.14159265 * 4.53e6 * 40e-12, rel=1e-6)
+
+
+def test_moving_part_by_hand():
+    # 200 fF x 1 kohm of spread is 200 ps; 0.5 V x 2 pi x 4.53 MHz x 200 ps = 2.846 mV
+    assert sizing.moving_error(200, 1000) == pytest.approx(2.846e-3, rel=1e-3)
+    with pytest.raises(sizing.SizingError):
+        sizing.moving_error(200, float("nan"))
+
+
+def test_spread_over_the_swing_only():
+    # the 5 kohm point at 0.45 V lies outside the 0.55 V to 1.05 V swing, so the spread is 900 - 100
+    signal = [0.45, 0.55, 0.8, 1.05, 1.15]
+    ron = [5000, 100, 900, 300, 4000]
+    assert sizing.swing_spread(signal, ron) == pytest.approx(800)
+    assert sizing.swing_spread(signal[::-1], ron[::-1]) == pytest.approx(800)
+    with pytest.raises(sizing.SizingError):
+        sizing.swing_spread([0.1, 0.2], [1, 2])
+
+
+def test_operating_point_read_and_missing_value():
+    values = {"tail_1": 36e-6, "pair_gm_1": 330e-6, "load_gm_1": 150e-6, "output_1": 150e-6}
+    point = sizing.read_operating_point(values, {"1": 340e-6}, ["1"])
+    assert point["1"]["tail"] == 36e-6 and point["1"]["supply"] == 340e-6
+    with pytest.raises(sizing.SizingError):
+        sizing.read_operating_point({**values, "tail_1": float("nan")}, {"1": 340e-6}, ["1"])
+    with pytest.raises(sizing.SizingError):
+        sizing.read_operating_point(values, {}, ["1"])
+
+
+def test_written_stages_follow_the_derivation():
+    # the top level and the loop benches take the derived scales as written
+    scales = sizing.stage_scales(0.5, sizing.floor_scale())
+    kos = sizing.output_scales(scales)
+    written = sizing.written_stages()
+    assert [k for k, _ in written] == pytest.approx(scales)
+    assert [ko for _, ko in written] == pytest.approx(kos)
+    assert sizing.written_load_stage() == pytest.approx((scales[1], kos[1]))
+    stages = loops.stage_list("stages")
+    assert [stage.k for stage in stages] == pytest.approx(scales[1:])
+    assert stages[0].load_to_vcmi_ff == pytest.approx(2 * 200 * scales[2])
+
+
+def test_garbled_top_level_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("xstage1 a b stage1\nxstage2 a b stage k=0.5 ko={ko2}\n")
+    with pytest.raises(sizing.SizingError):
+        sizing.written_stages(top)
+    top.write_text("xstage1 a b stage1\nxstage2 a b stage k=0.5 ko=0.7\n")
+    with pytest.raises(sizing.SizingError):
+        sizing.written_stages(top)
 
 
 def test_switch_widths_read_from_the_cells_at_k():
