@@ -10,12 +10,14 @@ XMP1 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 XMP4 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN5 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vcmi, an input-pair replica at the pair's current density, on 0.35 V of tail headroom
+* vcmi, a pair replica at the pair's current density over a tail replica
+* XMRT has its gate on vcmi, so it sits in triode a little above the tail's saturation voltage
+* and follows it over the corners without a long poly resistor.
 XMP2 vcmi vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR1 vcmi vcmi sr1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRT sr1 vssa vssa sky130_fd_pr__res_high_po w=1 l=107
+XMR1 vcmi vcmi sr1 vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMRT sr1 vcmi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
-* vbnc, a cascode replica over 0.62 V, so the input pair keeps about 0.3 V across it
+* vbnc, a cascode replica over 0.62 V
 XMP3 vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR2 vbnc vbnc sr2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRN sr2 vssa vssa sky130_fd_pr__res_high_po w=1 l=190
