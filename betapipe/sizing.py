@@ -28,9 +28,10 @@ GAMMA = 2 / 3
 NOISE_LIMIT = 0.6e-3
 NOISE_TEMP = 85.0
 ALPHA_RANGE = (0.5, 1.0)
-# The amplification term counts only the OTA's input pair and loads, and leaves out the switches,
-# the CMFB and the output stage, so stages 2 to 6 may take only half of the remaining variance.
-NOISE_MARGIN = 2.0
+# The amplification term counts only the OTA's input pair and loads. The switches, the CMFB and the
+# output stage, which it leaves out, add more than that in the noise bench, so stages 2 to 6 may
+# take only a quarter of the remaining variance.
+NOISE_MARGIN = 4.0
 # the floor: comparators and wiring at a third of the next stage's C1 + C2
 FLOOR_SHARE = 1 / 3
 
@@ -542,7 +543,7 @@ def print_derivation(op_hot):
 
 def print_stages(scales, kos, op_typical, vdd):
     print()
-    print("stage  k      ko     C1_ff  Cc_ff  pair_w  out_w  rz_sq  load_ff  tail_ua  out_ua  supply_ua  power_uw")
+    print("stage  k      ko     C1_ff  Cc_ff  pair_w  out_w  load_ff  tail_ua  out_ua  supply_ua  power_uw")
     total = 0.0
     for number in range(1, STAGES + 1):
         k, ko = scales[number - 1], kos[number - 1]
@@ -550,7 +551,7 @@ def print_stages(scales, kos, op_typical, vdd):
         power = point["supply"] * vdd * 1e6
         total += power
         print(f"{number:5d}  {k:.3f}  {ko:.3f}  {C1_FF * k:5.0f}  {CC_FF * k:5.0f}  {20 * k:6.2f}  {60 * ko:5.1f}  "
-              f"{4.6 / ko:5.2f}  {stage_load_ff(number, scales):7.1f}  {point['tail'] * 1e6:7.1f}  "
+              f"{stage_load_ff(number, scales):7.1f}  {point['tail'] * 1e6:7.1f}  "
               f"{point['output'] * 1e6:6.1f}  {point['supply'] * 1e6:9.1f}  {power:8.1f}")
     print(f"OTA and CMFB power at tt, 1.8 V, 27 C from the settled transient: stage 1 "
           f"{op_typical['1']['supply'] * vdd * 1e3:.3f} mW, stages 2 to 6 "

@@ -44,14 +44,17 @@ XCX_R5C3 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCX_R5C4 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCX_R5C5 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * input tracking, opened on ph1 after the summing nodes
-XNI1P b1p ph1 inp vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPI1P b1p ph1b inp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNI2P b2p ph1 inp vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPI2P b2p ph1b inp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNI1N b1n ph1 inn vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPI1N b1n ph1b inn vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNI2N b2n ph1 inn vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPI2N b2n ph1b inn vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Both halves are near threshold at mid-swing at ss_cold, so the gate's resistance peaks there.
+* The widths and the 1:3 ratio hold its spread over the swing to 644 ohm (sizing script, ss, -40 C),
+* so C1 times the spread keeps the distortion of a 4.53 MHz full-scale input under half an LSB.
+XNI1P b1p ph1 inp vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPI1P b1p ph1b inp vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XNI2P b2p ph1 inp vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPI2P b2p ph1b inp vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XNI1N b1n ph1 inn vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPI1N b1n ph1b inn vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XNI2N b2n ph1 inn vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPI2N b2n ph1b inn vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * summing nodes to vcmi, opened early on ph1e
 XNSP sump ph1e vcmi vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -1,3 +1,13 @@
-# Stage-1 input tracking at ss_cold
+# Switch sizing rules
 
-The switch sweep in betapipe.sizing shows that the transmission gates keep a resistance peak in mid-range at ss, 1.62 V, -40 C. The input gate of stage 1 (nfet 6 um, pfet 12 um) reaches 2.1 kohm at 0.85 V, against 194 ohm at 0.45 V and 264 ohm at worst at ff_cold. There both halves run with under 0.1 V of overdrive once body effect is counted. With bottom-plate sampling the summing-node gate (3 um and 6 um, 5.0 kohm at its peak) carries the charge of C1 and C2, so the sampling time constant of C1 is 200 fF x (2.1 + 2 x 5.0) kohm, about 2.4 ns. A 4.53 MHz full-scale input then sees up to 35 mV of tracking error, about 9 LSB. A constant time constant would only delay the sampled sine, but this one varies tenfold with the signal level, so part of the error is distortion, and the sub-ADC, which samples the input on its own, sees up to 35 mV less than the MDAC (well inside the 125 mV of comparator redundancy). The chain at ss_cold gives 43.1 dB of SNDR against 48.3 dB to 48.8 dB at the other corners, which fits that picture. Holding the whole error to 1/8 LSB would take about 70 times the present widths, which the feedback path's junction capacitance and charge injection rule out. The widths in the cells are therefore left unchanged. Closing this needs a change to the plan, such as a bootstrapped input switch or a summing-node common mode that both halves of the gate can pass.
+Every switch is a transmission gate of nfet_01v8_lvt (l = 0.15 um) and pfet_01v8_lvt (l = 0.35 um), and `python3 -m betapipe.sizing` sweeps each gate's on-resistance from 0.45 V to 1.15 V at ss, 1.62 V, -40 C and at ff, 1.98 V, -40 C. At ss and -40 C both halves are near threshold in mid-swing, so every gate has a resistance peak near 0.85 V, about eight times its value at 0.45 V. Each group of switches is held to the rule that matters for it, at ss and -40 C:
+
+| Group | Rule | Why |
+|---|---|---|
+| flip, DAC | time constant at the peak under 1/50 of the 42 ns window | they sit in the amplification loop and add to the settling |
+| reset | time constant under 1/10 of the phase | it only has to short the outputs within ph1 |
+| input and summing, stages 2 to 6 | C1 (R_input + 2 R_summing) under 1/10 of the phase | the next stage tracks a residue that is already held |
+| input, stage 1 | C1 times the spread of its resistance over 0.55 V to 1.05 V, as error at 4.53 MHz full scale, under half an LSB | this is the part of the lag that moves with the signal, so it distorts |
+| input and summing, stage 1 | whole lag at 4.53 MHz full scale under 50 mV | the sub-ADC sees the input without the lag, and 3 sigma of comparator offset leaves 50 mV of the 125 mV redundancy |
+
+An earlier version of the script held the whole tracking error of stage 1 to an eighth of an LSB, concluded that 70 times the width would be needed and left the widths alone. Most of that error is a constant delay, which costs no SNDR. The stage-1 input gates are now 12 um and 36 um, sized from the moving part alone. The note on stage-1 sampling at ss_cold gives the runs.
