@@ -1,4 +1,4 @@
-Betapipe clockgen timing into 1 pF loads
+Betapipe clockgen timing into the chain's phase loads
 
 * supplies
 Vddd vddd 0 PWL(0 0 100n {vdd})
@@ -10,15 +10,41 @@ Rclk clksrc clk 50
 
 Xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
 
-* loads
-XCph1 ph1 vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCph1b ph1b vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCph1e ph1e vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCph1eb ph1eb vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCph2 ph2 vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCph2b ph2b vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCph2e ph2e vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCph2eb ph2eb vssd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* loads, as counted from the chain's netlist: every gate on each phase and its estimated wiring
+* Switch channels sit at the signal level, so the low-threshold gates see it on source and drain.
+Vsig vsig 0 0.8
+* ph1
+XLPH1N vssd ph1 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XLPH1NL vsig ph1 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=102.984 l=0.15 ad=29.865 as=29.865 pd=206.548 ps=206.548
+XLPH1P vddd ph1 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+CWPH1 ph1 vssd 150f
+* ph1b
+XLPH1BPL vsig ph1b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=253.968 l=0.35 ad=73.651 as=73.651 pd=508.516 ps=508.516
+CWPH1B ph1b vssd 150f
+* ph1e
+XLPH1ENL vsig ph1e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=10.86 l=0.15 ad=3.149 as=3.149 pd=22.3 ps=22.3
+CWPH1E ph1e vssd 100f
+* ph1eb
+XLPH1EBN vssd ph1eb vssd vssd sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XLPH1EBP vddd ph1eb vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XLPH1EBPL vsig ph1eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=21.72 l=0.35 ad=6.299 as=6.299 pd=44.02 ps=44.02
+CWPH1EB ph1eb vssd 100f
+* ph2
+XLPH2N vssd ph2 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XLPH2NL vsig ph2 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=70.312 l=0.15 ad=20.39 as=20.39 pd=141.204 ps=141.204
+XLPH2P vddd ph2 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+CWPH2 ph2 vssd 150f
+* ph2b
+XLPH2BPL vsig ph2b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=140.624 l=0.35 ad=40.781 as=40.781 pd=281.828 ps=281.828
+CWPH2B ph2b vssd 150f
+* ph2e
+XLPH2ENL vsig ph2e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=7.86 l=0.15 ad=2.279 as=2.279 pd=16.3 ps=16.3
+CWPH2E ph2e vssd 100f
+* ph2eb
+XLPH2EBN vssd ph2eb vssd vssd sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XLPH2EBP vddd ph2eb vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLPH2EBPL vsig ph2eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=15.72 l=0.35 ad=4.559 as=4.559 pd=32.02 ps=32.02
+CWPH2EB ph2eb vssd 100f
 
 .tran 10p 460n
 .save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) i(Vddd)

@@ -84,6 +84,13 @@ def read_subcircuits(paths):
     return subcircuits
 
 
+def read_deck(path, name):
+    """A plain deck's elements, after its title line, as one subcircuit with no ports."""
+    text = Path(path).read_text().split("\n", 1)[1]
+    elements = [line for line in logical_lines(text) if not line.startswith(".")]
+    return {name.lower(): ([], {}, elements)}
+
+
 def gate_loads(subcircuits, top, nets, skip=()):
     """Per net of top: {(model, l): total gate width, um} and capacitance to any other node, F.
 

@@ -8,17 +8,18 @@ XM3 ck ckn vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725
 XM4 ck ckn vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase 1 enable
-* The enable waits for ph2b itself, so the non-overlap includes the 1 pF edge of the
-* other phase. Four inverters at l=0.65 add about 0.9 ns at tt, which puts the gap near
-* 1.1 ns at ff_cold and 2.6 ns at ss_cold (delay ratio about 2.3 between the two).
-XM5 fb1_1 ph2b vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM6 fb1_1 ph2b vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM7 fb1_2 fb1_1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM8 fb1_2 fb1_1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM9 fb1_3 fb1_2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM10 fb1_3 fb1_2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM11 fb1 fb1_3 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM12 fb1 fb1_3 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The enable waits for ph2b itself, so the non-overlap includes the real edge of the
+* other phase. Four inverters at l=0.75 put the gap near 1.1 ns at ff_cold and 2.5 ns at
+* ss_hot into the chain's phase loads; at l=0.65 ff_cold fell to 0.97 ns once the bench
+* carried those loads in place of 1 pF.
+XM5 fb1_1 ph2b vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6 fb1_1 ph2b vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7 fb1_2 fb1_1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM8 fb1_2 fb1_1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM9 fb1_3 fb1_2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10 fb1_3 fb1_2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM11 fb1 fb1_3 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 fb1 fb1_3 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a1 low while clk low and ph2 is over
 XM13 a1 ckn vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM14 a1 fb1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -87,17 +88,18 @@ XM61 ph1b ph1b_m vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.
 XM62 ph1b ph1b_m vssd vssd sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * phase 2 enable
-* The enable waits for ph1b itself, so the non-overlap includes the 1 pF edge of the
-* other phase. Four inverters at l=0.65 add about 0.9 ns at tt, which puts the gap near
-* 1.1 ns at ff_cold and 2.6 ns at ss_cold (delay ratio about 2.3 between the two).
-XM63 fb2_1 ph1b vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM64 fb2_1 ph1b vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM65 fb2_2 fb2_1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM66 fb2_2 fb2_1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM67 fb2_3 fb2_2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM68 fb2_3 fb2_2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM69 fb2 fb2_3 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM70 fb2 fb2_3 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The enable waits for ph1b itself, so the non-overlap includes the real edge of the
+* other phase. Four inverters at l=0.75 put the gap near 1.1 ns at ff_cold and 2.5 ns at
+* ss_hot into the chain's phase loads; at l=0.65 ff_cold fell to 0.97 ns once the bench
+* carried those loads in place of 1 pF.
+XM63 fb2_1 ph1b vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM64 fb2_1 ph1b vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM65 fb2_2 fb2_1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM66 fb2_2 fb2_1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM67 fb2_3 fb2_2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM68 fb2_3 fb2_2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM69 fb2 fb2_3 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM70 fb2 fb2_3 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a2 low while clk high and ph1 is over
 XM71 a2 ck vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM72 a2 fb2 vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

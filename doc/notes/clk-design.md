@@ -2,7 +2,7 @@
 
 ## Clock generator
 
-The clock generator (cells/clockgen.sp) is a cross-coupled NAND pair on vddd. Phase 1 is enabled while clk is low and phase 2 while clk is high, and each enable also waits until the other phase's late output has fallen. The feedback is taken from ph2b and ph1b at the 1 pF outputs, so the non-overlap always includes the real edge of the other phase. Four inverters at l=0.65 um in each feedback set the gap.
+The clock generator (cells/clockgen.sp) is a cross-coupled NAND pair on vddd. Phase 1 is enabled while clk is low and phase 2 while clk is high, and each enable also waits until the other phase's late output has fallen. The feedback is taken from ph2b and ph1b at the loaded outputs, so the non-overlap always includes the real edge of the other phase. Four inverters at l=0.75 um in each feedback set the gap.
 
 Each NAND output (a1, a2) drives two paths. The early phase comes through an inverter (pe1), and the late phase through nand(a1, delayed a1) (pl1), so both rise together but the late phase falls only after eight inverters at l=0.34 um have passed the edge. Every phase and its complement come from the same node. The true side goes through an always-on transmission gate where the complement has an inverter, then both pass through the same tapered drivers (3/7.5 um, then 12/30 um). The generator has 120 transistors.
 
@@ -10,21 +10,19 @@ At clk rising, ph1e falls first, then ph1 falls, and ph2 and ph2e rise together 
 
 ## Timing bench
 
-benches/clockgen_timing.sp drives clk from a 50 ohm source with 0.5 ns edges, loads each of the eight outputs with 1 pF of cap_mim_m3_1 and ramps vddd from 0 V over 100 ns. Edges are measured at vdd/2 in the third clock period, and power is averaged over the third and fourth. The command was `signoff sim signoff/betapipe.toml clockgen_timing --corner CORNER -j 2` for each corner.
+benches/clockgen_timing.sp drives clk from a 50 ohm source with 0.5 ns edges and ramps vddd from 0 V over 100 ns. Each of the eight outputs carries the load that the chain puts on it: every gate on that phase, counted from the netlists by betapipe.netlist (the switch gates with their channels at 0.8 V, the comparator and decoder gates at the rails), and the estimated wiring of top/betapipe.sp. tests/test_clockgen_loads.py fails when the bench and the netlists disagree by more than 1%, so a resized switch shows up there first. ph1b is the heaviest line, near 1 pF with the stage-1 input gates, and ph1e the lightest, near 0.2 pF. Edges are measured at vdd/2 in the third clock period, and power is averaged over the third and fourth. The figures below come from `signoff sim signoff/betapipe.toml clockgen_timing --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| nonoverlap_min_ns | 1 at ff_cold | 1.61 | 2.59 | 2.40 | 1.11 |
-| nonoverlap_max_ns | 3 at ss_cold | 1.61 | 2.59 | 2.40 | 1.11 |
-| early_lead_min_ns | 0.5 | 0.82 | 1.27 | 1.22 | 0.57 |
-| early_lead_max_ns | 1.5 | 0.82 | 1.27 | 1.22 | 0.57 |
-| skew_max_ns | about 0.2 | 0.027 | 0.135 | 0.025 | 0.041 |
-| ph1e_fall_after_clk_ns | | 0.52 | 0.71 | 0.75 | 0.35 |
-| edge_min_ns (10 % to 90 %) | | 0.30 | 0.38 | 0.45 | 0.18 |
-| edge_max_ns (10 % to 90 %) | 0.3 to 0.5 at tt | 0.39 | 0.65 | 0.56 | 0.28 |
-| power_uw | about 300 at tt | 295 | 263 | 265 | 319 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| nonoverlap_min_ns | 1 | 1.63 | 2.45 | 2.45 | 1.12 | 1.81 |
+| nonoverlap_max_ns | 3 | 1.64 | 2.48 | 2.48 | 1.13 | 1.84 |
+| early_lead_min_ns | 0.5 | 0.85 | 1.30 | 1.25 | 0.59 | 0.88 |
+| early_lead_max_ns | 1.5 | 0.85 | 1.30 | 1.26 | 0.59 | 0.89 |
+| skew_max_ns | about 0.2 | 0.026 | 0.044 | 0.026 | 0.030 | 0.051 |
+| edge_max_ns (10 % to 90 %) | | 0.14 | 0.20 | 0.18 | 0.11 | 0.17 |
+| power_uw | | 89 | 69 | 73 | 107 | 82 |
 
-The loads alone take 8 x 1 pF x vdd^2 x 10 MHz, which is 259 uW at 1.8 V, so the generator itself uses about 36 uW at tt. The non-overlap at ff_cold and ss_cold keeps only 0.1 ns and 0.4 ns of margin, and a change to the drivers or loads needs a rerun at both.
+With the real loads the edges are faster than into 1 pF, and the non-overlap at ff_cold keeps about 0.1 ns of margin. A change to the drivers, the feedback inverters or the switch widths needs a rerun at ff_cold and at both ss corners.
 
 ## Correction logic
 
