@@ -4,6 +4,8 @@
 set cap_unit_w 4.85
 set cap_unit_l 4.85
 
+set in_n_w 12
+set in_p_w 36
 set sw_n_w 6
 set sw_p_w 12
 set sum_n_w 3
@@ -315,8 +317,17 @@ set ys0 [expr {$ra_top + 1.3}]
 set n_gate_nets {ph1 ph2 selp selz seln}
 set p_gate_nets {ph1b ph2b selpb selzb selnb}
 set channel_nets {cmo outn vbn rbn rtn rbp rtp outp vcm refp b1n fbn inn b2n refn b2p fbp inp b1p}
-set n_tallest [expr {max($sw_n_w, $rst_n_w, $cm_n_w)}]
-set p_tallest [expr {max($sw_p_w / 2.0, $rst_p_w / 2.0, $cm_p_w)}]
+# Switch fingers are at most sw_finger tall, so a wide gate grows along the row.
+set sw_finger 6.0
+proc fingers {w} { return [expr {max(1, int(ceil($w / $::sw_finger - 1e-9)))}] }
+set n_tallest 0
+set p_tallest 0
+foreach w {in_n_w sw_n_w rst_n_w cm_n_w} {
+    set n_tallest [expr {max($n_tallest, [set $w] / [fingers [set $w]])}]
+}
+foreach w {in_p_w sw_p_w rst_p_w cm_p_w} {
+    set p_tallest [expr {max($p_tallest, [set $w] / [fingers [set $w]])}]
+}
 for {set k 0} {$k < [llength $n_gate_nets]} {incr k} {
     track sw/[lindex $n_gate_nets $k] [expr {$ys0 + 0.5 + $k * $track_pitch}]
 }
@@ -333,39 +344,56 @@ for {set k 0} {$k < [llength $p_gate_nets]} {incr k} {
 set switch_top [expr {$ntap_y + 0.8 + [llength $p_gate_nets] * $track_pitch}]
 
 # One transmission gate: PMOS above the channel, NMOS below it and beside it, to the right or,
-# mirrored, to the left. Net a is on the outer columns of the PMOS, net b on the inner one.
-proc tg {name x nw pw pnf a b g gb mirrored} {
+# mirrored, to the left. Source/drain columns alternate between nets a and b, starting with a at the
+# outer edge. Returns the gate's width.
+# A wide NMOS is split into separate single-finger devices: with two fingers at l = 0.15 the
+# generator puts every other gate contact on the channel side, where the source/drain stubs run.
+proc tg {name x nw pw a b g gb mirrored} {
     global yN yP sw_n_l sw_p_l
+    set pnf [fingers $pw]
+    set nnf [fingers $nw]
+    set n_unit [expr {$sw_n_l + 0.58}]
     set p_width [expr {$pnf * ($sw_p_l + 0.29) + 0.29}]
-    set n_width [expr {$sw_n_l + 0.58}]
+    set n_width [expr {$nnf * $n_unit + ($nnf - 1) * 0.5}]
     if {$mirrored} {
         set xn $x
         set xp [expr {$x + $n_width + 0.5}]
-        set n_nets [list $b $a]
+        set p_first [expr {$pnf % 2 ? $b : $a}]
     } else {
         set xp $x
         set xn [expr {$x + $p_width + 0.5}]
-        set n_nets [list $a $b]
+        set p_first $a
     }
+    set p_second [expr {$p_first eq $a ? $b : $a}]
     set p [mos XP$name sky130_fd_pr__pfet_01v8_lvt $pw $sw_p_l $pnf up $xp $yP]
-    set n [mos XN$name sky130_fd_pr__nfet_01v8_lvt $nw $sw_n_l 1 down $xn [expr {$yN - $nw}]]
     gate_to $p 0 sw/$gb
-    gate_to $n 0 sw/$g
     for {set k 0} {$k <= $pnf} {incr k} {
-        sd_to $p $k sw/[expr {$k % 2 ? $b : $a}]
+        sd_to $p $k sw/[expr {$k % 2 ? $p_second : $p_first}]
     }
-    sd_to $n 0 sw/[lindex $n_nets 0]
-    sd_to $n 1 sw/[lindex $n_nets 1]
+    for {set j 0} {$j < $nnf} {incr j} {
+        set nets [expr {$j % 2 ? [list $b $a] : [list $a $b]}]
+        set offset [expr {$j * ($n_unit + 0.5)}]
+        if {$mirrored} {
+            set offset [expr {$n_width - $n_unit - $offset}]
+            set nets [lreverse $nets]
+        }
+        set n [mos XN$name$j sky130_fd_pr__nfet_01v8_lvt [expr {double($nw) / $nnf}] $sw_n_l 1 down \
+            [expr {$xn + $offset}] [expr {$yN - double($nw) / $nnf}]]
+        gate_to $n 0 sw/$g
+        sd_to $n 0 sw/[lindex $nets 0]
+        sd_to $n 1 sw/[lindex $nets 1]
+    }
+    return [expr {$p_width + 0.5 + $n_width}]
 }
 
 # Switches, left to right, mirrored about the output reset and about the middle of the CMFB.
 # The summing-node switches are in the amplifier rows.
-set tg_pitch 3.4
+set tg_gap 0.6
 set xs0 8.0
 set switches {
-    I1P sw   b1p  inp  ph1  ph1b  0
+    I1P in   b1p  inp  ph1  ph1b  0
     F1P sw   b1p  fbp  ph2  ph2b  0
-    I2P sw   b2p  inp  ph1  ph1b  0
+    I2P in   b2p  inp  ph1  ph1b  0
     DPP sw   b2p  refp selp selpb 0
     DZP sw   b2p  vcm  selz selzb 0
     DNP sw   b2p  refn seln selnb 0
@@ -373,9 +401,9 @@ set switches {
     DNN sw   b2n  refp seln selnb 1
     DZN sw   b2n  vcm  selz selzb 1
     DPN sw   b2n  refn selp selpb 1
-    I2N sw   b2n  inn  ph1  ph1b  1
+    I2N in   b2n  inn  ph1  ph1b  1
     F1N sw   b1n  fbn  ph2  ph2b  1
-    I1N sw   b1n  inn  ph1  ph1b  1
+    I1N in   b1n  inn  ph1  ph1b  1
     1   cm   rtp  vcm  ph1  ph1b  0
     3   cm   rbp  vbn  ph1  ph1b  0
     5   cm   rtp  outp ph2  ph2b  0
@@ -386,15 +414,13 @@ set switches {
     2   cm   rtn  vcm  ph1  ph1b  1
 }
 set x $xs0
+set tg_at [dict create]
 foreach {name kind a b g gb mirrored} $switches {
-    switch $kind {
-        sw  { tg $name $x $sw_n_w $sw_p_w 2 $a $b $g $gb $mirrored }
-        rst { tg $name $x $rst_n_w $rst_p_w 2 $a $b $g $gb $mirrored }
-        cm  { tg $name $x $cm_n_w $cm_p_w 1 $a $b $g $gb $mirrored }
-    }
-    set x [expr {$x + $tg_pitch}]
+    set width [tg $name $x [set ${kind}_n_w] [set ${kind}_p_w] $a $b $g $gb $mirrored]
+    dict set tg_at $name [list $x $width]
+    set x [expr {$x + $width + $tg_gap}]
 }
-set switch_right [expr {$x - $tg_pitch + 3.2}]
+set switch_right [expr {$x - $tg_gap}]
 
 # Switch block taps and well
 tapstrip psc $ptap_y $xs0 $switch_right $vssa_spine
@@ -410,8 +436,8 @@ foreach net [concat $n_gate_nets $p_gate_nets {inp inn fbp fbn refp refn vcm}] {
 # A and B are C1 and C2 of the positive side, C and D those of the negative side.
 set cap_gap 3.0
 set cap_pitch [expr {$cap_unit_w + $cap_gap}]
-set reset_index [expr {[lsearch -exact [lmap {name kind a b g gb m} $switches {set name}] RS]}]
-set switch_axis [expr {$xs0 + $reset_index * $tg_pitch + (2 * $sw_p_l + $sw_n_l + 1.65) / 2.0}]
+lassign [dict get $tg_at RS] reset_x reset_width
+set switch_axis [expr {$reset_x + $reset_width / 2.0}]
 set xa0 [expr {$switch_axis - 2.5 * $cap_pitch - $cap_unit_w / 2.0}]
 set ya5 [expr {$switch_top + 4.5}]
 proc unit_x {c} { global xa0 cap_pitch; return [expr {$xa0 + $c * $cap_pitch}] }
@@ -515,8 +541,7 @@ vwire m4 $sumn_right [expr {$sumn_join + $sum_w / 2}] $sum_exit $sum_w
 
 # Below the array sumn steps into the gap before the negative flip switch, where the nearest
 # plates are b2n and fbn: over the flip switch itself it would add to C1 alone.
-set flip_index [lsearch -exact [lmap {name kind a b g gb m} $switches {set name}] F1N]
-set sumn_x [expr {$xs0 + $flip_index * $tg_pitch - ($tg_pitch - (2 * $sw_p_l + $sw_n_l + 1.65)) / 2.0}]
+set sumn_x [expr {[lindex [dict get $tg_at F1N] 0] - $tg_gap / 2.0}]
 hwire m4 $sum_exit [expr {min($sumn_x, $sumn_right) - $sum_w / 2}] [expr {max($sumn_x, $sumn_right) + $sum_w / 2}] $sum_w
 vwire m4 $sumn_left [expr {$sumn_join + $sum_w / 2}] [expr {[unit_y 4] + $cap_unit_l / 2.0 - 0.5}] $sum_w
 hwire m4 $sumn_join $sumn_left $sumn_right $sum_w
