@@ -38,22 +38,22 @@ A MIM top plate is contacted through a small patch of via3 (a band across each a
 
 ## Results
 
-DRC is clean in the kit's KLayout deck and in Magic's full rules (`signoff run signoff/mdac1.toml --only drc`), and the extraction gives 897 fF of wiring capacitance in all. LVS matches every device but the nulling resistors, whose width the netlist does not have yet (see below). The layout fault in tests/faults/c2_unit_on_c1.patch, one C2 unit typed as C1, is caught by LVS.
+DRC is clean in the kit's KLayout deck and in Magic's full rules (`signoff run signoff/mdac1.toml --only drc`), and the extraction gives 949 fF of wiring capacitance in all. LVS matches every device but the nulling resistors, whose width the netlist does not have yet (see below). The layout fault in tests/faults/c2_unit_on_c1.patch, one C2 unit typed as C1, is caught by LVS.
 
 The table compares the extracted stage with its schematic in the loop bench and in the ratio bench of the drawn array (layout/mdac1_ratio.sp), from `signoff sim signoff/mdac1.toml mdac1_loop mdac1_ratio --corner C` for each corner C, and with `--schematic` at tt. The loop bench runs the bias block as a schematic, so it holds no row in the configuration. The ratio bench drives the two copies of the stage differentially with the amplifier off, and beta is the summing-node swing per volt at fb.
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_cold |
 |---|---|---|---|---|
-| main loop DC gain, dB | 68.0 | 67.6 | 71.0 | 69.4 |
-| main loop phase margin, deg | 73.6 | 67.7 | 70.9 | 67.9 |
-| main loop unity-gain frequency, MHz | 66.8 | 59.5 | 63.0 | 81.5 |
-| CMFB loop phase margin, deg | 114.4 | 115.1 | 108.2 | 113.2 |
-| first-stage CM loop phase margin, deg | 80.9 | 78.6 | 80.0 | 76.2 |
-| stage-1 power, uW | 614 | 606 | 536 | 795 |
-| beta, positive / negative side | 0.427 / 0.427 | 0.405 / 0.396 | 0.414 / 0.405 | 0.388 / 0.378 |
-| C2/C1 against 1, worse side, % | 0.000 | 0.128 | 0.110 | 0.150 |
+| main loop DC gain, dB | 68.1 | 67.6 | 71.0 | 69.4 |
+| main loop phase margin, deg | 74.0 | 68.3 | 71.1 | 68.5 |
+| main loop unity-gain frequency, MHz | 66.2 | 58.6 | 61.3 | 80.1 |
+| CMFB loop phase margin, deg | 113.6 | 114.0 | 105.7 | 111.9 |
+| first-stage CM loop phase margin, deg | 79.2 | 76.9 | 77.2 | 74.1 |
+| stage-1 power, uW | 604 | 595 | 521 | 779 |
+| beta, positive / negative side | 0.427 / 0.427 | 0.403 / 0.393 | 0.411 / 0.402 | 0.385 / 0.374 |
+| C2/C1 against 1, worse side, % | 0.000 | 0.074 | 0.063 | 0.086 |
 
-In the extracted netlist of the tt run the summing nodes carry 32 fF (sump) and 44 fF (sumn) of wiring, the outputs 63 fF and 59 fF, and x1 and x2 41 fF each. The summing-node wiring lowers beta by 5 % and 7 %, and with it the unit-gain frequency by 11 %. The residue settling row, at 1.87 mV of its 2 mV on the schematic in the CI sign-off run that the README records, must therefore be checked again with the extracted stage. sumn carries 12 fF more than sump because it needs the join above the ring and a second trunk. Its extra capacitance is mostly to the substrate, so it lowers that side's beta without moving C2/C1.
+In the extracted netlist of the tt run the summing nodes carry 35 fF (sump) and 48 fF (sumn) of wiring, the outputs 63 fF and 60 fF, and x1 and x2 41 fF each. The summing-node wiring lowers beta by 6 % and 8 %, and with it the unity-gain frequency by 11 %. The residue settling row, at 1.87 mV of its 2 mV on the schematic in the CI sign-off run that the README records, must therefore be checked again with the extracted stage. sumn carries 13 fF more than sump because it needs the join above the ring and a second trunk. Its extra capacitance is mostly to the substrate, so it lowers that side's beta without moving C2/C1.
 
 ## Failures met on the way
 
@@ -63,4 +63,5 @@ In the extracted netlist of the tt run the summing nodes carry 32 fF (sump) and 
 - **Stubs from facing rows.** P1 and P2 stubs that both landed on the one vdda track came 0.055 um apart and broke met1 spacing. Each row now has its own half of the channel.
 - **Top plates under met4.** With met4 over the whole of every top plate, the extraction put 15.4 fF between outp and z1 (the Miller capacitor's own plates) and about 11 fF between each summing node and each of its two bottom-plate nets. The contact patches brought sump from 50 fF to 36 fF and sumn from 65 fF to 49 fF. The output tracks were also reordered so that outp and outn no longer run side by side, which took their coupling from 18.8 fF to 5.6 fF.
 - **Bottom-plate wiring beside a summing line.** In the first switch channel sumn ran next to b1n for 37 um, which added 2.5 fF to C1 of the negative side alone, so C2/C1 was 1.0 % low there. The summing tracks were put between quiet nets and the negative half of the switch row was mirrored. The ratio bench then showed that a common-mode drive hides coupling between the sides, so it now drives differentially, and that showed 0.25 % on the positive side from sump's trunk facing b2n but not b1n. Reordering the column tracks and moving the summing switches beside the input pair gave the figures above.
+- **Two-finger NMOS at l = 0.15.** When the input gates were widened to 12 um and 36 um, their NMOS drawn with two fingers broke met1 spacing in the channel. Below l = 0.26 the generator puts every other gate contact on the far side of the device, here among the source/drain stubs. A wide switch NMOS is now a row of single-finger devices, and every switch takes as many fingers as keep each one at most 6 um tall.
 - **Nulling resistors.** cells/ota.sp gives XRZ1 and XRZ2 w = 1 um, which res_high_po is not drawn at. They are drawn at w = 1.41 um and l = 6.5 um, which keeps their resistance, and LVS reports the difference until the netlist takes a kit width. The extracted figures above use the drawn resistors.
