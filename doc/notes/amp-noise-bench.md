@@ -16,4 +16,4 @@ In the static deck the closure resistors are made noiseless (noisy=0), because t
 | poly_noise_ratio | poly resistor noise over 4kTR |
 | op_error_mv | largest distance of the .op from the transient |
 
-At 85 C the bench gives 0.384 mV at tt, 0.363 mV at ss_cold and ss_hot, and 0.412 mV at ff_cold, against 0.6 mV. Stage 1 alone is 301 uV at tt and 322 uV at ff_cold, where the low MIM corner shrinks C1 and C2 to 343 fF per side. One corner takes about 35 s.
+At 85 C the bench gives 0.384 mV at tt, 0.363 mV at ss_cold and ss_hot, and 0.412 mV at ff_cold, against 0.6 mV. Stage 1 alone is 301 uV at tt and 322 uV at ff_cold, where the low MIM corner shrinks C1 and C2 to 343 fF per side. One corner takes about 35 s. After the changes in Load cascode headroom and the cascode bias replicas, ss_hot gives 0.417 mV, with stage 1 alone at 330 uV.
