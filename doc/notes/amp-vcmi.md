@@ -29,3 +29,5 @@ Levels come from the operating point of the mdac1_loop static deck, with each de
 | ss_lowrc_hot | | 0.886 | 104 | 368 |
 | ff_highrc_cold | | 0.795 | 86 | 226 |
 | ff_highrc_hot | | 0.849 | 121 | 319 |
+
+With the present design `signoff sim signoff/betapipe.toml chain --corner ss_cold` gives 48.28 dB of SNDR, against 43.1 dB in the sign-off run, and the chain at tt gives 47.59 dB. The switch widths in the MDACs were not changed for this.
