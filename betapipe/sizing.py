@@ -181,7 +181,9 @@ MIM_MIN_SIDE = 2.0
 def mim_units(k, ko):
     """Every scaled MIM of a stage as (name, w, l), um, with the netlists' arithmetic."""
     return [("mdac C1/C2 unit", 3.0, (50 * k - 1.14) / 6.38),
-            ("sccmfb Cs/Cr", 2.0, (50 * ko - 0.76) / 4.38),
+            ("sccmfb Cs", 2.0, (40 * ko - 0.76) / 4.38),
+            ("sccmfb Cr", 2.0, (80 * ko - 0.76) / 4.38),
+            ("ota CA (CMFB sense)", 4.0, 9 * k),
             ("ota Cc", 13.05, 350 * k / 2 / 13.2 - 0.15)]
 
 
@@ -550,7 +552,7 @@ def print_stages(scales, kos, op_typical, vdd):
         point = op_typical[str(number)]
         power = point["supply"] * vdd * 1e6
         total += power
-        print(f"{number:5d}  {k:.3f}  {ko:.3f}  {C1_FF * k:5.0f}  {CC_FF * k:5.0f}  {20 * k:6.2f}  {60 * ko:5.1f}  "
+        print(f"{number:5d}  {k:.3f}  {ko:.3f}  {C1_FF * k:5.0f}  {CC_FF * k:5.0f}  {20 * k:6.2f}  {33 * ko:5.1f}  "
               f"{stage_load_ff(number, scales):7.1f}  {point['tail'] * 1e6:7.1f}  "
               f"{point['output'] * 1e6:6.1f}  {point['supply'] * 1e6:9.1f}  {power:8.1f}")
     print(f"OTA and CMFB power at tt, 1.8 V, 27 C from the settled transient: stage 1 "

@@ -17,32 +17,33 @@ set sw_p_l 0.35
 set cm_n_w 0.42
 set cm_p_w 0.84
 
-set tail_w 32
-set tail_l 4
+set tail_w 18
+set tail_l 2
 set in_w 20
 set in_l 0.5
 set ncasc_w 20
 set ncasc_l 0.5
-set load_w 10
-set load_l 0.5
-set pcasc_w 10
+set load_w 16
+set load_l 1
+set pcasc_w 80
 set pcasc_l 0.5
-set out_p_w 60
+set out_p_w 33
 set out_p_l 0.5
 set out_n_w 40
 set out_n_l 1
 
 set ra_w 0.35
-set ra_l 500
+set ra_l 1000
 set ra_segment_l 50
 set ca_w 4
-set ca_l 4
-set rz_w 1.41
-set rz_l 6.5
+set ca_l 9
+set rz_w 0.69
+set rz_l 10
 set cc_w 13.05
 set cc_l 13.11
 set cs_w 2
-set cs_l 11.24
+set cs_l 8.96
+set cr_l 18.09
 
 # Track pitch of every channel
 set track_pitch 0.7
@@ -728,11 +729,10 @@ proc plate_drop {x ycap key} {
 }
 set x_passive [expr {$ota_right + 5.3}]
 set cm_top [expr {[dict get $tracks pg2/x1] - 2.2}]
-set cm_bottom [expr {$cm_top - $cs_l}]
 set cm_pitch [expr {$cs_w + 3.0}]
-foreach {slot upper lower} {0 outp cmo 1 outn cmo 2 rtp rbp 3 rtn rbn} {
+foreach {slot upper lower length} [list 0 outp cmo $cs_l 1 outn cmo $cs_l 2 rtp rbp $cr_l 3 rtn rbn $cr_l] {
     set x [expr {$x_passive + $slot * $cm_pitch}]
-    mim $x $cm_bottom $cs_w $cs_l [expr {$x + $cs_w / 2.0}]
+    mim $x [expr {$cm_top - $length}] $cs_w $length [expr {$x + $cs_w / 2.0}]
     top_drop [expr {$x + $cs_w / 2.0}] $cm_top sw/$upper
     plate_drop [expr {$x - 0.7}] $cm_top sw/$lower
 }
