@@ -38,7 +38,9 @@ vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_s clk 50
 
 * input between +0.49 V and -0.49 V differential, stepping at the start of each sampling phase
-* The fifth and sixth samples give full-scale residues of opposite sign.
+* The samples read are the first two whose amplification ends after 3.5 clock periods, at about
+* 400 ns and 500 ns, and give full-scale residues of opposite sign. They are found by time, not by
+* counting edges: during the supply ramp the clock generator can give an extra edge or none.
 vinp inp_s 0 PULSE(0.555 1.045 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
 rinp inp_s vinp 50
 vinn inn_s 0 PULSE(1.045 0.555 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
@@ -49,8 +51,8 @@ rinn inn_s vinn 50
 .control
 tran 0.2n 660n
 let residue = v(r1p) - v(r1n)
-meas tran t_second when v(ph2e)=v(ph2eb) fall=6
-meas tran t_first when v(ph2e)=v(ph2eb) fall=5
+meas tran t_second when v(ph2e)=v(ph2eb) fall=2 td=350n
+meas tran t_first when v(ph2e)=v(ph2eb) fall=1 td=350n
 meas tran fast_second find residue at=t_second
 meas tran fast_first find residue at=t_first
 set fast_second_v = $&fast_second
@@ -61,8 +63,8 @@ alterparam tclk=1u
 reset
 tran 0.2n 6.6u
 let residue = v(r1p) - v(r1n)
-meas tran t_second when v(ph2e)=v(ph2eb) fall=6
-meas tran t_first when v(ph2e)=v(ph2eb) fall=5
+meas tran t_second when v(ph2e)=v(ph2eb) fall=2 td=3.5u
+meas tran t_first when v(ph2e)=v(ph2eb) fall=1 td=3.5u
 meas tran slow_second find residue at=t_second
 meas tran slow_first find residue at=t_first
 

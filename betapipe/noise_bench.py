@@ -125,8 +125,10 @@ def _subckt(text, cell):
 def sampling_caps(text, cell):
     """MIM instances from each summing node of cell to the rest, as (name, bottom, parameters).
 
-    Those are C1 and C2 of one side, which sample the input together. Returns the cell's header
-    parameters and a dict from summing node to its instances.
+    Those are C1 and C2 of one side, which sample the input together. Plain capacitors on a
+    summing node are the wiring of an extracted cell, as (name, other node, value). Returns the
+    cell's header parameters, a dict from summing node to its MIM instances and one from summing
+    node to its wiring capacitors.
     """
     definitions = _subckt(text, cell)
     if not definitions:
@@ -135,6 +137,7 @@ def sampling_caps(text, cell):
     readings = []
     for params, body in definitions:
         sides = {side: [] for side in SIDES}
+        wiring = {side: [] for side in SIDES}
         for line in body:
             match = re.match(rf"(?i)^(x\S*)\s+(\S+)\s+(\S+)\s+{CAP_MODEL}\b(.*)$", line)
             if match:
@@ -144,12 +147,20 @@ def sampling_caps(text, cell):
                         sides[side].append((name, bottom, rest.strip()))
                     elif bottom.lower() == side and top.lower() != side:
                         sides[side].append((name, top, rest.strip()))
-            elif re.match(r"(?i)^c\S*\s", line) and any(side in line.lower().split()[1:3] for side in SIDES):
-                raise NoiseBenchError(f"{cell} has a capacitor on a summing node that is not a kit MIM: {line}")
+            elif re.match(r"(?i)^c\S*\s", line):
+                words = line.split()
+                if len(words) != 4:
+                    raise NoiseBenchError(f"{cell} has a capacitor that is not 'name node node value': {line}")
+                name, one, two, value = words
+                for side in SIDES:
+                    if one.lower() == side and two.lower() != side:
+                        wiring[side].append((name, two, value))
+                    elif two.lower() == side and one.lower() != side:
+                        wiring[side].append((name, one, value))
         for side, caps in sides.items():
             if not caps:
                 raise NoiseBenchError(f"{cell} has no {CAP_MODEL} on {side}")
-        readings.append((params, sides))
+        readings.append((params, sides, wiring))
     if any(reading != readings[0] for reading in readings[1:]):
         raise NoiseBenchError(f"the netlist holds differing definitions of {cell}")
     return readings[0]
@@ -161,9 +172,9 @@ def capacitance_lines(text, cells):
     cells maps a stage tag to (cell, {parameter: value}). Each side is copied into a subcircuit
     of its own with the cell's parameters, so ngspice evaluates the sizes exactly as in the cell.
     """
-    lines = ["* sampling capacitors copied from the cells"]
+    lines = ["* sampling capacitors copied from the cells, and the wiring on their summing nodes"]
     for tag, (cell, values) in cells.items():
-        params, sides = sampling_caps(text, cell)
+        params, sides, wiring = sampling_caps(text, cell)
         defaults = dict(word.split("=", 1) for word in params.split())
         defaults.update({name: f"{value:.6g}" for name, value in values.items()})
         header = " ".join(f"{name}={value}" for name, value in defaults.items())
@@ -174,6 +185,13 @@ def capacitance_lines(text, cells):
                 lines.append(f"{instance} top 0 {CAP_MODEL} {rest}")
             lines += [".ends", f"X{name.upper()} c{tag}{side[-1]} {name}",
                       f"V{name.upper()} c{tag}{side[-1]} 0 DC 0 AC 1"]
+            # a schematic has no wiring here, and a zero capacitor reads as none
+            name = f"cwire{tag}{side[-1]}"
+            lines.append(f".subckt {name} top {header}".rstrip())
+            for instance, _, value in wiring[side] or [(f"C{name}", "0", "0")]:
+                lines.append(f"{instance} top 0 {value}")
+            lines += [".ends", f"X{name.upper()} w{tag}{side[-1]} {name}",
+                      f"V{name.upper()} w{tag}{side[-1]} 0 DC 0 AC 1"]
     return lines
 
 
@@ -181,13 +199,14 @@ def capacitance_control(cells):
     lines = [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}"]
     for tag in cells:
         for side in SIDES:
-            name = f"csense{tag}{side[-1]}"
-            lines += [f"let {name} = -imag(i(V{name.upper()}))/(2*pi*{CAP_FREQUENCY:g})", f"print {name}"]
+            for kind in ("csense", "cwire"):
+                name = f"{kind}{tag}{side[-1]}"
+                lines += [f"let {name} = -imag(i(V{name.upper()}))/(2*pi*{CAP_FREQUENCY:g})", f"print {name}"]
     return "\n".join(lines)
 
 
 def read_capacitance(values, cells):
-    """Capacitance per side of every stage, F, from the printed values; the sides must agree."""
+    """Sampling capacitance per side of every stage, F, from the printed values; the sides must agree."""
     result = {}
     for tag in cells:
         sides = []
@@ -200,6 +219,29 @@ def read_capacitance(values, cells):
             raise NoiseBenchError(f"stage {tag} sides differ: {sides[0]:.4g} F and {sides[1]:.4g} F")
         result[tag] = sum(sides) / 2
     return result
+
+
+def read_wiring(values, cells):
+    """Wiring capacitance on the summing nodes of every stage, F, the larger side."""
+    result = {}
+    for tag in cells:
+        sides = []
+        for side in SIDES:
+            value = values.get(f"cwire{tag}{side[-1]}")
+            if value is None or not math.isfinite(value) or value < -1e-18:
+                raise NoiseBenchError(f"stage {tag} {side} wiring capacitance was not measured")
+            sides.append(value if value > 0 else 0.0)
+        result[tag] = max(sides)
+    return result
+
+
+def sampled_variance(sampling, wiring, temp_c):
+    """Input-referred sampled variance, V^2, differential.
+
+    The summing switch leaves kT (Cs + Cp) of charge on each summing node, and the amplification
+    phase moves it all onto C2, so at the input it reads kT (Cs + Cp) / Cs^2 per side.
+    """
+    return ktc_differential(sampling, temp_c) * (1 + wiring / sampling)
 
 
 # the bench
@@ -259,6 +301,7 @@ def run(folder, header, netlist, vdd, temp_c):
     figures["op_error_mv"] = 1000 * max(errors)
 
     capacitance = read_capacitance(values, cells)
+    wiring = read_wiring(values, cells)
     per_stage = []
     for t in tags:
         freq, density = read_spectrum(folder / f"noise_s{t}.txt")
@@ -266,9 +309,10 @@ def run(folder, header, netlist, vdd, temp_c):
         if density[-1] > ROLLOFF_LIMIT * density.max():
             raise NoiseBenchError(f"stage {t} output noise has not rolled off by {freq[-1]:.3g} Hz")
         share = top_decade_share(freq, density)
-        sampled = ktc_differential(capacitance[t], temp_c)
+        sampled = sampled_variance(capacitance[t], wiring[t], temp_c)
         per_stage.append((sampled, amplified))
         figures[f"s{t}_cap_ff"] = capacitance[t] * 1e15
+        figures[f"s{t}_sum_wiring_ff"] = wiring[t] * 1e15
         figures[f"s{t}_sampled_uv"] = math.sqrt(sampled) * 1e6
         figures[f"s{t}_amplified_uv"] = math.sqrt(amplified) * 1e6
         figures[f"s{t}_top_decade_pct"] = 100 * share

@@ -547,6 +547,21 @@ hwire m4 $sum_exit [expr {min($sumn_x, $sumn_right) - $sum_w / 2}] [expr {max($s
 vwire m4 $sumn_left [expr {$sumn_join + $sum_w / 2}] [expr {[unit_y 4] + $cap_unit_l / 2.0 - 0.5}] $sum_w
 hwire m4 $sumn_join $sumn_left $sumn_right $sum_w
 
+# Summing-node balance. sumn runs beside the grounded dummy ring for two gaps and across its top, and
+# so carries about 9 fF more wiring than sump, which turns the output common mode's start-up into a
+# differential residue. sump takes it back from a met5 plate over the top row of dummies, centred on
+# its strap and joined to it by via4 in the centre gap. The plate's width is set from the extraction.
+set balance_w 17.0
+proc via4_at {x y} {
+    rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+vwire m4 $sump_x [expr {[unit_y 1] + $cap_unit_l / 2.0}] [expr {[unit_y 0] + $cap_unit_l / 2.0}] $sum_w
+via4_at $sump_x [expr {[unit_y 0] + $cap_unit_l / 2.0}]
+rect m5 [expr {$sump_x - $balance_w / 2.0}] [expr {[unit_y 0] - 0.2}] \
+    [expr {$sump_x + $balance_w / 2.0}] [expr {[unit_y 0] + $cap_unit_l + 0.2}]
+
 
 # Amplifier rows, bottom to top: N2 (output sinks and tail), N1 (input pair, cascodes),
 # P1 (loads, cascodes), P2 (output sources). Each row is 1-D common centroid with a dummy at each end.

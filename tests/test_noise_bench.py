@@ -6,7 +6,8 @@ import pytest
 from betapipe import loops
 from betapipe.noise import BOLTZMANN
 from betapipe.noise_bench import (NoiseBenchError, capacitance_control, capacitance_lines, integrate_density,
-                                  read_capacitance, read_spectrum, sampling_caps)
+                                  read_capacitance, read_spectrum, read_wiring, sampled_variance, sampling_caps)
+from betapipe.noise import ktc_differential
 
 KT = BOLTZMANN * 300.15
 
@@ -56,11 +57,27 @@ def test_ngspice_rc_noise_is_kt_over_c(tmp_path):
 
 
 def test_sampling_caps_are_those_on_the_summing_nodes():
-    params, sides = sampling_caps(CELL, "mdac")
+    params, sides, wiring = sampling_caps(CELL, "mdac")
     assert params == "k=1 ko=1"
     assert [name for name, _, _ in sides["sump"]] == ["XC1P", "XC2P"]
     assert [name for name, _, _ in sides["sumn"]] == ["XC1N", "XC2N"]
     assert sides["sump"][1] == ("XC2P", "b2p", "w=3 l={10*k}")
+    assert wiring == {"sump": [], "sumn": []}
+
+
+def test_plain_capacitors_on_a_summing_node_are_its_wiring():
+    text = CELL.replace("* not sampling caps", "C1 sump 0 10f\nC2 b1n sumn 4.5e-15\nC3 outp 0 3f")
+    _, _, wiring = sampling_caps(text, "mdac")
+    assert wiring == {"sump": [("C1", "0", "10f")], "sumn": [("C2", "b1n", "4.5e-15")]}
+
+
+def test_wiring_adds_its_share_to_the_sampled_noise():
+    # kT (Cs + Cp) / Cs^2: 400 fF sampling with 40 fF of wiring reads 10 % more variance
+    assert sampled_variance(400e-15, 40e-15, 27) == pytest.approx(1.1 * ktc_differential(400e-15, 27), rel=1e-12)
+    assert read_wiring({"cwire1p": 3e-14, "cwire1n": 4e-14}, {"1": ("mdac1", {})})["1"] == pytest.approx(4e-14)
+    assert read_wiring({"cwire1p": 0.0, "cwire1n": 0.0}, {"1": ("mdac1", {})})["1"] == 0.0
+    with pytest.raises(NoiseBenchError, match="wiring capacitance was not measured"):
+        read_wiring({"cwire1p": 3e-14}, {"1": ("mdac1", {})})
 
 
 def test_ngspice_reads_the_cell_capacitance_at_its_k(tmp_path):
@@ -71,7 +88,22 @@ def test_ngspice_reads_the_cell_capacitance_at_its_k(tmp_path):
     deck = "\n".join(["capacitance", ".include cells.sp"] + capacitance_lines(CELL, cells)
                      + [".control", "set noaskquit", capacitance_control(cells), ".endc", ".end", ""])
     log = loops.run_ngspice(deck, tmp_path, "caps")
-    assert read_capacitance(loops.printed(log), cells)["2"] == pytest.approx(60e-15, rel=1e-6)
+    values = loops.printed(log)
+    assert read_capacitance(values, cells)["2"] == pytest.approx(60e-15, rel=1e-6)
+    assert read_wiring(values, cells)["2"] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_ngspice_reads_the_wiring_on_each_summing_node(tmp_path):
+    spiceinit(tmp_path)
+    text = CELL.replace("* not sampling caps", "Cw1 sump 0 10f\nCw2 b1n sumn 4e-15\nCw3 sumn 0 8e-15")
+    (tmp_path / "cells.sp").write_text(text)
+    cells = {"1": ("mdac", {"k": 1, "ko": 1})}
+    deck = "\n".join(["capacitance", ".include cells.sp"] + capacitance_lines(text, cells)
+                     + [".control", "set noaskquit", capacitance_control(cells), ".endc", ".end", ""])
+    values = loops.printed(loops.run_ngspice(deck, tmp_path, "wires"))
+    assert values["cwire1p"] == pytest.approx(10e-15, rel=1e-6)
+    assert values["cwire1n"] == pytest.approx(12e-15, rel=1e-6)
+    assert read_wiring(values, cells)["1"] == pytest.approx(12e-15, rel=1e-6)
 
 
 @pytest.mark.parametrize("text, fault", [
@@ -80,7 +112,7 @@ def test_ngspice_reads_the_cell_capacitance_at_its_k(tmp_path):
     (CELL.replace(".ends mdac", ""), "no .ends"),
     (CELL + "\n.subckt mdac inp inn sump sumn k=1\nXC sump b sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n"
      "XD sumn b sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n.ends\n", "differing definitions"),
-    (CELL.replace("* not sampling caps", "CX sump 0 10f"), "not a kit MIM"),
+    (CELL.replace("* not sampling caps", "CX sump 0"), "not 'name node node value'"),
 ])
 def test_garbled_netlists_fail(text, fault):
     with pytest.raises(NoiseBenchError, match=fault):

@@ -7,14 +7,17 @@ xmdac inp inn outp outn outp outn cm cm c1 c1 sump sumn vcmi refp refn vcm
 + selp selpb selz selzb seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vdda vssa mdac1
 xsubadc inp inn thh thl ph1eb ph2 selp selpb selz selzb seln selnb b1 b0 vddd vssd subadc
 
-* estimated wiring, subadc
-cwsp selp vssa 15f
-cwspb selpb vssa 15f
-cwsz selz vssa 15f
-cwszb selzb vssa 15f
-cwsn seln vssa 15f
-cwsnb selnb vssa 15f
-* estimated wiring, mdac outputs to the next stage
+* estimated wiring, the select lines from the sub-ADC to the drawn core
+* The 15 fF of the other stages counts the DAC switches' gate tracks too; in stage 1 those are
+* in the core's extraction (6 to 8 fF each), so only the route between the blocks is left here.
+cwsp selp vssa 8f
+cwspb selpb vssa 8f
+cwsz selz vssa 8f
+cwszb selzb vssa 8f
+cwsn seln vssa 8f
+cwsnb selnb vssa 8f
+* estimated wiring, the route from the core's outputs to stage 2
+* The core's own output wiring, with the Miller capacitors' bottom plates, is in its extraction.
 cwop outp vssa 30f
 cwon outn vssa 30f
 .ends stage1
