@@ -109,3 +109,116 @@ was eased.
      - cmfb_pm_deg is the lower margin of the switched-capacitor and first-stage common-mode loops,
        and the c1 break is always present.
      - cmfb_pm and stages_cmfb_pm at every corner.
+
+Review of the first cut
+-----------------------
+
+The landed first cut (every block as transistors on the schematic) was read as at a design review:
+every file in cells/ and top/, the chain, step, offset and clock benches, the loop, noise, sizing
+and chain scripts and the sign-off configuration, with runs at crossings that the benches did not
+use. Each case below held for that cut, and the circuit now carries its fix. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - RV1
+     - At ff, 1.62 V, 85 C the stage-1 loop read 56.6 dB of DC gain and stages 4 to 6 50.7 dB. vbpc
+       sat a fixed drop below vdda through a poly resistor, so the load cascode had 0.14 V across it
+       against 0.25 V of saturation voltage.
+     - serious
+     - Every cascode bias comes from a replica of the devices that it biases, with no resistor
+       (bias block), and the loads and cascodes were resized for headroom at fast and hot corners
+       (doc/notes/amp-load-headroom.md). The locked limits hold that crossing as the corner ff_hot.
+     - opamp_gain, stages_pm and every other row at ff_hot. doc/crossings.md at ff with res and
+       cap high, 1.62 V and 85 C.
+   * - RV2
+     - Settling had 6 % of margin on the schematic (1.87 mV of 2 mV at ss_hot), and the summing
+       nodes sat on the bottom plate of every unit, which would add about 9 fF each once drawn.
+     - serious
+     - Summing nodes on the top plate (the first terminal of cap_mim_m3_1) in mdac1 and mdac. The
+       amplifier's bias and CMFB start-up were made faster (doc/notes/amp-step-start-up.md). In the
+       drawn stage the two summing nodes carry equal wiring (doc/notes/lay-sum-balance.md).
+     - residue_settling at every corner on the extracted stage 1; opamp_pm and stages_pm.
+   * - RV3
+     - The model-agreement row could pass or fail by quantization luck on a 64-sample record.
+     - serious
+     - The model converts the chain's own sampled input at the instants at which stage 1 sampled.
+     - model_agreement at tt, with the model; not built yet and listed on signoff/pending.
+   * - RV4
+     - Alpha and k_min were constants that nothing derived from the stage-1 noise budget.
+     - serious
+     - The sizing script solves for alpha from the stage-1 noise at 85 C and the rest of the
+       0.6 mV, and sets k_min where two comparators and wiring reach a third of C1 + C2. Noise
+       sets no lower bound, so alpha is the specification's 0.5 and k_min is 0.405
+       (doc/notes/sw-alpha.md). top/betapipe.sp and the loop and noise benches take its k and ko.
+     - ``make sizing`` prints the derivation and checks the netlists against it; input_noise and
+       power.
+   * - RV5
+     - The chain lost 5.8 dB at ss_cold: vcmi, from a replica with a long poly resistor, was still
+       rising during the first samples, and the input gates' resistance moved with the signal.
+     - moderate
+     - vcmi from a pair replica over a triode tail replica, and input gates of 12 um and 36 um sized
+       from the part of the time constant that moves with the signal
+       (doc/notes/sw-sampling-ss-cold.md).
+     - sndr at ss_cold; the sizing script's tracking figure, which fails above half an LSB.
+   * - RV6
+     - Comments and the sizing script's currents disagreed with the operating point.
+     - minor
+     - The sizing script reads the currents of every stage from a settled transient, and the
+       comments say what it shows.
+     - ``make sizing``; power at tt.
+   * - RV7
+     - The nulling resistors were at w = 1 um, which the kit's res_high_po is not drawn at.
+     - minor, blocked the layout
+     - Every resistor of mdac1 and its amplifier at 0.35 um or 0.69 um.
+     - lvs on the drawn stage 1 in signoff/mdac1.toml and signoff/betapipe.toml.
+   * - RV8
+     - clockgen_timing loaded each phase with 1 pF, about three times the chain's load.
+     - minor
+     - The bench loads each phase with the gate widths counted from the netlists, plus the
+       wiring estimates of top/betapipe.sp (doc/notes/clk-phase-loads.md).
+     - clock_nonoverlap_* and clock_early_lead_* at every corner; tests/test_clockgen_loads.py
+       checks the bench against the netlists within 1 %.
+   * - RV9
+     - The chain's record is quantization-limited, and its SNDR showed no margin above an ideal
+       quantizer's.
+     - minor
+     - The chain prints sndr_ideal_db, an ideal 8-bit quantizer on the same tone and instants.
+     - chain at every corner; tests/test_chain.py.
+
+Found while closing the review
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - RV10
+     - Broken at c1, the first stage's common-mode loop has a right-half-plane pole of its own
+       (loop gain about -70 at low frequency), so a margin read as if the broken loop were stable
+       could mislead.
+     - minor
+     - None needed: the closed loop encircles -1 once in the positive sense, as one open-loop
+       right-half-plane pole requires, and the clocked transients settle from start-up at every
+       corner (doc/notes/amp-scaled-stage-margins.md). The margin is read at the crossover.
+     - cmfb_pm and stages_cmfb_pm; the operating-point checks of mdac1_loop and stage_loops.
+   * - RV11
+     - In the first drawn stage 1, sumn carried 9 fF more wiring than sump, which turned the output
+       common mode's start-up into a differential residue of up to 1.9 mV; and the step bench found
+       its samples by counting clock edges that the supply ramp can add.
+     - moderate
+     - A met5 plate on sump over the top row of dummies balances the two nodes within 0.4 fF, and
+       the bench reads the first two samples after 3.5 clock periods
+       (doc/notes/lay-sum-balance.md).
+     - residue_settling at every corner on the extracted stage 1.

@@ -4,8 +4,10 @@ Betapipe is an 8-bit, 10 MS/s pipelined ADC hard IP for SKY130. It runs from 1.8
 1.98 V, -40 C to 85 C) and converts a 1.0 Vpp differential input about a 0.8 V common mode against
 references of 1.05 V and 0.55 V. Six 1.5-bit stages and a 2-bit flash make the codes, and the
 correction logic adds them with their one-bit overlap. The stages are scaled: stage i is built at
-k = 0.6^(i-1), floored at 0.3, so input pair, sampling capacitors, Miller capacitor and first-stage
-current shrink along the pipeline while each output stage is sized for the load it really drives.
+k = 0.5^(i-1), floored at 0.405 where two comparators and the wiring reach a third of its sampling
+capacitance, so input pair, sampling capacitors, Miller capacitor and first-stage current shrink
+along the pipeline while each output stage is sized by ko for the load it really drives. Stage 1 is
+drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted netlist.
 
 ```
             vrefp vrefn vcm        ibias             clk
@@ -16,8 +18,8 @@ current shrink along the pipeline while each output stage is sized for the load 
                    | t2..t6           | vb*, vcmi      |
  vinp,vinn  +------+--+   +--------+  |  +--------+    |  +--------+
  ---------->| stage 1 |-->| stage 2|--+->| ...    |--->| stage 6|--> flash2
-            | mdac1   |   | mdac   |     | k 0.36 |    | k 0.3  |      |
-            | subadc  |   | subadc |     | to 0.3 |    | subadc |      |
+            | mdac1   |   | mdac   |     | k      |    | k      |      |
+            | subadc  |   | k 0.5  |     | 0.405  |    | 0.405  |      |
             +----+----+   +---+----+     +---+----+    +---+----+      |
                  b1           b2             b3..b5        b6          bf
                  +------------+---------------+------------+-----------+
@@ -79,8 +81,12 @@ make convert     # the converter at typical: SNDR, SFDR and power of the transis
 make test        # known-answer tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make sizing` prints the sizing script's tables, and exits non-zero while one of its own checks is
-unmet (at present the stage-1 switch tracking at ss_cold, described in doc/notes/amp-switch-tracking.md). CI runs `bash .ci/run`, which installs what is
+`make sizing` prints the sizing script's derivation of alpha and k_min and its tables, and exits
+non-zero while one of its own checks is unmet. `make layout` draws stage 1 into
+build/gds/mdac1.gds and `make layout-plot` draws doc/img/mdac1_layout.png from it. Two longer runs
+stay outside CI and are recorded in doc/crossings.md: `make crossings` (each block's shortest bench
+at the crossings of the ranges that the corners leave out) and `make chain_mc` (the chain with eight
+fixed-seed mismatch samples at tt and ss_cold). CI runs `bash .ci/run`, which installs what is
 missing and runs `make test`.
 
 ## Tools
@@ -91,6 +97,9 @@ missing and runs `make test`.
 | SKY130 kit (sky130A under PDK_ROOT) | device models, standard cells for the flow |
 | signoff | the project's sign-off: runs the benches over corners and mismatch and holds each figure to the specification's limits; only its last line SIGNOFF PASS is signed off |
 | Icarus Verilog 13 | the correction RTL, its benches and the chain's code replay |
+| Magic 8.3 | draws stage 1 from layout/mdac1.tcl with the kit's device generators; signoff's DRC and extraction |
+| netgen | signoff's LVS |
+| KLayout | signoff's DRC deck and the layout picture |
 | OpenROAD-flow-scripts | the correction logic through the stock sky130hd flow |
 | Python 3 with numpy and pytest | measurement code and its tests |
 
@@ -99,6 +108,7 @@ missing and runs `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file: ota, sccmfb, mdac, mdac1, comparator, subadc, flash2, ladder, clockgen, bias |
+| layout/ | the stage-1 layout script, its C2/C1 bench and the picture's generator |
 | top/ | the stage, pipeline and top levels with estimated wire loads |
 | benches/ | ngspice decks and the commands around them |
 | betapipe/ | sizing, measurement (SNDR, DNL, noise) and bench scripts |

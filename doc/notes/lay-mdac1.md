@@ -20,7 +20,7 @@ The summing-node switches sit in rows N1 and P1 next to the input pair rather th
 
 The array is placed exactly as the schematic names its units (XCA_R1C1 is row 1, column 1, counted from the top left inside the ring). A and B are C1 and C2 of the positive side, C and D those of the negative side, and every letter has its centroid at the array centre. The dummies have both plates on vssa. The summing nodes go only to top plates. In each row a met4 strap joins the two same-side units across a band of contacts in the middle of each unit. sump runs down the centre gap. sumn runs down the two outer gaps, which are joined above the ring, and leaves through the right one. Each bottom plate reaches a met2 column track under the array through a via2 on a 1.2 um tab below its unit, four tracks per column. The outermost track of each column is chosen so that a summing trunk in a gap faces the other side's C1 and C2 alike (sump faces b1n and b2n, sumn faces b1p and b2p).
 
-In the amplifier every pair is a one-dimensional ABBA with a dummy at each end: M1/M2, M1C/M2C, M3/M4, M3C/M4C and M6/M7, and M8/M9 on either side of the tail M5. Dummies have gate, source and drain on their row's supply. The PMOS rows use one finger width, 5 um, for loads, cascodes and output sources.
+In the amplifier every pair is a one-dimensional ABBA with a dummy at each end: M1/M2, M1C/M2C, M3/M4, M3C/M4C and M6/M7, and M8/M9 on either side of the tail M5. Dummies have gate, source and drain on their row's supply. Each PMOS device takes as many fingers as keep it near 5 um: 4 um for the loads (l = 1 um), 5 um for their cascodes and 5.5 um for the output sources.
 
 The negative half of the switch row is the mirror image of the positive half, with NMOS and PMOS swapped within each gate, so each bottom plate has the same neighbours as its partner on the other side. sump comes down over the output reset, on the mirror axis. sumn comes down in the gap between the negative input and flip switches, where its nearest plates are b2n and fbn.
 
@@ -33,27 +33,27 @@ The negative half of the switch row is the mirror image of the positive half, wi
 | met2 | horizontal tracks, bottom-plate column tracks under the array |
 | met3 | MIM bottom plates, risers between channels, bottom-plate drops to the switch channel, supply spines |
 | met4 | MIM top plates, summing-node straps and drops |
+| met5 | the balance plate on sump over the top row of dummies |
 
 A MIM top plate is contacted through a small patch of via3 (a band across each array unit, a 1 um patch below the top edge of every other capacitor) and is not covered with met4. Magic counts met4 over the met3 plate as capacitance on top of the capacitor itself, about 0.08 fF/um2 on the top-plate net.
 
 ## Results
 
-DRC is clean in the kit's KLayout deck and in Magic's full rules (`signoff run signoff/mdac1.toml --only drc`), and the extraction gives 949 fF of wiring capacitance in all. LVS matches every device but the nulling resistors, whose width the netlist does not have yet (see below). The layout fault in tests/faults/c2_unit_on_c1.patch, one C2 unit typed as C1, is caught by LVS.
+DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches every device, the nulling resistors at their kit width of 0.69 um included (`signoff run signoff/mdac1.toml`, SIGNOFF PASS, 2026-12-23). The drawn stage covers 20,476 um2. The layout fault in tests/faults/c2_unit_on_c1.patch, one C2 unit typed as C1, is caught by LVS.
 
-The table compares the extracted stage with its schematic in the loop bench and in the ratio bench of the drawn array (layout/mdac1_ratio.sp), from `signoff sim signoff/mdac1.toml mdac1_loop mdac1_ratio --corner C` for each corner C, and with `--schematic` at tt. The loop bench runs the bias block as a schematic, so it holds no row in the configuration. The ratio bench drives the two copies of the stage differentially with the amplifier off, and beta is the summing-node swing per volt at fb.
+The table compares the extracted stage with its schematic in the loop bench and in the ratio bench of the drawn array (layout/mdac1_ratio.sp), from `signoff sim signoff/mdac1.toml mdac1_loop mdac1_ratio --corner tt,ss_cold,ff_cold`, and with `--schematic` at tt (2026-12-23). The loop bench runs the bias block as a schematic, so it holds no row in this configuration; signoff/betapipe.toml holds it to the locked rows. The ratio bench drives the two copies of the stage differentially with the amplifier off, and beta is the summing-node swing per volt at fb.
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_cold |
 |---|---|---|---|---|
-| main loop DC gain, dB | 68.1 | 67.6 | 71.0 | 69.4 |
-| main loop phase margin, deg | 74.0 | 68.3 | 71.1 | 68.5 |
-| main loop unity-gain frequency, MHz | 66.2 | 58.6 | 61.3 | 80.1 |
-| CMFB loop phase margin, deg | 113.6 | 114.0 | 105.7 | 111.9 |
-| first-stage CM loop phase margin, deg | 79.2 | 76.9 | 77.2 | 74.1 |
-| stage-1 power, uW | 604 | 595 | 521 | 779 |
-| beta, positive / negative side | 0.427 / 0.427 | 0.403 / 0.393 | 0.411 / 0.402 | 0.385 / 0.374 |
-| C2/C1 against 1, worse side, % | 0.000 | 0.074 | 0.063 | 0.086 |
+| main loop DC gain, dB | 73.2 | 72.9 | 74.0 | 73.6 |
+| main loop phase margin, deg | 84.4 | 77.0 | 84.5 | 77.4 |
+| main loop unity-gain frequency, MHz | 78.0 | 60.5 | 66.3 | 80.4 |
+| CMFB loop phase margin (lower of the two loops), deg | 89.7 | 90.2 | 90.6 | 87.3 |
+| stage-1 power, uW | 575 | 514 | 418 | 671 |
+| beta, positive / negative side | 0.427 / 0.427 | 0.396 / 0.396 | 0.405 / 0.405 | 0.377 / 0.378 |
+| C2/C1 against 1, worse side, % | 0.000 | 0.079 | 0.068 | 0.094 |
 
-In the extracted netlist of the tt run the summing nodes carry 35 fF (sump) and 48 fF (sumn) of wiring, the outputs 63 fF and 60 fF, and x1 and x2 41 fF each. The summing-node wiring lowers beta by 6 % and 8 %, and with it the unity-gain frequency by 11 %. The residue settling row, at 1.87 mV of its 2 mV on the schematic in the CI sign-off run that the README records, must therefore be checked again with the extracted stage. sumn carries 13 fF more than sump because it needs the join above the ring and a second trunk. Its extra capacitance is mostly to the substrate, so it lowers that side's beta without moving C2/C1.
+The summing nodes carry 43.6 fF (sump) and 44.0 fF (sumn) of wiring, which lowers beta by 7 % and the unity-gain frequency by 22 % at tt. The extracted stage draws 11 % less than its schematic at tt. The schematic gives the load M3 and the output source M6 one device each, while the layout draws M3 in 4 um fingers and M6 in 5.5 um fingers, and the models' threshold differs a little with finger width, so M6 carries less of M3's current multiple. Gain, margins and settling were read on the extracted stage, so the sign-off figures include it.
 
 ## Failures met on the way
 
@@ -64,4 +64,5 @@ In the extracted netlist of the tt run the summing nodes carry 35 fF (sump) and 
 - **Top plates under met4.** With met4 over the whole of every top plate, the extraction put 15.4 fF between outp and z1 (the Miller capacitor's own plates) and about 11 fF between each summing node and each of its two bottom-plate nets. The contact patches brought sump from 50 fF to 36 fF and sumn from 65 fF to 49 fF. The output tracks were also reordered so that outp and outn no longer run side by side, which took their coupling from 18.8 fF to 5.6 fF.
 - **Bottom-plate wiring beside a summing line.** In the first switch channel sumn ran next to b1n for 37 um, which added 2.5 fF to C1 of the negative side alone, so C2/C1 was 1.0 % low there. The summing tracks were put between quiet nets and the negative half of the switch row was mirrored. The ratio bench then showed that a common-mode drive hides coupling between the sides, so it now drives differentially, and that showed 0.25 % on the positive side from sump's trunk facing b2n but not b1n. Reordering the column tracks and moving the summing switches beside the input pair gave the figures above.
 - **Two-finger NMOS at l = 0.15.** When the input gates were widened to 12 um and 36 um, their NMOS drawn with two fingers broke met1 spacing in the channel. Below l = 0.26 the generator puts every other gate contact on the far side of the device, here among the source/drain stubs. A wide switch NMOS is now a row of single-finger devices, and every switch takes as many fingers as keep each one at most 6 um tall.
-- **Nulling resistors.** cells/ota.sp gives XRZ1 and XRZ2 w = 1 um, which res_high_po is not drawn at. They are drawn at w = 1.41 um and l = 6.5 um, which keeps their resistance, and LVS reports the difference until the netlist takes a kit width. The extracted figures above use the drawn resistors.
+- **Nulling resistors.** cells/ota.sp gave XRZ1 and XRZ2 w = 1 um, which res_high_po is not drawn at, and LVS reported the difference while they were drawn at 1.41 um. The amplifier now uses 0.69 um (l = 6/k + 4/ko), and LVS matches them.
+- **Unequal summing-node wiring.** sumn carried 9 fF more than sump, which turned the output common mode's start-up into a differential residue; a met5 plate on sump over the top dummy row now balances them (doc/notes/lay-sum-balance.md).
