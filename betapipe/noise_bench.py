@@ -205,16 +205,22 @@ def capacitance_control(cells):
     return "\n".join(lines)
 
 
+def _sides(values, kind, tag, what, least):
+    """The two printed values of kind for a stage, one per summing node; each must exceed least."""
+    sides = []
+    for side in SIDES:
+        value = values.get(f"{kind}{tag}{side[-1]}")
+        if value is None or not math.isfinite(value) or value <= least:
+            raise NoiseBenchError(f"stage {tag} {side} {what} was not measured")
+        sides.append(value)
+    return sides
+
+
 def read_capacitance(values, cells):
     """Sampling capacitance per side of every stage, F, from the printed values; the sides must agree."""
     result = {}
     for tag in cells:
-        sides = []
-        for side in SIDES:
-            value = values.get(f"csense{tag}{side[-1]}")
-            if value is None or not math.isfinite(value) or value <= 0:
-                raise NoiseBenchError(f"stage {tag} {side} capacitance was not measured")
-            sides.append(value)
+        sides = _sides(values, "csense", tag, "capacitance", 0.0)
         if abs(sides[0] - sides[1]) > SIDE_MISMATCH_LIMIT * max(sides):
             raise NoiseBenchError(f"stage {tag} sides differ: {sides[0]:.4g} F and {sides[1]:.4g} F")
         result[tag] = sum(sides) / 2
@@ -222,17 +228,11 @@ def read_capacitance(values, cells):
 
 
 def read_wiring(values, cells):
-    """Wiring capacitance on the summing nodes of every stage, F, the larger side."""
-    result = {}
-    for tag in cells:
-        sides = []
-        for side in SIDES:
-            value = values.get(f"cwire{tag}{side[-1]}")
-            if value is None or not math.isfinite(value) or value < -1e-18:
-                raise NoiseBenchError(f"stage {tag} {side} wiring capacitance was not measured")
-            sides.append(value if value > 0 else 0.0)
-        result[tag] = max(sides)
-    return result
+    """Wiring capacitance on the summing nodes of every stage, F, the larger side.
+
+    A cell with none reads a zero capacitor, which ngspice may print as a tiny negative number.
+    """
+    return {tag: max(0.0, *_sides(values, "cwire", tag, "wiring capacitance", -1e-18)) for tag in cells}
 
 
 def sampled_variance(sampling, wiring, temp_c):

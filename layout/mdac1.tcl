@@ -48,7 +48,7 @@ set cr_l 18.09
 # Track pitch of every channel
 set track_pitch 0.7
 
-# Drawing helpers
+# Drawing procedures
 proc f {v} { return [format %.3f $v] }
 
 proc rect {layer x1 y1 x2 y2} {

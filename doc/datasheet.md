@@ -5,23 +5,30 @@ six 1.5-bit stages each resolve one effective bit and pass on twice their residu
 ends the chain. The correction logic adds the stage codes with their one-bit overlap, so a
 comparator may be off by up to a quarter of the reference (125 mV) without a code error.
 
-We scale the stages. Stage i is built at k = 0.6^(i-1), floored at 0.3, and input pair width, C1 and
-C2, Miller capacitor and first-stage current all follow k. The closed-loop bandwidth of every stage
-therefore stays close to that of stage 1 while its power falls. The output stage of each OTA follows
-its own factor ko, set from the load that the stage really drives (the next stage's capacitors, its
-comparators and the wiring), which do not shrink as fast as k.
+We scale the stages. Stage i is built at k = 0.5^(i-1), floored at k_min = 0.405, and input pair
+width, C1 and C2, Miller capacitor and first-stage current all follow k. The sizing script
+(`make sizing`) derives both: the stage-1 noise at 85 C leaves room for stages 2 to 6 even with all
+of them at the floor, so noise sets no lower bound and alpha takes the specification's 0.5, and
+k_min is where two comparators of 12 fF and 30 fF of wiring reach a third of the sampling
+capacitance. The closed-loop bandwidth of every stage therefore stays close to that of stage 1
+while its power falls. The output stage of each OTA follows its own factor ko, set from the load
+that the stage really drives (the next stage's capacitors, its comparators and the wiring), which
+does not shrink as fast as k.
 
-| Stage | k | ko | C1 = C2 per side | Sampled noise at 85 C, at its input |
-|---|---|---|---|---|
-| 1 | 1 | 1 | 200 fF | 157 uV |
-| 2 | 0.6 | 0.654 | 120 fF | 205 uV |
-| 3 | 0.36 | 0.530 | 72 fF | 265 uV |
-| 4 | 0.3 | 0.514 | 60 fF | 291 uV |
-| 5 | 0.3 | 0.514 | 60 fF | 291 uV |
-| 6 | 0.3 | 0.245 | 60 fF | 291 uV |
+| Stage | k | ko | C1 = C2 per side, nominal | Sampling capacitance per side, tt | Sampled noise at 85 C, at its input |
+|---|---|---|---|---|---|
+| 1 | 1 | 1 | 200 fF | 400 fF, and 44 fF of summing-node wiring | 166 uV |
+| 2 | 0.5 | 0.747 | 100 fF | 196 fF | 225 uV |
+| 3 | 0.405 | 0.718 | 81 fF | 159 fF | 250 uV |
+| 4 | 0.405 | 0.718 | 81 fF | 159 fF | 250 uV |
+| 5 | 0.405 | 0.718 | 81 fF | 159 fF | 250 uV |
+| 6 | 0.405 | 0.303 | 81 fF | 159 fF | 250 uV |
 
-Capacitances are the nominal ones. The kit's MIM model has no fringe term, so stages 2 to 6 come out
-about 2 % below nominal (stage 6 at 117 fF per side in the noise run), which moves no ratio.
+The sampling capacitance and sampled noise are those of `signoff sim signoff/betapipe.toml noise
+--corner tt` at 85 C (2026-12-23), stage 1 from its extraction. The kit's MIM model has no fringe
+term, so stages 2 to 6 come out about 2 % below nominal, which moves no ratio. Stage 1's sampled
+noise counts its summing-node wiring: the switch leaves kT (Cs + Cp) of charge on each summing node,
+all of which the amplification phase moves onto C2.
 
 ## Performance
 
@@ -95,10 +102,12 @@ rising edge, and d holds the sample taken at rising edge k from rising edge k+4 
 
 ## Known limits of this release
 
-- Stage 1 is simulated from its schematic. Its layout, and the chain with the extracted stage 1,
-  are open items.
-- The input switches are transmission gates of low-threshold devices. At ss_cold their resistance
-  rises about tenfold near 0.85 V, so the tracking time constant varies with the signal, and SNDR
-  falls to 43.1 dB there (notes/amp-switch-tracking.md).
-- The stages at the floor have a DC gain of 58 dB to 63 dB across corners. No limit applies to
-  them, and the residue gain error that this gives is inside the redundancy.
+- Only stage 1 (mdac1) is drawn. Every other block is simulated from its schematic with the
+  estimated wire loads of top/betapipe.sp.
+- Power at tt is 2.30 mW, about 0.3 mW above the 2.0 mW that the first cut drew. The scaling floor
+  rose from k = 0.3 to 0.405, where two comparators and the wiring reach a third of a stage's
+  sampling capacitance, and the output stages follow their real loads (ko up to 0.747), so stages
+  2 to 6 draw more than before. The specification's limit is 6 mW and its stretch 3.5 mW.
+- The extracted stage 1 draws 11 % less than its schematic at tt, because its load and output-source
+  fingers differ in width (doc/notes/lay-mdac1.md). The figures above are the extracted ones.
+- The model rows wait for the real-number model, which is not built yet.

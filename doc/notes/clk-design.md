@@ -53,4 +53,4 @@ The correction testbench was checked against four broken copies of the logic (a 
 
 ## Flow
 
-flow/run.sh runs the stock ORFS flow on sky130hd under build/flow with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty files, a 5 % derate, clk at 100 ns and the codes' input delays of 0 ns to 5 ns after their own edges. It then times the routed block with its SPEF at each corner in a separate OpenROAD session and prints the worst slack, plus routing violations from the detailed router.
+flow/run.sh runs the stock ORFS flow on sky130hd under build/flow with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty files, a 5 % derate, clk at 100 ns and the codes' input delays of 0 ns to 5 ns after their own edges. It then times the routed block with its SPEF at each corner in a separate OpenROAD run and prints the worst slack, plus routing violations from the detailed router.
