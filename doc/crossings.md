@@ -57,3 +57,36 @@ the load cascode's headroom is least, which the replica bias of every cascode no
 
 `make chain_mc` runs `signoff sim signoff/betapipe.toml chain --corner tt,ss_cold --samples 8`, the
 whole converter with eight fixed-seed mismatch samples at each corner.
+Run on 2026-12-23, 57 min on 8 cores (18 chain runs, one thread each). The command exits 1 because
+the row model_agreement, which reads the model's figure from the chain, prints nothing until the
+real-number model is built; every other row was met in every run. Figures are from each run's
+run.log and post.log under build/chain_mc/spec/chain/.
+
+| Run | SNDR, dB | SFDR, dB | Power, mW |
+|---|---|---|---|
+| tt, no mismatch | 49.15 | 57.20 | 2.301 |
+| tt, sample 1 | 47.85 | 57.88 | 2.387 |
+| tt, sample 2 | 49.18 | 55.55 | 2.315 |
+| tt, sample 3 | 48.39 | 56.99 | 2.124 |
+| tt, sample 4 | 48.88 | 57.40 | 2.241 |
+| tt, sample 5 | 49.17 | 58.20 | 2.364 |
+| tt, sample 6 | 48.96 | 56.88 | 2.257 |
+| tt, sample 7 | 48.98 | 54.10 | 2.426 |
+| tt, sample 8 | 49.32 | 56.33 | 2.267 |
+| ss_cold, no mismatch | 48.88 | 57.71 | 2.001 |
+| ss_cold, sample 1 | 46.33 | 55.66 | 2.109 |
+| ss_cold, sample 2 | 48.32 | 58.74 | 2.025 |
+| ss_cold, sample 3 | 47.14 | 55.68 | 1.780 |
+| ss_cold, sample 4 | 47.09 | 54.90 | 1.923 |
+| ss_cold, sample 5 | 48.29 | 57.52 | 2.064 |
+| ss_cold, sample 6 | 47.80 | 58.07 | 1.962 |
+| ss_cold, sample 7 | 48.20 | 56.74 | 2.164 |
+| ss_cold, sample 8 | 47.69 | 55.90 | 1.944 |
+
+Over the eight samples SNDR is 48.84 dB mean with 0.49 dB sigma at tt (least 47.85 dB), and
+47.61 dB mean with 0.71 dB sigma at ss_cold (least 46.33 dB), against limits of 44 dB at tt and
+41 dB at every corner. The ideal 8-bit quantizer on the same instants gives 48.63 dB at tt and
+50.90 dB at ss_cold in every run, so the spread is the transistors' own. At ss_cold the samples lie
+1.3 dB below the run without mismatch on average, against 0.3 dB at tt. Which mismatch costs that
+at ss_cold was not analysed; eight samples are too few to separate it. The
+model's dies, once built, are to be set beside these runs.
