@@ -8,7 +8,7 @@ png = "doc/img/mdac1_layout.png"
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # Diffusion, poly, li, metals, capm and well; implants and markers would hide the devices
-shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

@@ -30,44 +30,50 @@ drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted n
 ## Results
 
 The table below is spec/table.md of the sign-off run in CI (`bash .ci/run` on a clean clone of
-commit 07c29bb, 2026-12-22, 17 minutes on 8 cores). Figures marked "on the schematic" come from the
-schematic netlists, because stage 1 is not drawn yet. The logic rows come from the RTL in Icarus and
-from the routed netlist of the stock flow. The two model rows wait for the real-number model. The
-verdict of that run was SIGNOFF OPEN, with every failure on signoff/pending.
+commit 966f89b, 2026-12-23, 28 minutes on 8 cores, with an empty HOME), with the C2/C1 row of
+signoff/mdac1.toml added at its end. Stage 1 (mdac1) is drawn, and every row whose bench uses it
+(the chain, the stage-1 loop, step and noise benches) simulates its extracted netlist, with every
+other block from its schematic. signoff's Status column says "on the schematic" for those rows too,
+since the rest of the converter is a schematic, so the last column says which netlists each row
+used. The logic rows come from the RTL in Icarus and from the routed netlist of the stock flow.
+signoff/mdac1.toml gave SIGNOFF PASS: DRC clean in both decks, LVS matched, its layout fault caught.
+signoff/betapipe.toml gave SIGNOFF OPEN: 28 of 30 rows met and its two circuit faults caught, with
+the two model rows open on signoff/pending because the real-number model is not built yet.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| SNDR, transistor chain, typical | at least 44 | 48.837 | dB | tt | 48.837 | 48.837 | met on the schematic |
-| SNDR, transistor chain, every corner | at least 41 | 43.135 | dB | ss_cold | 43.135 | 48.837 | met on the schematic |
-| stage-1 opamp DC gain | at least 60 | 66.692 | dB | ss_hot | 66.692 | 70.938 | met on the schematic |
-| stage-1 main loop phase margin | at least 60 | 73.549 | deg | tt | 73.549 | 78.983 | met on the schematic |
-| stage-1 CMFB loop phase margin | at least 60 | 78.498 | deg | ff_cold | 78.498 | 82.575 | met on the schematic |
-| worst main loop phase margin, stages 2 to 6 | at least 60 | 64.086 | deg | tt | 64.086 | 67.622 | met on the schematic |
-| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 82.561 | deg | ff_cold | 82.561 | 85.595 | met on the schematic |
-| stage-1 residue error at the end of the amplification phase | at most 2 | 1.8734 | mV | ss_hot | 0.1926 | 1.8734 | met on the schematic |
-| comparator offset sigma | at most 25 | 11.724 | mV | ss_cold, sigma of 50 samples | 11.724 | 11.724 | met on the schematic |
-| input-referred thermal noise, rms, estimate | at most 0.6 | 0.41172 | mV | ff_cold temp=85 | 0.36284 | 0.41172 | met on the schematic |
-| power at 10 MS/s | at most 6 | 2.0064 | mW | tt | 2.0064 | 2.0064 | met on the schematic |
-| power at 10 MS/s, stretch | at most 3.5 | 2.0064 | mW | tt | 2.0064 | 2.0064 | met on the schematic (stretch) |
-| model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 |  | % |  |  |  | not measured |
-| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 |  | dB |  |  |  | not measured |
-| self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack over the slow and fast corners, 5% derate | at least 0 | 42.916 | ns | tt | 42.916 | 42.916 | met |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met |
-| routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| non-overlap between ph1 and ph2, least | at least 1 | 1.1117 | ns | ff_cold | 1.1117 | 2.5868 | met on the schematic |
-| non-overlap between ph1 and ph2, greatest | at most 3 | 2.5868 | ns | ss_cold | 1.1117 | 2.5868 | met on the schematic |
-| early phase ahead of its phase, least | at least 0.5 | 0.56892 | ns | ff_cold | 0.56892 | 1.2695 | met on the schematic |
-| early phase ahead of its phase, greatest | at most 1.5 | 1.2697 | ns | ss_cold | 0.56915 | 1.2697 | met on the schematic |
-| stage-1 loop bench, operating point against the settled transient | at most 20 | 15.253 | mV | ss_hot | 0.51865 | 15.253 | met on the schematic |
-| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 11.425 | mV | ss_hot | 0.54504 | 11.425 | met on the schematic |
-| comparator offset sigma at the +0.125 V threshold | at most 25 | 10.642 | mV | ss_cold, sigma of 50 samples | 10.642 | 10.642 | met on the schematic |
-| comparator offset sigma at the -0.125 V threshold | at most 25 | 9.3453 | mV | ss_cold, sigma of 50 samples | 9.3453 | 9.3453 | met on the schematic |
-| comparator offset sigma at the 0 V flash threshold | at most 25 | 10.467 | mV | ss_cold, sigma of 50 samples | 10.467 | 10.467 | met on the schematic |
-| comparator offset sigma at the -0.25 V flash threshold | at most 25 | 13.05 | mV | ss_cold, sigma of 50 samples | 13.05 | 13.05 | met on the schematic |
-| strobe to DAC select, sub-ADC | at most 3 | 0.97013 | ns | ss_hot | 0.42825 | 0.97013 | met on the schematic |
-| overlap of any two DAC selects | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| SNDR, transistor chain, typical | at least 44 | 49.147 | dB | tt | 49.147 | 49.147 | met on the schematic | stage 1 extracted, the rest schematic |
+| SNDR, transistor chain, every corner | at least 41 | 48.526 | dB | ff_cold | 48.526 | 49.147 | met on the schematic | stage 1 extracted, the rest schematic |
+| stage-1 opamp DC gain | at least 60 | 67.346 | dB | ff_hot | 67.346 | 73.953 | met on the schematic | stage 1 extracted, the rest schematic |
+| stage-1 main loop phase margin | at least 60 | 68.019 | deg | ff_hot | 68.019 | 84.538 | met on the schematic | stage 1 extracted, the rest schematic |
+| stage-1 CMFB loop phase margin | at least 60 | 85.271 | deg | ff_hot | 85.271 | 91.749 | met on the schematic | stage 1 extracted, the rest schematic |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | 69.052 | deg | ff_hot | 69.052 | 82.946 | met on the schematic | schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 74.028 | deg | ff_hot | 74.028 | 78.836 | met on the schematic | schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | 0.6046 | mV | ss_hot | 0.1392 | 0.6046 | met on the schematic | stage 1 extracted, the rest schematic |
+| comparator offset sigma | at most 25 | 11.724 | mV | ss_cold, sigma of 50 samples | 11.724 | 11.724 | met on the schematic | schematic |
+| input-referred thermal noise, rms, estimate | at most 0.6 | 0.45135 | mV | ff_cold temp=85 | 0.4087 | 0.45135 | met on the schematic | stage 1 extracted, the rest schematic |
+| power at 10 MS/s | at most 6 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic | stage 1 extracted, the rest schematic |
+| power at 10 MS/s, stretch | at most 3.5 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic (stretch) | stage 1 extracted, the rest schematic |
+| model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 |  | % |  |  |  | not measured | the model (not built) |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 |  | dB |  |  |  | not measured | the model (not built) |
+| self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 | 42.916 | ns | tt | 42.916 | 42.916 | met | routed logic |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met | routed logic |
+| routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
+| non-overlap between ph1 and ph2, least | at least 1 | 1.1152 | ns | ff_cold | 1.1152 | 2.4542 | met on the schematic | schematic |
+| non-overlap between ph1 and ph2, greatest | at most 3 | 2.4783 | ns | ss_hot | 1.1252 | 2.4783 | met on the schematic | schematic |
+| early phase ahead of its phase, least | at least 0.5 | 0.58794 | ns | ff_cold | 0.58794 | 1.2959 | met on the schematic | schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | 1.3007 | ns | ss_cold | 0.59196 | 1.3007 | met on the schematic | schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | 12.745 | mV | ff_cold | 3.8635 | 12.745 | met on the schematic | stage 1 extracted, the rest schematic |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 6.6973 | mV | ss_hot | 0.67075 | 6.6973 | met on the schematic | schematic |
+| comparator offset sigma at the +0.125 V threshold | at most 25 | 10.642 | mV | ss_cold, sigma of 50 samples | 10.642 | 10.642 | met on the schematic | schematic |
+| comparator offset sigma at the -0.125 V threshold | at most 25 | 9.3453 | mV | ss_cold, sigma of 50 samples | 9.3453 | 9.3453 | met on the schematic | schematic |
+| comparator offset sigma at the 0 V flash threshold | at most 25 | 10.467 | mV | ss_cold, sigma of 50 samples | 10.467 | 10.467 | met on the schematic | schematic |
+| comparator offset sigma at the -0.25 V flash threshold | at most 25 | 13.05 | mV | ss_cold, sigma of 50 samples | 13.05 | 13.05 | met on the schematic | schematic |
+| strobe to DAC select, sub-ADC | at most 3 | 0.97013 | ns | ss_hot | 0.42825 | 0.97013 | met on the schematic | schematic |
+| overlap of any two DAC selects | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic | schematic |
+| C2/C1 of the drawn array against 1, worse side | at most 0.2 | 0.094078 | % | ff_cold | 0.067802 | 0.094078 | met | stage 1 extracted |
 
 The datasheet (doc/datasheet.md) gives the figures at each corner, and signoff/pending lists what is
 not met or not built yet, with its reason.

@@ -32,35 +32,33 @@ all of which the amplification phase moves onto C2.
 
 ## Performance
 
-Every figure below is from the schematic netlists with the kit's models, as stage 1 is not drawn
-yet. Each names the run that made it. Runs of `signoff sim` give one bench at the named corners,
-and the release figures are those of the whole `signoff run` in the README.
+Every figure below is from the sign-off run in CI on commit 966f89b (2026-12-23), run "ci", whose
+table the README gives. Stage 1 is simulated from its extracted layout wherever a bench uses it
+(chain, stage-1 loop, step and noise); every other block from its schematic with the kit's models
+and estimated wire loads.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Run |
-|---|---|---|---|---|---|---|
-| SNDR, 64 coherent samples, -1 dBFS, dB | 48.8 | 43.1 | 48.4 | 48.3 | 44 at tt, 41 at every corner | chain-4c |
-| SFDR, dB | 53.1 | 48.8 | 56.3 | 54.7 | | chain-4c |
-| Power, mW | 2.01 | 1.88 | 1.65 | 2.55 | 6 at tt, stretch 3.5 | chain-4c |
-| Stage-1 OTA DC gain, dB | 68.0 | 70.9 | 66.7 | 69.3 | 60 | loops-4c |
-| Stage-1 main-loop phase margin, deg | 73.6 | 79.0 | 73.9 | 74.3 | 60 | loops-4c |
-| Stage-1 common-mode loops, lower margin, deg | 80.9 | 82.5 | 82.6 | 78.5 | 60 | loops-4c |
-| Stages 2 to 6, worst main-loop margin, deg | 64.1 | 67.6 | 65.0 | 64.5 | 60 | loops-4c |
-| Input-referred noise at 85 C, mV rms (estimate) | 0.384 | 0.363 | 0.363 | 0.412 | 0.6 | noise-4c |
-| Stage-1 residue error, full-scale step, mV | 0.20 | 1.64 | 1.87 | 0.19 | 2 | step-4c |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Netlist |
+|---|---|---|---|---|---|---|---|
+| SNDR, 64 coherent samples, -1 dBFS, dB | 49.1 | 48.9 | 48.9 | 48.5 | 49.1 | 44 at tt, 41 at every corner | stage 1 extracted |
+| SFDR, dB | 57.2 | 57.7 | 56.2 | 56.6 | 57.8 | | stage 1 extracted |
+| Power, mW | 2.30 | 2.00 | 1.87 | 2.91 | 1.98 | 6 at tt, stretch 3.5 | stage 1 extracted |
+| Stage-1 OTA DC gain, dB | 72.9 | 74.0 | 72.1 | 73.6 | 67.3 | 60 | stage 1 extracted |
+| Stage-1 main-loop phase margin, deg | 77.0 | 84.5 | 78.4 | 77.4 | 68.0 | 60 | stage 1 extracted |
+| Stage-1 common-mode loops, lower margin, deg | 90.2 | 90.6 | 91.7 | 87.3 | 85.3 | 60 | stage 1 extracted |
+| Stages 2 to 6, worst main-loop margin, deg | 76.4 | 82.9 | 76.2 | 78.5 | 69.1 | 60 | schematic |
+| Stages 2 to 6, worst common-mode margin, deg | 77.8 | 78.7 | 78.8 | 75.8 | 74.0 | 60 | schematic |
+| Input-referred noise at 85 C, mV rms (estimate) | 0.425 | 0.409 | 0.409 | 0.451 | 0.448 | 0.6 | stage 1 extracted |
+| Stage-1 residue error, full-scale step, mV | 0.14 | 0.32 | 0.60 | 0.27 | 0.20 | 2 | stage 1 extracted |
+| C2/C1 of the drawn array against 1, worse side, % | 0.079 | 0.068 | | 0.094 | | 0.2 | stage 1 extracted |
 
-The runs named here are these commands, run on 2026-12-22 with the netlists of this release. The
-sign-off run in CI (commit 07c29bb, in the README) gave the same worst and least figures for every
-row.
+ss_cold is ss, 1.62 V, -40 C with res and cap high; ss_hot ss, 1.62 V, 85 C; ff_cold ff, 1.98 V,
+-40 C with res and cap low; ff_hot ff, 1.62 V, 85 C with res and cap low. Power at tt and the C2/C1
+row (from signoff/mdac1.toml at tt, ss_cold and ff_cold) are rows of the run; power at the other
+corners is printed by the same chain runs. doc/crossings.md gives each block's shortest bench at
+the remaining crossings of the ranges and the chain's spread over eight mismatch samples at tt and
+ss_cold.
 
-| Run | Command |
-|---|---|
-| chain-4c | `signoff sim signoff/betapipe.toml chain --corner tt,ss_cold,ss_hot,ff_cold` |
-| loops-4c | `python3 -m betapipe.loops mdac1` and `python3 -m betapipe.loops stages` at each corner, with the header and netlist that signoff gives these benches |
-| noise-4c | `python3 -m betapipe.noise_bench` at each corner, the same way, at 85 C |
-| step-4c | `signoff sim signoff/betapipe.toml mdac1_step --corner C` for each corner C |
-| offset-ss | `signoff sim signoff/betapipe.toml comparator_offset --corner ss_cold`, 50 mismatch samples |
-
-Comparator offset sigma at 1.62 V, ss, -40 C over 50 samples (offset-ss) is 11.7 mV at the +0.25 V
+Comparator offset sigma at 1.62 V, ss, -40 C over 50 samples (run ci) is 11.7 mV at the +0.25 V
 threshold, and 10.6, 10.5, 9.4 and 13.0 mV at +0.125, 0, -0.125 and -0.25 V, against 25 mV.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so each stage's
@@ -71,7 +69,14 @@ noise divided by 4^(i-1), amplification noise by 4^i).
 ![Output codes and spectrum at tt](img/chain_spectrum_tt.png)
 
 The plot is made by `python3 -m betapipe.plots RUN_FOLDER doc/img/chain_spectrum_tt.png "NAME"`
-from the tt run of chain-4c.
+(which needs matplotlib) from the tt chain run of run ci, stage 1 extracted.
+
+![Stage 1 as drawn](img/mdac1_layout.png)
+
+The layout picture is made by `make layout-plot` from build/gds/mdac1.gds, the GDS of run ci's
+commit: the C1/C2 array in its ring of dummies at the top, with sump's balance plate over the top
+row, the switch row below it, and the amplifier at the bottom with the averaging resistors to its
+left and the Miller, CMFB and bypass capacitors to its right.
 
 ## Pins
 
@@ -95,9 +100,9 @@ rising edge, and d holds the sample taken at rising edge k from rising edge k+4 
 
 | Interval | Value at tt | Range over corners | Run |
 |---|---|---|---|
-| Non-overlap of ph1 and ph2 | 1.61 ns | 1.11 ns (ff_cold) to 2.59 ns (ss_cold) | clockgen_timing at each corner |
-| Early phase ahead of its phase | 0.82 ns | 0.57 ns to 1.27 ns | clockgen_timing at each corner |
-| Strobe to DAC select | 0.64 ns | 0.43 ns to 0.97 ns | subadc_timing at each corner |
+| Non-overlap of ph1 and ph2 | 1.63 ns | 1.12 ns (ff_cold) to 2.48 ns (ss_hot) | ci, clockgen_timing |
+| Early phase ahead of its phase | 0.85 ns | 0.59 ns (ff_cold) to 1.30 ns (ss_cold) | ci, clockgen_timing |
+| Strobe to DAC select | 0.64 ns | 0.43 ns (ff_cold) to 0.97 ns (ss_hot) | ci, subadc_timing |
 | Latency, clk rising edges | 4 | | logic |
 
 ## Known limits of this release
