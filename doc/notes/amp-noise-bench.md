@@ -17,3 +17,14 @@ In the static deck the closure resistors are made noiseless (noisy=0), because t
 | op_error_mv | largest distance of the .op from the transient |
 
 At 85 C the bench gives 0.384 mV at tt, 0.363 mV at ss_cold and ss_hot, and 0.412 mV at ff_cold, against 0.6 mV. Stage 1 alone is 301 uV at tt and 322 uV at ff_cold, where the low MIM corner shrinks C1 and C2 to 343 fF per side. One corner takes about 35 s. After the changes in Load cascode headroom and the cascode bias replicas, ss_hot gives 0.417 mV, with stage 1 alone at 330 uV.
+
+## Extracted stage 1
+
+The bench first stopped on the extracted stage 1 (`signoff sim signoff/betapipe.toml noise --corner
+tt`): it refused any plain capacitor on a summing node, and the extraction has 44 fF of wiring on
+each. Those capacitors now count. The summing switch leaves kT (Cs + Cp) of charge on each summing
+node, and the amplification phase moves all of it onto C2, so the sampled variance at the input is
+kT/C of the sampling capacitors times (1 + Cp / Cs). The bench measures Cp of each side with the
+same AC source as Cs, prints it as s1_sum_wiring_ff, and uses the larger side. Stage 1's sampled
+noise at tt and 85 C rose from 157 uV to 166 uV, and the input-referred total is 0.425 mV there
+(0.451 mV at ff_cold, the worst corner, in the CI run on commit 966f89b).
