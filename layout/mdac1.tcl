@@ -72,6 +72,7 @@ set contacts {
     via1 {0.26 0.32 0.32 m1 m2}
     via2 {0.28 0.4 0.4 m2 m3}
     via3 {0.32 0.5 0.4 m3 m4}
+    via4 {1.18 1.18 1.6 m4 m5}
 }
 proc via {type x y} {
     global contacts
@@ -552,13 +553,8 @@ hwire m4 $sumn_join $sumn_left $sumn_right $sum_w
 # differential residue. sump takes it back from a met5 plate over the top row of dummies, centred on
 # its strap and joined to it by via4 in the centre gap. The plate's width is set from the extraction.
 set balance_w 17.0
-proc via4_at {x y} {
-    rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-}
 vwire m4 $sump_x [expr {[unit_y 1] + $cap_unit_l / 2.0}] [expr {[unit_y 0] + $cap_unit_l / 2.0}] $sum_w
-via4_at $sump_x [expr {[unit_y 0] + $cap_unit_l / 2.0}]
+via via4 $sump_x [expr {[unit_y 0] + $cap_unit_l / 2.0}]
 rect m5 [expr {$sump_x - $balance_w / 2.0}] [expr {[unit_y 0] - 0.2}] \
     [expr {$sump_x + $balance_w / 2.0}] [expr {[unit_y 0] + $cap_unit_l + 0.2}]
 
@@ -615,7 +611,8 @@ set n1 [list \
     [list XM2CB $nlvt_model 2 $unit_nc $ncasc_l d2 x2 vbnc] \
     [list XM1CB $nlvt_model 2 $unit_nc $ncasc_l d1 x1 vbnc] \
     [list XDN1D $nlvt_model 1 [expr {$unit_nc / 2}] $ncasc_l vssa vssa tap]]
-# The loads and the output sources share one finger width, so that their current ratio is the one simulated
+# Each PMOS takes fingers near 5 um: 4 um for the loads and 5.5 um for the output sources, whose
+# thresholds differ a little with it, so the extracted output stage carries less than the schematic's.
 set p1 [list \
     [list XPSP $plvt_model 2 $sum_p_w $sw_p_l sump vcmi ph1eb] \
     [list XDP1A $plvt_model 1 [expr {$unit_p1 / $load_fingers}] $load_l vdda vdda tap] \
