@@ -30,7 +30,7 @@ drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted n
 ## Results
 
 The table below is spec/table.md of the sign-off run in CI (`bash .ci/run` on a clean clone of
-commit 966f89b, 2026-12-23, 28 minutes on 8 cores, with an empty HOME), with the C2/C1 row of
+commit 6c70e4f, 2026-12-23, 27 minutes on 8 cores, with an empty HOME), with the C2/C1 row of
 signoff/mdac1.toml added at its end. Stage 1 (mdac1) is drawn, and every row whose bench uses it
 (the chain, the stage-1 loop, step and noise benches) simulates its extracted netlist, with every
 other block from its schematic. signoff's Status column says "on the schematic" for those rows too,

@@ -15,9 +15,9 @@ The project runs with trtol=1, because at ngspice's default the StrongARM latche
 wrong way within one long time step (see notes/cmp-timestep.md). From the 10-cycle runs a whole
 chain then takes about 21 minutes at tt and ff_cold, so the chain bench is given 45 minutes.
 
-In the sign-off run of CI on a clean clone of commit 966f89b (2026-12-23, 8 cores, every bench side
+In the sign-off run of CI on a clean clone of commit 6c70e4f (2026-12-23, 8 cores, every bench side
 by side, stage 1 extracted) the five chain runs took, from their start to the end of their
-post-processing, 23 min 23 s (tt), 26 min 33 s (ss_cold), 21 min 35 s (ss_hot), 25 min 1 s
-(ff_cold) and 21 min 40 s (ff_hot), inside the bench's 45 minutes, and the whole of CI took
-28 minutes (1,685 s). The extracted stage 1 and the fifth corner make each chain run slower than in
+post-processing, 25 min 6 s (tt), 25 min 41 s (ss_cold), 22 min 28 s (ss_hot), 24 min 49 s
+(ff_cold) and 21 min 56 s (ff_hot), inside the bench's 45 minutes, and the whole of CI took
+27 minutes (1,614 s). The extracted stage 1 and the fifth corner make each chain run slower than in
 the first cut's CI run (commit 07c29bb, 15 min 54 s at tt, 17 minutes for all of CI).

@@ -32,7 +32,7 @@ all of which the amplification phase moves onto C2.
 
 ## Performance
 
-Every figure below is from the sign-off run in CI on commit 966f89b (2026-12-23), run "ci", whose
+Every figure below is from the sign-off run in CI on commit 6c70e4f (2026-12-23), run "ci", whose
 table the README gives. Stage 1 is simulated from its extracted layout wherever a bench uses it
 (chain, stage-1 loop, step and noise); every other block from its schematic with the kit's models
 and estimated wire loads.
