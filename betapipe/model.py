@@ -1,6 +1,7 @@
 """The real-number model of the pipeline in Icarus: parameter files, runs and ideal codes."""
 
 import math
+import numbers
 import re
 import shutil
 import subprocess
@@ -46,7 +47,7 @@ def check_parameters(parameters):
         raise ValueError(f"corner must be a word, not {parameters['corner']!r}")
     for name in PARAMETER_NAMES[1:]:
         value = parameters[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise ValueError(f"model parameter {name} is not a finite number: {value!r}")
         kind = _kind(name)
         if kind in NOT_NEGATIVE and value < 0:
