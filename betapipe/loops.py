@@ -24,6 +24,20 @@ T_END = 298e-9 + (CYCLES - 2) * PERIOD
 AC_SWEEP = "dec 40 100 10g"
 OP_LIMIT_MV = 20.0
 
+# The feedback factor is read at a tenth of the main loop's crossover. Below about 1 MHz the input
+# pair's Miller capacitance still moves with the first stage's gain, and near the crossover the
+# switches' resistance starts to show.
+BETA_FRACTION = 0.1
+
+# swing sweep of the differential level shift, out from zero in each direction
+SWING_SPAN = 1.6
+SWING_STEP = 0.01
+# The residue is taken as clipped where the OTA's incremental gain in its loop has fallen 20 dB
+# below its value at zero output. Up to there the loop gain stays near 100 or more at every
+# corner, so the residue follows the linear gain to a fraction of a percent, and past it the gain
+# keeps falling, so a hard clip at that level stands in for the compression.
+SWING_GAIN_FRACTION = 0.1
+
 
 class LoopBenchError(RuntimeError):
     pass
@@ -94,7 +108,7 @@ def _sources(static, vdd):
     return lines
 
 
-def _stage(stage, static, closure):
+def _stage(stage, static, closure, sweep=False):
     t = stage.tag
     lines = [f"* stage {t}, k = {stage.k}, ko = {stage.ko:.3f}"]
     if static:
@@ -133,20 +147,25 @@ def _stage(stage, static, closure):
         # the charge on the CMFB caps. Their shifts are the transient's, so the .op lands on the
         # transient's levels. The CMFB path is lower because a picoampere of junction leakage
         # on cmo would shift the output common mode by tens of mV through 10 Gohm.
-        lines += [f"VSHP{t} shp{t} outp{t} DC {closure['shift_p']:.6f}", f"RDCP{t} shp{t} sump{t} 10g",
-                  f"VSHN{t} shn{t} outn{t} DC {closure['shift_n']:.6f}", f"RDCN{t} shn{t} sumn{t} 10g",
+        far_p, far_n = (f"shq{t}", f"shr{t}") if sweep else (f"shp{t}", f"shn{t}")
+        if sweep:
+            lines += [f"EDFP{t} shq{t} shp{t} swing 0 0.5", f"EDFN{t} shr{t} shn{t} swing 0 -0.5"]
+        lines += [f"VSHP{t} shp{t} outp{t} DC {closure['shift_p']:.6f}", f"RDCP{t} {far_p} sump{t} 10g",
+                  f"VSHN{t} shn{t} outn{t} DC {closure['shift_n']:.6f}", f"RDCN{t} {far_n} sumn{t} 10g",
                   f"RAVP{t} outp{t} cma{t} 200meg", f"RAVN{t} outn{t} cma{t} 200meg",
                   f"VSHC{t} cmq{t} cma{t} DC {closure['shift_cm']:.6f}", f"RCMQ{t} cmq{t} cmo{t} 100meg"]
     lines.append("")
     return lines
 
 
-def deck(stages, header, netlist, static, vdd, closures=None, nodeset=None, control=""):
+def deck(stages, header, netlist, static, vdd, closures=None, nodeset=None, control="", sweep=False):
     lines = ["Betapipe MDAC loops" + (" static amplification phase" if static else " clocked transient"),
              f".include {header}", f".include {netlist}", ""]
     lines += _sources(static, vdd)
+    if sweep:
+        lines += ["* differential level shift of every stage's DC closure, swept for the swing", "VSWING swing 0 DC 0", ""]
     for stage in stages:
-        lines += _stage(stage, static, (closures or {}).get(stage.tag))
+        lines += _stage(stage, static, (closures or {}).get(stage.tag), sweep)
     if nodeset:
         items = [f"v({name})={value:.6g}" for name, value in nodeset.items()]
         for start in range(0, len(items), 6):
@@ -287,10 +306,10 @@ def probe_files():
     return {(port, kind): f"ac_{port}_{kind}.txt" for port in PROBES for kind in ("v", "i")}
 
 
-def measure_loops(netlist_text, folder, tags, before=""):
+def measure_loops(netlist_text, folder, tags, before="", after=""):
     """Run the six probe injections on a static netlist and return every stage's loop figures."""
     control, _ = probe_control(tags, probe_files())
-    text = f"{netlist_text}\n.control\nset noaskquit\n{before}\n{control}\n.endc\n.end\n"
+    text = f"{netlist_text}\n.control\nset noaskquit\n{before}\n{control}\n{after}\n.endc\n.end\n"
     log = run_ngspice(text, folder, "loops")
     return loop_figures(folder, tags), log
 
@@ -313,6 +332,8 @@ def loop_figures(folder, tags):
         amplifier = (v[f"outp{tag}"] - v[f"outn{tag}"]) / (v[f"sump{tag}"] - v[f"sumn{tag}"])
         figures = {"dc_gain_db": dc_gain_db(freq, amplifier)}
         figures["ugf_hz"], figures["pm_deg"] = crossover(freq, middlebrook(tv, ti))
+        divider = (v[f"sump{tag}"] - v[f"sumn{tag}"]) / (v[f"fbp{tag}"] - v[f"fbn{tag}"])
+        figures["beta"] = feedback_factor(freq, divider, BETA_FRACTION * figures["ugf_hz"])
         for port in ("cm", "c1"):
             _, v = data[(port, "v")]
             _, i = data[(port, "i")]
@@ -321,6 +342,76 @@ def loop_figures(folder, tags):
             figures[f"{port}_ugf_hz"], figures[f"{port}_pm_deg"] = crossover(freq, middlebrook(tv, ti))
         results[tag] = figures
     return results
+
+
+def feedback_factor(freq, divider, at):
+    """|v(sum)/v(fb)| under the fb voltage injection, interpolated on log f at the given frequency.
+
+    The injection drives the capacitor divider from the fb port, so the summing node's share of it
+    is the feedback factor with every capacitance on that node, the OTA's input included.
+    """
+    if not freq[0] < at < freq[-1]:
+        raise LoopBenchError(f"no AC points around {at:.3g} Hz for the feedback factor")
+    beta = float(np.interp(math.log10(at), np.log10(freq), np.abs(divider)))
+    if not 0 < beta < 1:
+        raise LoopBenchError(f"feedback factor {beta:.4g} is outside (0, 1)")
+    return beta
+
+
+# output swing
+
+def swing_control(tags):
+    """Two DC sweeps of the closure's level shift, out from the operating point in each direction."""
+    vectors = " ".join(f"v(outp{t}) v(outn{t}) v(sump{t}) v(sumn{t})" for t in tags)
+    lines = []
+    for name, stop in (("up", SWING_SPAN), ("down", -SWING_SPAN)):
+        step = SWING_STEP if stop > 0 else -SWING_STEP
+        lines += [f"dc VSWING 0 {stop:g} {step:g}", f"wrdata swing_{name}.txt {vectors}"]
+    return "\n".join(lines)
+
+
+def read_sweep(path, tags):
+    """{tag: (differential output, differential summing-node voltage)} from a swing sweep's wrdata."""
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != 8 * len(tags) or rows.shape[0] < 10:
+        raise LoopBenchError(f"{path} does not hold the swing sweep of {len(tags)} stages")
+    values = rows[:, 1::2]
+    sweeps = {}
+    for index, tag in enumerate(tags):
+        outp, outn, sump, sumn = values[:, 4 * index:4 * index + 4].T
+        sweeps[tag] = (outp - outn, sump - sumn)
+    return sweeps
+
+
+def swing_level(output, error):
+    """|output| at which d(output)/d(error) first falls to SWING_GAIN_FRACTION of its value at the start.
+
+    output and error run out from the operating point; the gain of the first step is the reference.
+    """
+    gain = np.abs(np.diff(output) / np.diff(error))
+    middle = np.abs(output[1:] + output[:-1]) / 2
+    if not np.all(np.isfinite(gain)) or gain[0] <= 0:
+        raise LoopBenchError("the swing sweep gives no finite incremental gain")
+    limit = SWING_GAIN_FRACTION * gain[0]
+    below = np.nonzero(gain < limit)[0]
+    if len(below) == 0:
+        raise LoopBenchError(f"the incremental gain stays above {limit:.4g} over the whole swing sweep")
+    i = below[0]
+    if i == 0:
+        raise LoopBenchError("the incremental gain falls at the first step of the swing sweep")
+    fraction = (math.log(gain[i - 1]) - math.log(limit)) / (math.log(gain[i - 1]) - math.log(gain[i]))
+    return float(middle[i - 1] + fraction * (middle[i] - middle[i - 1])), float(gain[0])
+
+
+def swing_figures(folder, tags):
+    up, down = read_sweep(Path(folder) / "swing_up.txt", tags), read_sweep(Path(folder) / "swing_down.txt", tags)
+    figures = {}
+    for tag in tags:
+        one, gain = swing_level(*up[tag])
+        other, _ = swing_level(*down[tag])
+        figures[tag] = {"swing_up_v": one, "swing_down_v": other, "swing_v": min(one, other),
+                        "swing_gain0_db": 20 * math.log10(gain)}
+    return figures
 
 
 # the bench
@@ -344,7 +435,8 @@ def settled_levels(nodes, stage):
             "shift_p": sump - outp, "shift_n": sumn - outn, "shift_cm": nodes[f"cmo{t}"] - (outp + outn) / 2}
 
 
-def run(which, folder, header, netlist, vdd):
+def run(which, folder, header, netlist, vdd, swing=False):
+    """Loop figures of stage 1 or stages 2 to 6; with swing, each stage's output swing as well."""
     folder = Path(folder)
     stages = stage_list(which)
     tags = [stage.tag for stage in stages]
@@ -363,10 +455,14 @@ def run(which, folder, header, netlist, vdd):
     settled = {stage.tag: settled_levels(nodes, stage) for stage in stages}
 
     checks = op_check_nodes(tags)
-    static = deck(stages, header, netlist, True, vdd, closures=settled, nodeset=nodes)
+    static = deck(stages, header, netlist, True, vdd, closures=settled, nodeset=nodes, sweep=swing)
     static = static[:static.index(".control")]
-    loops, log = measure_loops(static, folder, tags, before=f"op\nprint {checks}")
+    loops, log = measure_loops(static, folder, tags, before=f"op\nprint {checks}",
+                               after=swing_control(tags) if swing else "")
     op = printed(log)
+    if swing:
+        for tag, figures in swing_figures(folder, tags).items():
+            loops[tag].update(figures)
 
     report = {}
     for stage in stages:
@@ -393,13 +489,13 @@ def print_figures(which, report):
                   ("sccmfb_pm_deg", f["cm_pm_deg"]), ("c1_pm_deg", f["c1_pm_deg"]),
                   ("cmfb_pm_deg", f["cmfb_pm_deg"]), ("ugf_mhz", f["ugf_hz"] / 1e6),
                   ("sccmfb_ugf_mhz", f["cm_ugf_hz"] / 1e6), ("c1_ugf_mhz", f["c1_ugf_hz"] / 1e6),
-                  ("stage1_power_uw", f["power_uw"])]
+                  ("stage1_power_uw", f["power_uw"]), ("beta", f["beta"])]
     else:
         for tag, f in report.items():
             lines += [(f"s{tag}_op_error_mv", f["op_error_mv"]), (f"s{tag}_dc_gain_db", f["dc_gain_db"]),
                       (f"s{tag}_pm_deg", f["pm_deg"]), (f"s{tag}_sccmfb_pm_deg", f["cm_pm_deg"]),
                       (f"s{tag}_c1_pm_deg", f["c1_pm_deg"]), (f"s{tag}_ugf_mhz", f["ugf_hz"] / 1e6),
-                      (f"s{tag}_power_uw", f["power_uw"])]
+                      (f"s{tag}_power_uw", f["power_uw"]), (f"s{tag}_beta", f["beta"])]
         lines += [("pm_deg", min(f["pm_deg"] for f in report.values())),
                   ("cmfb_pm_deg", min(f["cmfb_pm_deg"] for f in report.values())),
                   ("op_error_mv", max(f["op_error_mv"] for f in report.values())),
