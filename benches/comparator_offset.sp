@@ -1,4 +1,4 @@
-Comparator offset at the five sub-ADC and flash thresholds
+* Comparator offset at the five sub-ADC and flash thresholds
 
 * supplies and references
 Vddd vddd 0 PWL(0 0 100n {vdd})

@@ -47,6 +47,7 @@ vinn inn_s 0 PULSE(1.045 0.555 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
 rinn inn_s vinn 50
 
 .save v(r1p) v(r1n) v(ph2e) v(ph2eb)
+.save v(ph2) v(ph2b)
 
 .control
 tran 0.2n 660n
@@ -57,6 +58,20 @@ meas tran fast_second find residue at=t_second
 meas tran fast_first find residue at=t_first
 set fast_second_v = $&fast_second
 set fast_first_v = $&fast_first
+
+* amplification window of the first sample read, from ph2 rising to ph2e falling
+let rise_search = t_first - 70n
+meas tran ph2_rise_first when v(ph2)=v(ph2b) rise=1 td=$&rise_search
+let t_amp_ns = (t_first - ph2_rise_first)*1e9
+
+* steepest slope toward the final value in that window
+* The first nanosecond after ph2 rises is skipped: the flip of C1 onto the output moves the
+* residue through the switches at several V/ns, which is charge sharing and not the OTA's slew.
+let slew_from = ph2_rise_first + 1n
+let toward = deriv(residue)*fast_first/abs(fast_first)
+meas tran slew_toward max toward from=$&slew_from to=$&t_first
+let slew_v_per_us = slew_toward/1e6
+print t_amp_ns slew_v_per_us
 
 * the same samples with ten times the amplification phase give the final values
 alterparam tclk=1u
@@ -77,5 +92,9 @@ end
 let residue_second_mv = slow_second*1000
 let residue_first_mv = slow_first*1000
 print residue_second_mv residue_first_mv error_second error_first settle_error_mv
+
+* The two samples are full-scale steps of opposite sign, so half their sum is the residue offset.
+let offset_mv = (slow_first + slow_second)*500
+print offset_mv
 .endc
 .end
