@@ -320,7 +320,7 @@ def assemble(corner, loop_report, step, nominal, sigmas, noise, capacitors):
         stage["a0"] = 10 ** (loop["dc_gain_db"] / 20)
         stage["beta"] = loop["beta"]
         stage["tau"] = tau_from_crossover(loop["ugf_hz"])
-        # Only stage 1 has a step bench; stages 2 to 6 take its slew rate.
+        # Only stage 1 has a step bench, so stages 2 to 6 take its slew rate.
         stage["slew"] = step["slew_v_per_us"] * 1e6
         stage["swing"] = loop["swing_v"]
         # Stages 2 to 6 are one symmetric schematic, so their nominal offset is zero.
