@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from betapipe import blocks, model
 from betapipe.rtl import replay
 from betapipe.spectrum import sine_figures
 
@@ -20,6 +21,8 @@ LEAD = 2e-9
 SAMPLE_WINDOW = 20e-9
 CODES = 256
 FULL_SCALE_PEAK = 0.5
+# start phases of the model's own record, in eighths of a clock period
+MODEL_PHASES = 8
 
 
 def read_waveforms(path):
@@ -76,9 +79,50 @@ def sampling_instants(rising, sampling, vdd):
 
 def ideal_codes(sampling, instants):
     """Codes of an ideal 8-bit quantizer on the source's differential input at each instant."""
-    differential = sampling["inp_s"] - sampling["inn_s"]
-    level = np.interp(instants, sampling["time"], differential)
+    level = source_levels(sampling, instants)
     return np.clip(np.floor(CODES / 2 * (level / FULL_SCALE_PEAK + 1)), 0, CODES - 1).astype(int)
+
+
+def source_levels(sampling, instants):
+    """The source's differential input at each instant."""
+    return np.interp(instants, sampling["time"], sampling["inp_s"] - sampling["inn_s"])
+
+
+def run_header(folder):
+    """Models, options, temperature and vdd of the deck that ran in folder.
+
+    signoff writes $SIGNOFF_HEADER for a command bench only, so the chain's block runs take the
+    lines ahead of the cells in the deck that signoff ran here, which are that same header.
+    """
+    lines = (Path(folder) / "run.sp").read_text().split("\n")
+    if ".include cells.spice" not in lines:
+        raise ValueError("run.sp has no '.include cells.spice' line, so its header can't be told from the deck")
+    header = lines[1:lines.index(".include cells.spice")]
+    if not any(line.startswith(".temp ") for line in header):
+        raise ValueError("the header of run.sp sets no temperature")
+    return "\n".join(header) + "\n"
+
+
+def model_records(parameters, levels, folder):
+    """SNDR of the model, noise and mismatch off, on each record of levels (records x samples)."""
+    codes = model.convert(parameters, levels.ravel(), folder, noise=False, mismatch=False)[0]
+    return [sine_figures(record, CYCLES)["sndr_db"] for record in codes.reshape(levels.shape)]
+
+
+def agreement(folder, sampling, instants, period, chain_sndr):
+    """The model on the chain's own input, with block runs of this corner, against the chain."""
+    work = Path(folder) / "model"
+    work.mkdir(exist_ok=True)
+    header = work / "header.spice"
+    header.write_text(run_header(folder))
+    parameters, _, _ = blocks.agreement_parameters(work, header, os.environ["SIGNOFF_NETLIST"],
+                                                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                                                   os.environ["SIGNOFF_CORNER"])
+    shifts = np.arange(MODEL_PHASES) * period / MODEL_PHASES
+    levels = np.array([source_levels(sampling, instants + shift) for shift in shifts])
+    sndr = model_records(parameters, levels, work)
+    return {"model_sndr_db": sndr[0], "model_gap_db": abs(sndr[0] - chain_sndr),
+            "model_sndr_phase_min_db": min(sndr), "model_sndr_phase_max_db": max(sndr)}
 
 
 def main():
@@ -109,10 +153,15 @@ def main():
     ideal = sine_figures(ideal_codes(sampling, instants), CYCLES)
     print(f"sndr_ideal_db = {ideal['sndr_db']:.4f}")
 
+    # the model, noise off, on the same input at the same instants
+    period = float(np.mean(np.diff(rising)))
+    for name, value in agreement(folder, sampling, instants, period, figures["sndr_db"]).items():
+        print(f"{name} = {value:.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, RuntimeError, OSError) as error:
+    except (ValueError, RuntimeError, OSError, blocks.BlockError) as error:
         print(f"chain: {error}", file=sys.stderr)
         sys.exit(1)
