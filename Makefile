@@ -2,8 +2,9 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+comma := ,
 
-.PHONY: all build test unit signoff pending convert sizing crossings chain_mc layout layout-plot clean
+.PHONY: all build test unit signoff pending convert sizing crossings chain_mc linearity spectrum plots plot-dies layout layout-plot clean
 
 all: build
 
@@ -45,6 +46,30 @@ crossings:
 # Outside CI: the chain at tt and ss_cold with eight fixed-seed mismatch samples each
 chain_mc:
 	signoff sim signoff/betapipe.toml chain --corner tt,ss_cold --samples 8 --out build/chain_mc
+
+# Outside CI: the model's code-density and 4096-point records at tt and both slow corners
+# Each corner's block runs keep three ngspice processes busy, so -j 1 runs the corners one after another.
+RECORD_CORNERS := tt,ss_cold,ss_hot
+RECORDS_CONFIG := signoff/records/model_records.toml
+linearity:
+	signoff sim $(RECORDS_CONFIG) model_linearity --corner $(RECORD_CORNERS) -j 1 --out build/records/linearity
+
+spectrum:
+	signoff sim $(RECORDS_CONFIG) model_spectrum --corner $(RECORD_CORNERS) -j 1 --out build/records/spectrum
+
+# The datasheet's pictures of the model records, from the run folders of make linearity and make spectrum
+LINEARITY_RUNS := build/records/linearity/spec/model_linearity
+SPECTRUM_RUNS := build/records/spectrum/spec/model_spectrum
+plots:
+	for corner in $(subst $(comma), ,$(RECORD_CORNERS)); do \
+	  $(PYTHON) -m betapipe.plots linearity $(LINEARITY_RUNS)/$$corner doc/img/model_linearity_$$corner.png "make linearity" || exit 1; \
+	  $(PYTHON) -m betapipe.plots spectrum $(SPECTRUM_RUNS)/$$corner doc/img/model_spectrum_$$corner.png "make spectrum" || exit 1; \
+	done
+
+# The DNL spread of model_mc's 200 dies, from its run folder at one corner
+MODEL_MC_RUN ?= build/model_mc/spec/model_mc/ss_cold
+plot-dies:
+	$(PYTHON) -m betapipe.plots dies $(MODEL_MC_RUN) doc/img/model_dies_dnl.png "model_mc"
 
 # Stage 1 drawn by Magic's device generators, and its picture
 # Magic exits 0 even when the script stops on an error, so the GDS is removed first and must come back.
