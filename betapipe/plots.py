@@ -1,4 +1,4 @@
-"""Datasheet plots from a chain run: python3 -m betapipe.plots RUN_FOLDER PNG "RUN NAME"."""
+"""Datasheet plots: python3 -m betapipe.plots [chain|linearity|spectrum|dies] RUN_FOLDER PNG "RUN NAME"."""
 
 import sys
 from pathlib import Path
@@ -9,15 +9,33 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from betapipe import records
 from betapipe.chain import CYCLES
 from betapipe.spectrum import sine_figures, spectrum
+
+# 900 x 351 pixels at the saved resolution
+SIZE = (10, 3.9)
+DPI = 90
+DNL_LIMIT = 0.5
+
+
+def _dbfs(power):
+    return 10 * np.log10(np.maximum(2 * power / 128 ** 2, 1e-12))
+
+
+def _save(figure, png, title):
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png, dpi=DPI)
+    plt.close(figure)
+    return title
 
 
 def chain_spectrum(folder, png, run):
     codes = np.array([int(line) for line in (Path(folder) / "output_codes.txt").read_text().split()])
     figures = sine_figures(codes, CYCLES)
     power = spectrum(codes, CYCLES)
-    dbfs = 10 * np.log10(np.maximum(2 * power / 128 ** 2, 1e-12))
+    dbfs = _dbfs(power)
     frequency = np.arange(len(power)) / len(codes) * 10
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
@@ -31,12 +49,94 @@ def chain_spectrum(folder, png, run):
     right.set_xlabel("frequency, MHz (fs = 10 MHz)")
     right.set_ylabel("dBFS")
     right.set_title(f"SNDR {figures['sndr_db']:.1f} dB, SFDR {figures['sfdr_db']:.1f} dB")
-    figure.suptitle(f"Transistor chain, 64 coherent samples, 29 cycles at -1 dBFS ({run})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(png, dpi=90)
+    return _save(figure, png, f"Transistor chain, 64 coherent samples, 29 cycles at -1 dBFS ({run})")
+
+
+def model_linearity(folder, png, run, corner=None):
+    corner = corner or Path(folder).name
+    table = records.read_linearity(Path(folder) / records.LINEARITY_FILE)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    left.vlines(table["code"], 0, table["dnl"], linewidth=1)
+    left.set_ylabel("DNL, LSB")
+    left.set_title(f"DNL, worst {np.max(np.abs(table['dnl'])):.3f} LSB")
+    right.plot(table["code"], table["inl"], linewidth=1)
+    right.set_ylabel("INL, LSB")
+    right.set_title(f"INL, worst {np.max(np.abs(table['inl'])):.3f} LSB")
+    for axes in (left, right):
+        axes.axhline(0, color="grey", linewidth=0.5)
+        axes.set_xlim(0, records.CODES - 1)
+        axes.set_xlabel("code")
+        axes.grid(alpha=0.3)
+    return _save(figure, png, f"Model code density, nominal die with noise, ramp of "
+                              f"{records.RAMP_SAMPLES} samples ({run}, {corner})")
+
+
+def model_spectrum(folder, png, run, corner=None):
+    corner = corner or Path(folder).name
+    figure, panels = plt.subplots(1, len(records.TONES), figsize=SIZE, sharey=True)
+    for axes, (name, setting) in zip(panels, records.TONES.items()):
+        _, codes = records.read_codes(Path(folder) / f"{name}_codes.txt")
+        found = sine_figures(codes, setting["cycles"])
+        power = spectrum(codes, setting["cycles"])
+        frequency = np.arange(len(power)) / records.RECORD * records.SAMPLE_RATE / 1e6
+        axes.plot(frequency[1:], _dbfs(power)[1:], linewidth=0.6)
+        axes.set_ylim(-130, 5)
+        axes.set_xlim(0, records.SAMPLE_RATE / 2e6)
+        axes.set_xlabel("frequency, MHz (fs = 10 MHz)")
+        axes.set_title(f"{records.tone_frequency(setting['cycles']) / 1e6:.3f} MHz at {setting['dbfs']:g} dBFS: "
+                       f"SNDR {found['sndr_db']:.1f} dB, SFDR {found['sfdr_db']:.1f} dB", fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("dBFS")
+    return _save(figure, png, f"Model, {records.RECORD}-point coherent records, nominal die "
+                              f"with noise ({run}, {corner})")
+
+
+def model_dies(folder, png, run, corner=None):
+    corner = corner or Path(folder).name
+    dnl = records.read_die_dnl(Path(folder) / "die_dnl.txt")
+    worst = np.max(np.abs(dnl), axis=1)
+    within = records.dies_within(dnl, DNL_LIMIT)
+    codes = np.arange(1, records.CODES - 1)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    left.fill_between(codes, dnl.min(axis=0), dnl.max(axis=0), step="mid", alpha=0.35, label="least to greatest")
+    low, high = np.percentile(dnl, [5, 95], axis=0)
+    left.fill_between(codes, low, high, step="mid", alpha=0.6, label="5 % to 95 %")
+    for limit in (-DNL_LIMIT, DNL_LIMIT):
+        left.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")
+    left.set_xlim(0, records.CODES - 1)
+    left.set_xlabel("code")
+    left.set_ylabel("DNL, LSB")
+    left.set_title(f"DNL of each code over {len(dnl)} dies")
+    left.legend(fontsize=8, loc="lower right")
+    right.hist(worst, bins=40, color="tab:blue")
+    right.axvline(DNL_LIMIT, color="tab:red", linewidth=1)
+    right.set_xlabel("worst |DNL| of a die, LSB")
+    right.set_ylabel("dies")
+    right.set_title(f"{within} of {len(dnl)} dies within {DNL_LIMIT} LSB ({100 * within / len(dnl):.1f} %)")
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+    return _save(figure, png, f"Model Monte Carlo, {len(dnl)} dies ({run}, {corner})")
+
+
+PLOTS = {"chain": chain_spectrum, "linearity": model_linearity, "spectrum": model_spectrum, "dies": model_dies}
+
+
+def main(argv):
+    # the chain's plot keeps its three-argument form
+    if len(argv) == 3:
+        argv = ["chain", *argv]
+    if len(argv) != 4 or argv[0] not in PLOTS:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        PLOTS[argv[0]](*argv[1:])
+    except (OSError, ValueError, RuntimeError) as fault:
+        print(f"plots: {fault}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit(__doc__)
-    chain_spectrum(*sys.argv[1:])
+    sys.exit(main(sys.argv[1:]))
