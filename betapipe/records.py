@@ -26,9 +26,11 @@ LINEARITY_FILE = "linearity.txt"
 
 # coherent tones: cycles in the record, level, noise seed
 RECORD = 4096
+NYQUIST_SEED = 2
+QUARTER_SEED = 3
 TONES = {
-    "nyquist": {"cycles": 2039, "dbfs": -1.0, "seed": 2},
-    "quarter": {"cycles": 1021, "dbfs": -6.0, "seed": 3},
+    "nyquist": {"cycles": 2039, "dbfs": -1.0, "seed": NYQUIST_SEED},
+    "quarter": {"cycles": 1021, "dbfs": -6.0, "seed": QUARTER_SEED},
 }
 SPECTRUM_FIGURES = ("sndr_db", "sfdr_db", "enob", "thd_db", "signal_dbfs")
 

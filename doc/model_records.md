@@ -45,8 +45,8 @@ Two 4096-point coherent records are converted on the nominal die with the noise 
 
 | Record | Cycles | Frequency | Level | Noise seed |
 |---|---|---|---|---|
-| nyquist | 2039 | 4.978 MHz | -1 dBFS | 2 |
-| quarter | 1021 | 2.493 MHz | -6 dBFS | 3 |
+| nyquist | 2039 | 4.978 MHz | -1 dBFS | NYQUIST_SEED (2) |
+| quarter | 1021 | 2.493 MHz | -6 dBFS | QUARTER_SEED (3) |
 
 Both counts are primes, so they are co-prime with 4096. We took 2039 rather than 2047 because the
 third and fifth harmonics of 2047 fold back 2 and 4 bins beside the tone, where those of 2039 land
