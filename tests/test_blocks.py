@@ -4,8 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from betapipe import blocks, loops
-from betapipe.model_mc import parameter_text
+from betapipe import blocks, loops, model
 
 CASE = Path(__file__).parent / "cases" / "blocks_caps.sp"
 
@@ -153,10 +152,11 @@ def fake_inputs():
     return loop, step, caps, sigmas, noise
 
 
-def test_parameter_file_holds_every_name_of_the_contract():
+def test_parameter_file_holds_every_name_of_the_contract(tmp_path):
     loop, step, caps, sigmas, noise = fake_inputs()
     parameters = blocks.assemble("ss_cold", loop, step, NOMINAL, sigmas, noise, caps)
-    text = parameter_text(parameters)
+    model.write_parameters(tmp_path / "parameters.txt", parameters)
+    text = (tmp_path / "parameters.txt").read_text()
     rows = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
     expected = CONTRACT_GLOBAL + [f"s{n}_{name}" for n in range(1, 7) for name in CONTRACT_STAGE]
     assert [row[0] for row in rows] == expected
