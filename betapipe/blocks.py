@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from betapipe import loops, noise_bench
 from betapipe.netlist import NetlistError, evaluate, logical_lines, split_parameters
 from betapipe.sizing import written_stages
@@ -19,6 +21,10 @@ COMPARATOR_DECK = ROOT / "benches" / "comparator_offset.sp"
 
 STAGES = 6
 VREF = 0.5
+# the chain's tone, 29 cycles in 64 samples at 10 MS/s
+TONE_HZ = 29 / 64 * 10e6
+# AC point where the tracking network is a pure capacitance, for the held charge's scale
+REFERENCE_HZ = TONE_HZ / 1000
 MAX_PROCESSES = 3
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 KIT_MODELS = Path("sky130A/libs.tech/combined/continuous")
@@ -291,6 +297,68 @@ def run_noise(folder, header, netlist, vdd, temp_c):
     return figures
 
 
+# stage-1 sampling delay
+
+def phase_delay(response, frequency):
+    """Delay, s, and magnitude of a transfer at one frequency, for a lag of less than half a period."""
+    if not (np.isfinite(response) and abs(response) > 0 and frequency > 0):
+        raise BlockError("the tracking transfer is not a finite nonzero value")
+    return -np.angle(response) / (2 * math.pi * frequency), abs(response)
+
+
+def held_charge(summing, frequency, summing_reference, reference):
+    """Differential summing-node charge over the source, normalized to its low-frequency value.
+
+    Once the summing-node switch is the only conductive path of the node, its current is the
+    node's charge times j omega, and the differential vcmi carries none of it. So the charge
+    follows v(sum)/(j omega) for every capacitance on the node (OTA input included), without
+    knowing the switch's conductance.
+    """
+    return (summing / frequency) / (summing_reference / reference)
+
+
+def plate_charge(voltages, capacitors):
+    """C1 and C2 charge, bottom plates against the summing nodes, differential, over the mean C1 + C2."""
+    sides = {"p": voltages["sump"], "n": voltages["sumn"]}
+    charge = {side: capacitors[f"c1{side}"] * (voltages[f"b1{side}"] - summing)
+              + capacitors[f"c2{side}"] * (voltages[f"b2{side}"] - summing) for side, summing in sides.items()}
+    total = sum(capacitors[name] for name in PLATES) / 2
+    return (charge["p"] - charge["n"]) / total
+
+
+def run_tracking(folder, header, netlist, vdd, capacitors):
+    """Stage 1's sampling delay and gain at the tone, from AC on the tracking phase."""
+    # The delay counts the tracking network's lag with every switch fully on, not the switch's
+    # turn-off against ph1e's mid-supply crossing, where the chain takes its instants. ph1e and
+    # ph1eb swing from 10 % to 90 % within 0.11 ns of that crossing at tt and ss_cold into the
+    # chain's load, and both halves of the switch are off up to 0.03 ns before it, so the figure
+    # may read long by that much.
+    folder.mkdir(parents=True, exist_ok=True)
+    output = "tracking.txt"
+    (folder / output).unlink(missing_ok=True)
+    text = loops.tracking_deck(header, netlist, vdd, (REFERENCE_HZ, TONE_HZ), output)
+    values = _ngspice(folder, "tracking", text)
+
+    # operating point: summing nodes on vcmi, outputs on vcm
+    _need(values, ("v(sump1)", "v(sumn1)", "v(outp1)", "v(outn1)", "v(vcmi1)", "v(vcm)"), "the tracking deck")
+    error = max(abs(values["v(sump1)"] - values["v(vcmi1)"]), abs(values["v(sumn1)"] - values["v(vcmi1)"]),
+                abs((values["v(outp1)"] + values["v(outn1)"]) / 2 - values["v(vcm)"]))
+    if error * 1000 > loops.OP_LIMIT_MV:
+        raise BlockError(f"tracking deck: operating point {error * 1000:.1f} mV from vcmi or vcm")
+
+    rows = np.loadtxt(folder / output, ndmin=2)
+    if rows.shape != (2, 3 * len(loops.TRACKING_NODES)):
+        raise BlockError(f"{folder / output} does not hold the two AC points asked for")
+    points = [{node: row[3 * i + 1] + 1j * row[3 * i + 2] for i, node in enumerate(loops.TRACKING_NODES)}
+              for row in rows]
+    summing = [point["sump"] - point["sumn"] for point in points]
+    delay, gain = phase_delay(held_charge(summing[1], TONE_HZ, summing[0], REFERENCE_HZ), TONE_HZ)
+    plates, plates_gain = phase_delay(plate_charge(points[1], capacitors), TONE_HZ)
+    return {"sample_delay_ns": float(delay * 1e9), "sample_gain": float(gain),
+            "sample_delay_plates_ns": float(plates * 1e9), "sample_gain_plates": float(plates_gain),
+            "tracking_op_error_mv": error * 1000}
+
+
 # the parameters
 
 def tau_from_crossover(ugf_hz):
@@ -343,9 +411,10 @@ def assemble(corner, loop_report, step, nominal, sigmas, noise, capacitors):
     return parameters
 
 
-def raw_figures(loop_report, step, nominal, sigmas, noise, capacitors, mim):
+def raw_figures(loop_report, step, nominal, sigmas, noise, capacitors, mim, tracking):
     """The block figures behind the parameters, for the log."""
     raw = {f"mim_{name}": value for name, value in mim.items()}
+    raw.update(tracking)
     for tag, figures in sorted(loop_report.items()):
         for name in ("dc_gain_db", "ugf_hz", "pm_deg", "beta", "swing_up_v", "swing_down_v", "swing_gain0_db",
                      "op_error_mv"):
@@ -393,10 +462,12 @@ def block_parameters(folder, header, netlist, vdd, temp_c, corner, comparator_sa
         first = pool.submit(timed, "mdac1_loop", run_loops, "mdac1", folder / "mdac1_loop", header, netlist, vdd)
         rest = pool.submit(timed, "stage_loops", run_loops, "stages", folder / "stage_loops", header, netlist, vdd)
         noisy = pool.submit(timed, "noise", run_noise, folder / "noise", header, netlist, vdd, temp_c) if noise else None
+        tracking = pool.submit(timed, "tracking", run_tracking, folder / "tracking", header, netlist, vdd,
+                               capacitors[1])
         nominal = pool.submit(timed, "comparator_nominal", run_comparator, folder / "comparator", header, netlist)
         drawn = [pool.submit(timed, f"comparator_seed_{seed}", run_comparator, folder / "comparator", header, netlist, seed)
                  for seed in range(1, comparator_samples + 1)]
-        futures = [step, first, rest, nominal, *drawn] + ([noisy] if noisy else [])
+        futures = [step, first, rest, tracking, nominal, *drawn] + ([noisy] if noisy else [])
         faults = []
         for future in futures:
             try:
@@ -417,7 +488,8 @@ def block_parameters(folder, header, netlist, vdd, temp_c, corner, comparator_sa
     noise_figures = noisy.result() if noisy else None
 
     parameters = assemble(corner, loop_report, step.result(), nominal.result(), sigmas, noise_figures, capacitors)
-    raw = raw_figures(loop_report, step.result(), nominal.result(), sigmas, noise_figures, capacitors, mim)
+    raw = raw_figures(loop_report, step.result(), nominal.result(), sigmas, noise_figures, capacitors, mim,
+                      tracking.result())
     return parameters, raw, seconds
 
 

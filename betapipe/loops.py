@@ -82,7 +82,7 @@ def stage_list(which):
 
 # deck text
 
-def _sources(static, vdd):
+def _sources(static, vdd, held="ph2"):
     lines = ["* shared supply and references"]
     if static:
         lines.append(f"VDDA vdda 0 DC {vdd}")
@@ -93,14 +93,14 @@ def _sources(static, vdd):
               "RREFP refp_s refp 10", "RREFN refn_s refn 10", "RVCM vcm_s vcm 10", ""]
 
     # ph1 high from 201 ns, ph2 high from 251 ns, 0.5 ns edges, stage-1 order
-    lines.append("* phases, held in the amplification phase for the static deck")
+    lines.append(f"* phases, held in {held} for the static deck")
     phases = [("ph1", "0 {vdd}", 201, 47.5, 0), ("ph1b", "{vdd} 0", 201, 47.5, 1),
               ("ph1e", "0 {vdd}", 201, 46.5, 0), ("ph1eb", "{vdd} 0", 201, 46.5, 1),
               ("ph2", "0 {vdd}", 251, 47.5, 2), ("ph2b", "{vdd} 0", 251, 47.5, 3),
               ("selz", "0 {vdd}", 251, 47.5, 2), ("selzb", "{vdd} 0", 251, 47.5, 3)]
     for name, levels, delay, width, kind in phases:
         if static:
-            level = {0: 0, 1: "{vdd}", 2: "{vdd}", 3: 0}[kind]
+            level = {"ph1": ("{vdd}", 0, 0, "{vdd}"), "ph2": (0, "{vdd}", "{vdd}", 0)}[held][kind]
             lines.append(f"V{name.upper()} {name}_s 0 DC {level}")
         else:
             lines.append(f"V{name.upper()} {name}_s 0 PULSE({levels} {delay}n 0.5n 0.5n {width}n 100n)")
@@ -171,6 +171,41 @@ def deck(stages, header, netlist, static, vdd, closures=None, nodeset=None, cont
         for start in range(0, len(items), 6):
             lines.append(".nodeset " + " ".join(items[start:start + 6]))
     lines += ["", ".control", "set noaskquit", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+TRACKING_NODES = ("sump", "sumn", "b1p", "b2p", "b1n", "b2n")
+
+
+def tracking_deck(header, netlist, vdd, frequencies, output):
+    """Stage 1 held in its tracking phase, driven differentially from 50 ohm, with an AC run at each frequency.
+
+    The summing nodes and bottom plates of every run go to the wrdata file output, one row a frequency.
+    """
+    lines = ["Betapipe stage-1 tracking phase", f".include {header}", f".include {netlist}", ""]
+    lines += _sources(True, vdd, held="ph1")
+    lines += ["* stage 1, tracking", "VDUT1 vdu1 0 DC {vdd}",
+              "IBIAS1 vdda ibias1 10u", "RIBIAS1 vdda ibias1 1meg", "CIBIAS1 vdda ibias1 1p",
+              "XBIAS1 ibias1 vbn1 vbnc1 vbp1 vbpc1 vcmi1 vdda vssa bias",
+              "VINP inp_s 0 DC 0.8 AC 0.5", "VINN inn_s 0 DC 0.8 AC 0.5 180",
+              "RINP inp_s inp1 50", "RINN inn_s inn1 50"]
+    for name in ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "selz", "selzb"):
+        lines.append(f"R{name.upper()}1 {name}_s {name}1 50")
+    lines += ["RSELP1 vssa selp1 50", "RSELN1 vssa seln1 50", "RSELPB1 vsup selpb1 50", "RSELNB1 vsup selnb1 50",
+              "XDUT1 inp1 inn1 outp1 outn1 outp1 outn1 cm1 cm1 c11 c11 sump1 sumn1 vcmi1 refp refn vcm "
+              "selp1 selpb1 selz1 selzb1 seln1 selnb1 ph11 ph1b1 ph1e1 ph1eb1 ph21 ph2b1 "
+              "vbn1 vbnc1 vbp1 vbpc1 vdu1 vssa mdac1", ""]
+
+    # The sense caps leave cmo open at DC while ph2 is low, so a steep behavioural loop through
+    # 100 Mohm holds the output common mode at vcm. It is far too slow to reach the tracking network.
+    lines += ["* output common mode, closed at DC only",
+              "BCM1 cmq1 0 V = v(vbn1) + 100*((v(outp1)+v(outn1))/2 - v(vcm))", "RCM1 cmq1 cm1 100meg", ""]
+
+    nodes = " ".join(f"v({node}1)" if node.startswith("sum") else f"v(xdut1.{node})" for node in TRACKING_NODES)
+    control = ["op", "print v(sump1) v(sumn1) v(outp1) v(outn1) v(vcmi1) v(vcm)"]
+    for frequency in frequencies:
+        control += [f"ac lin 1 {frequency:.9g} {frequency:.9g}", f"wrdata {output} {nodes}", "set appendwrite"]
+    lines += [".control", "set noaskquit", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -140,6 +140,56 @@ def test_swing_level_where_the_gain_falls_a_decade():
         loops.swing_level(output[:50], error[:50])
 
 
+# sampling delay
+
+def rc_network(frequency, r_input=300.0, r_summing=900.0, c_plates=400e-15, c_node=50e-15):
+    """Source through r_input onto C, top plate with c_node to ground and r_summing to ground.
+
+    Returns the summing-node voltage and the bottom plate's, per volt of source.
+    """
+    s = 2j * math.pi * frequency
+    node = 1 / (1 / r_summing + s * c_node)
+    current = 1 / (r_input + 1 / (s * c_plates) + node)
+    return current * node, 1 - current * r_input
+
+
+def test_phase_delay_of_a_single_pole():
+    tau = 0.4e-9
+    f = blocks.TONE_HZ
+    delay, gain = blocks.phase_delay(1 / (1 + 2j * math.pi * f * tau), f)
+    assert delay == pytest.approx(math.atan(2 * math.pi * f * tau) / (2 * math.pi * f))
+    assert delay == pytest.approx(tau, rel=2e-4)
+    assert gain == pytest.approx(1 / math.hypot(1, 2 * math.pi * f * tau))
+    with pytest.raises(blocks.BlockError):
+        blocks.phase_delay(0j, f)
+
+
+def test_held_charge_counts_every_capacitance_on_the_node():
+    # Elmore delay of the node's charge: r_input C + r_summing (C + c_node)
+    f, low = blocks.TONE_HZ, blocks.REFERENCE_HZ
+    summing, _ = rc_network(f)
+    reference, _ = rc_network(low)
+    delay, gain = blocks.phase_delay(blocks.held_charge(summing, f, reference, low), f)
+    assert delay == pytest.approx(300 * 400e-15 + 900 * 450e-15, rel=1e-3)
+    assert gain == pytest.approx(1, abs=1e-3)
+    # the scale of the summing-node voltage drops out
+    assert blocks.held_charge(3 * summing, f, 3 * reference, low) == pytest.approx(
+        blocks.held_charge(summing, f, reference, low))
+
+
+def test_plate_charge_leaves_the_node_capacitance_out():
+    f = blocks.TONE_HZ
+    summing, plate = rc_network(f)
+    # each side carries its half of the differential source on C1 and C2 in parallel
+    voltages = {"sump": summing / 2, "sumn": -summing / 2, "b1p": plate / 2, "b2p": plate / 2,
+                "b1n": -plate / 2, "b2n": -plate / 2}
+    capacitors = {"c1p": 200e-15, "c2p": 200e-15, "c1n": 200e-15, "c2n": 200e-15}
+    delay, _ = blocks.phase_delay(blocks.plate_charge(voltages, capacitors), f)
+    assert delay == pytest.approx(300 * 400e-15 + 900 * 400e-15, rel=2e-3)
+    dc = {name: value for name, value in zip(voltages, (0, 0, 0.5, 0.5, -0.5, -0.5))}
+    assert blocks.plate_charge(dc, capacitors) == pytest.approx(1)
+
+
 # parameter file
 
 def fake_inputs():
