@@ -115,14 +115,18 @@ def agreement(folder, sampling, instants, period, chain_sndr):
     work.mkdir(exist_ok=True)
     header = work / "header.spice"
     header.write_text(run_header(folder))
-    parameters, _, _ = blocks.agreement_parameters(work, header, os.environ["SIGNOFF_NETLIST"],
-                                                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                                                   os.environ["SIGNOFF_CORNER"])
+    parameters, raw, _ = blocks.agreement_parameters(work, header, os.environ["SIGNOFF_NETLIST"],
+                                                     float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                                                     os.environ["SIGNOFF_CORNER"])
+
+    # The charge that stage 1 holds lags the source through its tracking network.
+    delay, gain = raw["sample_delay_ns"] * 1e-9, raw["sample_gain"]
     shifts = np.arange(MODEL_PHASES) * period / MODEL_PHASES
-    levels = np.array([source_levels(sampling, instants + shift) for shift in shifts])
+    levels = np.array([gain * source_levels(sampling, instants - delay + shift) for shift in shifts])
     sndr = model_records(parameters, levels, work)
     return {"model_sndr_db": sndr[0], "model_gap_db": abs(sndr[0] - chain_sndr),
-            "model_sndr_phase_min_db": min(sndr), "model_sndr_phase_max_db": max(sndr)}
+            "model_sndr_phase_min_db": min(sndr), "model_sndr_phase_max_db": max(sndr),
+            "model_sample_delay_ns": delay * 1e9}
 
 
 def main():
