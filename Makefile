@@ -2,7 +2,6 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
-comma := ,
 
 .PHONY: all build test unit signoff pending convert sizing crossings chain_mc linearity spectrum plots plot-dies layout layout-plot clean
 
@@ -60,11 +59,10 @@ spectrum:
 # The datasheet's pictures of the model records, from the run folders of make linearity and make spectrum
 LINEARITY_RUNS := build/records/linearity/spec/model_linearity
 SPECTRUM_RUNS := build/records/spectrum/spec/model_spectrum
+PLOT_CORNER ?= tt
 plots:
-	for corner in $(subst $(comma), ,$(RECORD_CORNERS)); do \
-	  $(PYTHON) -m betapipe.plots linearity $(LINEARITY_RUNS)/$$corner doc/img/model_linearity_$$corner.png "make linearity" || exit 1; \
-	  $(PYTHON) -m betapipe.plots spectrum $(SPECTRUM_RUNS)/$$corner doc/img/model_spectrum_$$corner.png "make spectrum" || exit 1; \
-	done
+	$(PYTHON) -m betapipe.plots linearity $(LINEARITY_RUNS)/$(PLOT_CORNER) doc/img/model_linearity_$(PLOT_CORNER).png "make linearity"
+	$(PYTHON) -m betapipe.plots spectrum $(SPECTRUM_RUNS)/$(PLOT_CORNER) doc/img/model_spectrum_$(PLOT_CORNER).png "make spectrum"
 
 # The DNL spread of model_mc's 200 dies, from its run folder at one corner
 MODEL_MC_RUN ?= build/model_mc/spec/model_mc/ss_cold

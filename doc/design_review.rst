@@ -148,8 +148,12 @@ use. Each case below held for that cut, and the circuit now carries its fix. No 
    * - RV3
      - The model-agreement row could pass or fail by quantization luck on a 64-sample record.
      - serious
-     - The model converts the chain's own sampled input at the instants at which stage 1 sampled.
-     - model_agreement at tt, with the model; not built yet and listed on signoff/pending.
+     - The chain's post converts the chain's own input with the model, noise and mismatch off: the
+       source's differential voltage at the instants at which ph1e fell in the transistor run,
+       with the parameters of block runs at the same corner (loops, step, nominal comparator,
+       capacitors from the netlist). It prints the model's SNDR at eight start phases, an eighth
+       of a clock period apart, beside the gap (doc/model.md).
+     - model_agreement at tt, with model_sndr_phase_min_db and model_sndr_phase_max_db printed.
    * - RV4
      - Alpha and k_min were constants that nothing derived from the stage-1 noise budget.
      - serious
@@ -222,3 +226,14 @@ Found while closing the review
        the bench reads the first two samples after 3.5 clock periods
        (doc/notes/lay-sum-balance.md).
      - residue_settling at every corner on the extracted stage 1.
+   * - RV12
+     - On the first agreement run (tt, the chain's record of the extracted stage 1) the model's codes
+       differed from the transistors' by one LSB, alternating in sign from sample to sample, and
+       the gap was 1.29 dB. The charge that stage 1 holds lags the source through the 50 ohm
+       source, the input switches and the summing-node switch, by 0.43 ns at tt and 3.0 ns at
+       ss_cold, so the instants at which ph1e fell are not the instants the circuit samples.
+     - moderate
+     - A block run measures the lag by AC on the extracted stage 1 held in its tracking phase, and
+       the model's inputs are taken that much earlier, scaled by the measured gain
+       (doc/notes/model-sample-delay.md). The gap on the same record fell to 0.26 dB.
+     - model_agreement at tt; the chain prints model_sample_delay_ns at every corner.

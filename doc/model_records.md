@@ -112,33 +112,19 @@ of model_mc.
 
 ## Pictures
 
-`make plots` draws six pictures from the run folders of the two targets, with commands of the form
-`python3 -m betapipe.plots linearity|spectrum RUN_FOLDER PNG "RUN NAME"`. The pictures below were
-made from the runs of 2026-12-23, and each title names its run and corner.
+`make plots` draws the pictures of the tt runs from the run folders of the two targets, with
+commands of the form `python3 -m betapipe.plots linearity|spectrum RUN_FOLDER PNG "RUN NAME"`
+(PLOT_CORNER=ss_hot, say, draws another corner). The pictures below were made from the runs of
+2026-12-23, and each title names its run and corner. The figures of the other corners are in the
+tables above.
 
 ![DNL and INL at tt](img/model_linearity_tt.png)
 
 `python3 -m betapipe.plots linearity build/records/linearity/spec/model_linearity/tt doc/img/model_linearity_tt.png "make linearity"`
 
-![DNL and INL at ss_cold](img/model_linearity_ss_cold.png)
-
-`python3 -m betapipe.plots linearity build/records/linearity/spec/model_linearity/ss_cold doc/img/model_linearity_ss_cold.png "make linearity"`
-
-![DNL and INL at ss_hot](img/model_linearity_ss_hot.png)
-
-`python3 -m betapipe.plots linearity build/records/linearity/spec/model_linearity/ss_hot doc/img/model_linearity_ss_hot.png "make linearity"`
-
 ![Spectra at tt](img/model_spectrum_tt.png)
 
 `python3 -m betapipe.plots spectrum build/records/spectrum/spec/model_spectrum/tt doc/img/model_spectrum_tt.png "make spectrum"`
-
-![Spectra at ss_cold](img/model_spectrum_ss_cold.png)
-
-`python3 -m betapipe.plots spectrum build/records/spectrum/spec/model_spectrum/ss_cold doc/img/model_spectrum_ss_cold.png "make spectrum"`
-
-![Spectra at ss_hot](img/model_spectrum_ss_hot.png)
-
-`python3 -m betapipe.plots spectrum build/records/spectrum/spec/model_spectrum/ss_hot doc/img/model_spectrum_ss_hot.png "make spectrum"`
 
 ## DNL spread over the Monte Carlo dies
 
