@@ -77,15 +77,15 @@ def sampling_instants(rising, sampling, vdd):
     return np.array(instants)
 
 
+def source_levels(sampling, instants):
+    """The source's differential input at each instant."""
+    return np.interp(instants, sampling["time"], sampling["inp_s"] - sampling["inn_s"])
+
+
 def ideal_codes(sampling, instants):
     """Codes of an ideal 8-bit quantizer on the source's differential input at each instant."""
     level = source_levels(sampling, instants)
     return np.clip(np.floor(CODES / 2 * (level / FULL_SCALE_PEAK + 1)), 0, CODES - 1).astype(int)
-
-
-def source_levels(sampling, instants):
-    """The source's differential input at each instant."""
-    return np.interp(instants, sampling["time"], sampling["inp_s"] - sampling["inn_s"])
 
 
 def run_header(folder):

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from betapipe.chain import clock_edges, ideal_codes, read_waveforms, replay_lines, sampling_instants
+from betapipe.chain import clock_edges, ideal_codes, read_waveforms, replay_lines, run_header, sampling_instants
 from betapipe.rtl import replay
 
 
@@ -104,3 +104,15 @@ def test_ideal_codes_of_known_levels():
     assert list(codes) == [192, 128, 253]
     record = sampling_record([], lambda t: -0.25 + 0 * t)
     assert list(ideal_codes(record, np.array([100e-9]))) == [64]
+
+
+def test_header_is_the_deck_ahead_of_its_cells(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt\n.param MC_MM_SWITCH=0\n.temp 27\n.param vdd=1.8\n"
+                                     ".include cells.spice\nxdut a b c betapipe\n.end\n")
+    assert run_header(tmp_path) == ".param MC_MM_SWITCH=0\n.temp 27\n.param vdd=1.8\n"
+
+
+def test_header_without_cells_line_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt\n.temp 27\nxdut a b c betapipe\n.end\n")
+    with pytest.raises(ValueError):
+        run_header(tmp_path)

@@ -1,0 +1,84 @@
+"""Every row of a sign-off run at every corner, as the datasheet's table.
+
+python3 -m betapipe.datasheet VALUES_CSV prints it from spec/values.csv of a signoff run.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = [ROOT / "signoff" / "betapipe.limits.toml", ROOT / "signoff" / "betapipe.toml"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+# what each bench simulates
+NETLISTS = {
+    "chain": "stage 1 extracted",
+    "mdac1_loop": "stage 1 extracted",
+    "mdac1_step": "stage 1 extracted",
+    "noise": "stage 1 extracted",
+    "stage_loops": "schematic",
+    "comparator_offset": "schematic",
+    "subadc_timing": "schematic",
+    "clockgen_timing": "schematic",
+    "model_mc": "model, from block runs with stage 1 extracted",
+    "logic": "RTL and model",
+    "flow": "routed logic",
+}
+MODEL_FIGURES = {"chain.model_gap_db": "model and chain, stage 1 extracted"}
+
+
+def rows():
+    """The [[spec]] rows of the locked limits and of the project's configuration, in that order."""
+    found = []
+    for path in CONFIGS:
+        found += tomllib.loads(path.read_text()).get("spec", [])
+    return found
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def corner_of(where):
+    word = where.split(",")[0].split()[0]
+    if word not in CORNERS:
+        raise ValueError(f"'{where}' names no corner of the run")
+    return word
+
+
+def read_values(path):
+    """{row: {corner: value}} from a values.csv."""
+    values = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if entry["value"] == "":
+                continue
+            values.setdefault(entry["row"], {})[corner_of(entry["where"])] = float(entry["value"])
+    return values
+
+
+def table(values):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows():
+        bench = row["figure"].split(".")[0]
+        netlist = MODEL_FIGURES.get(row["figure"], NETLISTS.get(bench))
+        if netlist is None:
+            raise ValueError(f"row {row['name']} comes from bench {bench}, whose netlist is not listed")
+        measured = values.get(row["name"], {})
+        cells = [f"{measured[corner]:.4g}" if corner in measured else "" for corner in CORNERS]
+        lines.append(f"| {row['about']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {netlist} |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    print(table(read_values(sys.argv[1])))

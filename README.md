@@ -83,17 +83,29 @@ not met or not built yet, with its reason.
 Two commands set it up and run it, from a clone with the tools below installed:
 
 ```
-make convert     # the converter at typical: SNDR, SFDR and power of the transistor chain
+make convert     # the converter at typical: SNDR, SFDR and power of the transistor chain, and the model beside it
 make test        # known-answer tests, then signoff run on every configuration, then signoff/pending
 ```
 
+`make convert` runs the chain bench at tt alone, CONVERT_MINUTES, and ends with status 0 when its
+rows are met. The chain's post converts the same input with the real-number model, after the block
+runs that give the model its parameters at that corner, and prints model_gap_db beside the chain's
+SNDR.
+
 `make sizing` prints the sizing script's derivation of alpha and k_min and its tables, and exits
 non-zero while one of its own checks is unmet. `make layout` draws stage 1 into
-build/gds/mdac1.gds and `make layout-plot` draws doc/img/mdac1_layout.png from it. Two longer runs
-stay outside CI and are recorded in doc/crossings.md: `make crossings` (each block's shortest bench
-at the crossings of the ranges that the corners leave out) and `make chain_mc` (the chain with eight
-fixed-seed mismatch samples at tt and ss_cold). CI runs `bash .ci/run`, which installs what is
-missing and runs `make test`.
+build/gds/mdac1.gds and `make layout-plot` draws doc/img/mdac1_layout.png from it. Longer runs stay
+outside CI, and their results are recorded with their runs:
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges that the corners leave out | doc/crossings.md |
+| `make chain_mc` | the chain with eight fixed-seed mismatch samples at tt and ss_cold | doc/crossings.md |
+| `make linearity` | the model's code-density DNL and INL, 2^18 samples, at tt, ss_cold and ss_hot | doc/model_records.md |
+| `make spectrum` | the model's 4096-point spectra at -1 dBFS near Nyquist and -6 dBFS near fs/4 | doc/model_records.md |
+| `make plots`, `make plot-dies` | the datasheet's pictures of those records and of model_mc's 200 dies | doc/img/ |
+
+CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
 
 ## Tools
 
@@ -102,12 +114,12 @@ missing and runs `make test`.
 | ngspice 45 | every transistor bench |
 | SKY130 kit (sky130A under PDK_ROOT) | device models, standard cells for the flow |
 | signoff | the project's sign-off: runs the benches over corners and mismatch and holds each figure to the specification's limits; only its last line SIGNOFF PASS is signed off |
-| Icarus Verilog 13 | the correction RTL, its benches and the chain's code replay |
+| Icarus Verilog 13 | the correction RTL, its benches, the chain's code replay and the real-number model |
 | Magic 8.3 | draws stage 1 from layout/mdac1.tcl with the kit's device generators; signoff's DRC and extraction |
 | netgen | signoff's LVS |
 | KLayout | signoff's DRC deck and the layout picture |
 | OpenROAD-flow-scripts | the correction logic through the stock sky130hd flow |
-| Python 3 with numpy and pytest | measurement code and its tests |
+| Python 3 with numpy, pytest and matplotlib | measurement code, its tests and the datasheet's pictures |
 
 ## Layout of the project
 
@@ -117,8 +129,9 @@ missing and runs `make test`.
 | layout/ | the stage-1 layout script, its C2/C1 bench and the picture's generator |
 | top/ | the stage, pipeline and top levels with estimated wire loads |
 | benches/ | ngspice decks and the commands around them |
-| betapipe/ | sizing, measurement (SNDR, DNL, noise) and bench scripts |
+| betapipe/ | sizing, measurement (SNDR, DNL, noise), bench scripts, the block runs that feed the model, and plots |
 | rtl/ | correction logic and its benches |
+| model/ | the real-number model of the pipeline and its conversion testbench (doc/model.md) |
 | flow/ | the stock OpenROAD flow on the correction logic |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | doc/ | datasheet, design review and design notes |
