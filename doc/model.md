@@ -135,6 +135,36 @@ Icarus 13 converted 200 dies of a 6,000-sample ramp in 73 s on one core of the 8
 machine, with noise and mismatch on (tests/cases/model_typical.params). Noise costs about 40 % of that, because every stage draws two
 normal numbers per sample.
 
+## In sign-off
+
+Two benches of signoff/betapipe.toml use the model, and each runs its own block benches first, in
+the same signoff run and at the same corner, on the extracted stage 1 and the schematic of the rest
+(betapipe/blocks.py, doc/notes/model-blocks.md):
+
+| Parameter | Block run |
+|---|---|
+| a0, beta, tau | the loop benches of stage 1 and of stages 2 to 6 (tau from the main loop's crossover) |
+| swing | a DC sweep of the level shift in the loop bench's static deck, down to 20 dB below the gain at zero output |
+| slew, t_amp, stage 1's offset | the step bench (stages 2 to 6 take stage 1's slew, and their offset is zero because their schematic is symmetric) |
+| thresholds, comparator_sigma | the comparator bench, once nominal and with ten fixed-seed mismatch samples |
+| sampled_noise, amplifier_noise | the noise bench |
+| capacitors and their sigmas | the netlist, with the kit's MIM mismatch coefficient over each unit's area |
+
+model_mc then converts 200 dies (seed DIE_SEED of betapipe/model_mc.py), each over a ramp of 20
+samples to a code that overranges both ends by two codes, so each code's DNL is read in steps of
+0.05 LSB. A die passes with no missing code and every DNL within 0.5 LSB, and yield_pct counts the
+dies that pass, with noise and mismatch on. The same dies are converted once more with the noise off,
+and static_yield_pct and static_worst_dnl_lsb give their static DNL without the histogram's scatter.
+Every die's DNL goes to die_dnl.txt in the run folder, for `make plot-dies`.
+
+The chain's post converts the chain's own record with the nominal die and the noise off. Its inputs
+are the source's differential voltage at the instants at which ph1e fell in the transistor run,
+taken earlier by the sampling delay and scaled by the sampling gain that a tracking-phase AC run of
+the extracted stage 1 gives at the tone (doc/notes/model-sample-delay.md). The model itself has no
+tracking bandwidth, so this is where the lag enters. model_gap_db is the difference between the
+model's SNDR and the chain's, and the model's SNDR at eight start phases, an eighth of a clock
+period apart, is printed beside it, so that a small gap is seen not to be one phase's luck.
+
 ## Checks
 
 tests/test_model.py runs in `make unit` and holds the model to answers worked out by hand:
@@ -167,5 +197,6 @@ the bench's failures.
   injection or dielectric absorption)
 - reference settling and the reference's own noise
 - noise and metastability of the comparators, and the flash's timing
-- the sampling network's tracking bandwidth and clock jitter
+- the sampling network's tracking bandwidth (the agreement check applies its measured delay
+  to the inputs instead) and clock jitter
 - nonlinearity of the capacitors and the OTA, other than clipping at the swing
