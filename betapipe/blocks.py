@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from betapipe import loops, noise_bench
+from betapipe import loops, model, noise_bench
 from betapipe.netlist import NetlistError, evaluate, logical_lines, split_parameters
 from betapipe.sizing import written_stages
 
@@ -26,6 +26,9 @@ TONE_HZ = 29 / 64 * 10e6
 # AC point where the tracking network is a pure capacitance, for the held charge's scale
 REFERENCE_HZ = TONE_HZ / 1000
 MAX_PROCESSES = 3
+# mismatch samples of the comparator that set comparator_sigma
+COMPARATOR_SAMPLES = 10
+PARAMETER_FILE = "model_parameters.txt"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 KIT_MODELS = Path("sky130A/libs.tech/combined/continuous")
 
@@ -496,3 +499,24 @@ def block_parameters(folder, header, netlist, vdd, temp_c, corner, comparator_sa
 def agreement_parameters(folder, header, netlist, vdd, temp_c, corner):
     """The parameters for the chain's agreement check: no mismatch runs and noise off."""
     return block_parameters(folder, header, netlist, vdd, temp_c, corner, comparator_samples=0, noise=False)
+
+
+def signoff_parameters(folder):
+    """Block runs at the corner that signoff gives a command bench, with mismatch samples and noise.
+
+    The parameters are also written to the run folder's parameter file, which the model reads.
+    """
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as missing:
+        raise BlockError(f"environment not set by signoff ({missing})") from None
+    folder = Path(folder)
+    parameters, raw, seconds = block_parameters(folder / "blocks", header, netlist, vdd, temp_c, corner,
+                                                COMPARATOR_SAMPLES, noise=True)
+    model.write_parameters(folder / PARAMETER_FILE, parameters,
+                           f"Betapipe model parameters at {corner}, from the block runs of this run folder")
+    return parameters, raw, seconds

@@ -10,8 +10,6 @@ import numpy as np
 from betapipe import blocks, model
 from betapipe.linearity import code_density
 
-COMPARATOR_SAMPLES = 10
-PARAMETER_FILE = "model_parameters.txt"
 DIE_DNL_FILE = "die_dnl.txt"
 DIES = 200
 DIE_SEED = 2024
@@ -54,23 +52,15 @@ def summary(results):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except (KeyError, ValueError) as missing:
-        print(f"model_mc: environment not set by signoff ({missing})", file=sys.stderr)
+    if "SIGNOFF_DIR" not in os.environ:
+        print("model_mc: SIGNOFF_DIR is not set; run it through signoff sim", file=sys.stderr)
         return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
 
     start = time.monotonic()
     try:
-        parameters, raw, seconds = blocks.block_parameters(folder / "blocks", header, netlist, vdd, temp_c, corner,
-                                                           COMPARATOR_SAMPLES, noise=True)
-        path = folder / PARAMETER_FILE
-        model.write_parameters(path, parameters, f"Betapipe model parameters at {corner}, from this run's block runs")
+        parameters, raw, seconds = blocks.signoff_parameters(folder)
+        path = folder / blocks.PARAMETER_FILE
         blocks_done = time.monotonic()
 
         stimulus = ramp(parameters["vref"])
@@ -83,7 +73,7 @@ def main():
     (folder / DIE_DNL_FILE).write_text("".join(" ".join(f"{value:.4f}" for value in found["dnl"]) + "\n"
                                                for found in results))
 
-    print(f"note: parameters at corner {corner}")
+    print(f"note: parameters at corner {parameters['corner']}")
     for name in blocks.contract_names()[1:]:
         print(f"{name} = {parameters[name]:.6g}")
     for name, value in raw.items():

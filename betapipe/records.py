@@ -12,11 +12,9 @@ from betapipe import blocks, model
 from betapipe.linearity import code_density
 from betapipe.spectrum import sine_figures
 
-COMPARATOR_SAMPLES = 10
 BITS = 8
 CODES = 2 ** BITS
 SAMPLE_RATE = 10e6
-PARAMETER_FILE = "model_parameters.txt"
 
 # code-density ramp
 RAMP_SAMPLES = 2 ** 18
@@ -176,22 +174,6 @@ def spectra(parameters, folder, convert=model.convert):
     return figures, []
 
 
-def corner_parameters(folder):
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except (KeyError, ValueError) as missing:
-        raise RecordError(f"environment not set by signoff ({missing})") from None
-    parameters, _, seconds = blocks.block_parameters(folder / "blocks", header, netlist, vdd, temp_c, corner,
-                                                     COMPARATOR_SAMPLES, noise=True)
-    model.write_parameters(folder / PARAMETER_FILE, parameters,
-                           title=f"Betapipe model parameters at {corner}, from block runs by betapipe.records")
-    return parameters, seconds
-
-
 RECORDS = {"linearity": linearity, "spectrum": spectra}
 
 
@@ -205,7 +187,7 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     start = time.monotonic()
     try:
-        parameters, seconds = corner_parameters(folder)
+        parameters, _, seconds = blocks.signoff_parameters(folder)
         blocks_done = time.monotonic()
         figures, notes = RECORDS[argv[0]](parameters, folder)
     except (RuntimeError, OSError, ValueError) as fault:
