@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build test unit signoff pending convert sizing crossings chain_mc linearity spectrum plots plot-dies layout layout-plot clean
+.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc linearity spectrum plots plot-dies layout layout-plot clean
 
 all: build
 
@@ -45,6 +45,10 @@ crossings:
 # Outside CI: the chain at tt and ss_cold with eight fixed-seed mismatch samples each
 chain_mc:
 	signoff sim signoff/betapipe.toml chain --corner tt,ss_cold --samples 8 --out build/chain_mc
+
+# The model's 200-die Monte Carlo at both slow corners, as in CI, for make plot-dies
+model_mc:
+	signoff sim signoff/betapipe.toml model_mc --corner ss_cold,ss_hot --out build/model_mc
 
 # Outside CI: the model's code-density and 4096-point records at tt and both slow corners
 # Each corner's block runs keep three ngspice processes busy, so -j 1 runs the corners one after another.

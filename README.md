@@ -30,34 +30,37 @@ drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted n
 ## Results
 
 The table below is spec/table.md of the sign-off run in CI (`bash .ci/run` on a clean clone of
-commit 6c70e4f, 2026-12-23, 27 minutes on 8 cores, with an empty HOME), with the C2/C1 row of
-signoff/mdac1.toml added at its end. Stage 1 (mdac1) is drawn, and every row whose bench uses it
-(the chain, the stage-1 loop, step and noise benches) simulates its extracted netlist, with every
-other block from its schematic. signoff's Status column says "on the schematic" for those rows too,
-since the rest of the converter is a schematic, so the last column says which netlists each row
-used. The logic rows come from the RTL in Icarus and from the routed netlist of the stock flow.
-signoff/mdac1.toml gave SIGNOFF PASS: DRC clean in both decks, LVS matched, its layout fault caught.
-signoff/betapipe.toml gave SIGNOFF OPEN: 28 of 30 rows met and its two circuit faults caught, with
-the two model rows open on signoff/pending because the real-number model is not built yet.
+commit d677aa7, 2026-12-23, 31 minutes on 8 cores, with an empty HOME), with the C2/C1 row of
+signoff/mdac1.toml added at its end. Both configurations gave SIGNOFF PASS. signoff/mdac1.toml:
+DRC clean in both decks, LVS matched, its layout fault caught. signoff/betapipe.toml: every row met
+and its three faults caught (a halved Miller capacitor, an unscaled C2 unit that the model's Monte
+Carlo must catch, and an early stage-3 code in the logic). signoff/pending is empty.
+
+Stage 1 (mdac1) is drawn, and every row whose bench uses it (the chain, the stage-1 loop, step and
+noise benches, and the block runs that give the model its parameters) simulates its extracted
+netlist, with every other block from its schematic. signoff's Status column says "on the
+schematic" for those rows too, since the rest of the converter is a schematic, so the last column
+says which netlists each row used. The model rows come from the real-number model (doc/model.md),
+and the logic rows from the RTL in Icarus and the routed netlist of the stock flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| SNDR, transistor chain, typical | at least 44 | 49.147 | dB | tt | 49.147 | 49.147 | met on the schematic | stage 1 extracted, the rest schematic |
-| SNDR, transistor chain, every corner | at least 41 | 48.526 | dB | ff_cold | 48.526 | 49.147 | met on the schematic | stage 1 extracted, the rest schematic |
-| stage-1 opamp DC gain | at least 60 | 67.346 | dB | ff_hot | 67.346 | 73.953 | met on the schematic | stage 1 extracted, the rest schematic |
-| stage-1 main loop phase margin | at least 60 | 68.019 | deg | ff_hot | 68.019 | 84.538 | met on the schematic | stage 1 extracted, the rest schematic |
-| stage-1 CMFB loop phase margin | at least 60 | 85.271 | deg | ff_hot | 85.271 | 91.749 | met on the schematic | stage 1 extracted, the rest schematic |
+| SNDR, transistor chain, typical | at least 44 | 49.147 | dB | tt | 49.147 | 49.147 | met on the schematic | stage 1 extracted |
+| SNDR, transistor chain, every corner | at least 41 | 48.526 | dB | ff_cold | 48.526 | 49.147 | met on the schematic | stage 1 extracted |
+| stage-1 opamp DC gain | at least 60 | 67.346 | dB | ff_hot | 67.346 | 73.953 | met on the schematic | stage 1 extracted |
+| stage-1 main loop phase margin | at least 60 | 68.019 | deg | ff_hot | 68.019 | 84.538 | met on the schematic | stage 1 extracted |
+| stage-1 CMFB loop phase margin | at least 60 | 85.271 | deg | ff_hot | 85.271 | 91.749 | met on the schematic | stage 1 extracted |
 | worst main loop phase margin, stages 2 to 6 | at least 60 | 69.052 | deg | ff_hot | 69.052 | 82.946 | met on the schematic | schematic |
 | worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 74.028 | deg | ff_hot | 74.028 | 78.836 | met on the schematic | schematic |
-| stage-1 residue error at the end of the amplification phase | at most 2 | 0.6046 | mV | ss_hot | 0.1392 | 0.6046 | met on the schematic | stage 1 extracted, the rest schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | 0.6046 | mV | ss_hot | 0.1392 | 0.6046 | met on the schematic | stage 1 extracted |
 | comparator offset sigma | at most 25 | 11.724 | mV | ss_cold, sigma of 50 samples | 11.724 | 11.724 | met on the schematic | schematic |
-| input-referred thermal noise, rms, estimate | at most 0.6 | 0.45135 | mV | ff_cold temp=85 | 0.4087 | 0.45135 | met on the schematic | stage 1 extracted, the rest schematic |
-| power at 10 MS/s | at most 6 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic | stage 1 extracted, the rest schematic |
-| power at 10 MS/s, stretch | at most 3.5 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic (stretch) | stage 1 extracted, the rest schematic |
-| model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 |  | % |  |  |  | not measured | the model (not built) |
-| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 |  | dB |  |  |  | not measured | the model (not built) |
-| self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| input-referred thermal noise, rms, estimate | at most 0.6 | 0.45135 | mV | ff_cold temp=85 | 0.4087 | 0.45135 | met on the schematic | stage 1 extracted |
+| power at 10 MS/s | at most 6 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic | stage 1 extracted |
+| power at 10 MS/s, stretch | at most 3.5 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic (stretch) | stage 1 extracted |
+| model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic | model, from block runs with stage 1 extracted |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | 0.2621 | dB | tt | 0.2621 | 0.2621 | met on the schematic | model and chain, stage 1 extracted |
+| self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
+| reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | 42.916 | ns | tt | 42.916 | 42.916 | met | routed logic |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met | routed logic |
 | routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
@@ -65,7 +68,7 @@ the two model rows open on signoff/pending because the real-number model is not 
 | non-overlap between ph1 and ph2, greatest | at most 3 | 2.4783 | ns | ss_hot | 1.1252 | 2.4783 | met on the schematic | schematic |
 | early phase ahead of its phase, least | at least 0.5 | 0.58794 | ns | ff_cold | 0.58794 | 1.2959 | met on the schematic | schematic |
 | early phase ahead of its phase, greatest | at most 1.5 | 1.3007 | ns | ss_cold | 0.59196 | 1.3007 | met on the schematic | schematic |
-| stage-1 loop bench, operating point against the settled transient | at most 20 | 12.745 | mV | ff_cold | 3.8635 | 12.745 | met on the schematic | stage 1 extracted, the rest schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | 12.745 | mV | ff_cold | 3.8635 | 12.745 | met on the schematic | stage 1 extracted |
 | stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 6.6973 | mV | ss_hot | 0.67075 | 6.6973 | met on the schematic | schematic |
 | comparator offset sigma at the +0.125 V threshold | at most 25 | 10.642 | mV | ss_cold, sigma of 50 samples | 10.642 | 10.642 | met on the schematic | schematic |
 | comparator offset sigma at the -0.125 V threshold | at most 25 | 9.3453 | mV | ss_cold, sigma of 50 samples | 9.3453 | 9.3453 | met on the schematic | schematic |
@@ -75,8 +78,8 @@ the two model rows open on signoff/pending because the real-number model is not 
 | overlap of any two DAC selects | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic | schematic |
 | C2/C1 of the drawn array against 1, worse side | at most 0.2 | 0.094078 | % | ff_cold | 0.067802 | 0.094078 | met | stage 1 extracted |
 
-The datasheet (doc/datasheet.md) gives the figures at each corner, and signoff/pending lists what is
-not met or not built yet, with its reason.
+The datasheet (doc/datasheet.md) gives every row at every corner, and the model's linearity and
+long spectra.
 
 ## Use
 
@@ -87,8 +90,8 @@ make convert     # the converter at typical: SNDR, SFDR and power of the transis
 make test        # known-answer tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make convert` runs the chain bench at tt alone, CONVERT_MINUTES, and ends with status 0 when its
-rows are met. The chain's post converts the same input with the real-number model, after the block
+`make convert` runs the chain bench at tt alone and ends with status 0 when its rows are met. It
+takes about 25 minutes (24 min 42 s for the tt chain in run ci, beside the other benches). The chain's post converts the same input with the real-number model, after the block
 runs that give the model its parameters at that corner, and prints model_gap_db beside the chain's
 SNDR.
 
@@ -101,6 +104,7 @@ outside CI, and their results are recorded with their runs:
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the corners leave out | doc/crossings.md |
 | `make chain_mc` | the chain with eight fixed-seed mismatch samples at tt and ss_cold | doc/crossings.md |
+| `make model_mc` | the model's 200-die Monte Carlo at ss_cold and ss_hot, as in CI, for `make plot-dies` | doc/datasheet.md |
 | `make linearity` | the model's code-density DNL and INL, 2^18 samples, at tt, ss_cold and ss_hot | doc/model_records.md |
 | `make spectrum` | the model's 4096-point spectra at -1 dBFS near Nyquist and -6 dBFS near fs/4 | doc/model_records.md |
 | `make plots`, `make plot-dies` | the datasheet's pictures of those records and of model_mc's 200 dies | doc/img/ |

@@ -21,3 +21,11 @@ post-processing, 25 min 6 s (tt), 25 min 41 s (ss_cold), 22 min 28 s (ss_hot), 2
 (ff_cold) and 21 min 56 s (ff_hot), inside the bench's 45 minutes, and the whole of CI took
 27 minutes (1,614 s). The extracted stage 1 and the fifth corner make each chain run slower than in
 the first cut's CI run (commit 07c29bb, 15 min 54 s at tt, 17 minutes for all of CI).
+
+Since the model came in, the chain's post also runs the block benches that give the model its
+parameters at that corner (the step bench sets their length) and converts the record with the
+model. In the sign-off run of CI on a clean clone of commit d677aa7 (2026-12-23, 8 cores) the five
+chain runs took, from their start to the end of their post, 24 min 42 s (tt), 25 min 25 s
+(ss_cold), 22 min 45 s (ss_hot), 25 min 15 s (ff_cold) and 21 min 17 s (ff_hot), of which the post
+took 3 min 6 s to 3 min 23 s. model_mc took 7 min 36 s at ss_cold and 6 min 57 s at ss_hot beside
+them, and the whole of CI took 31 minutes (1,842 s).

@@ -30,53 +30,17 @@ term, so stages 2 to 6 come out about 2 % below nominal, which moves no ratio. S
 noise counts its summing-node wiring: the switch leaves kT (Cs + Cp) of charge on each summing node,
 all of which the amplification phase moves onto C2.
 
-## Performance
+## Operating conditions
 
-Every figure below is from the sign-off run in CI on commit 6c70e4f (2026-12-23), run "ci", whose
-table the README gives. Stage 1 is simulated from its extracted layout wherever a bench uses it
-(chain, stage-1 loop, step and noise); every other block from its schematic with the kit's models
-and estimated wire loads.
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Netlist |
-|---|---|---|---|---|---|---|---|
-| SNDR, 64 coherent samples, -1 dBFS, dB | 49.1 | 48.9 | 48.9 | 48.5 | 49.1 | 44 at tt, 41 at every corner | stage 1 extracted |
-| SFDR, dB | 57.2 | 57.7 | 56.2 | 56.6 | 57.8 | | stage 1 extracted |
-| Power, mW | 2.30 | 2.00 | 1.87 | 2.91 | 1.98 | 6 at tt, stretch 3.5 | stage 1 extracted |
-| Stage-1 OTA DC gain, dB | 72.9 | 74.0 | 72.1 | 73.6 | 67.3 | 60 | stage 1 extracted |
-| Stage-1 main-loop phase margin, deg | 77.0 | 84.5 | 78.4 | 77.4 | 68.0 | 60 | stage 1 extracted |
-| Stage-1 common-mode loops, lower margin, deg | 90.2 | 90.6 | 91.7 | 87.3 | 85.3 | 60 | stage 1 extracted |
-| Stages 2 to 6, worst main-loop margin, deg | 76.4 | 82.9 | 76.2 | 78.5 | 69.1 | 60 | schematic |
-| Stages 2 to 6, worst common-mode margin, deg | 77.8 | 78.7 | 78.8 | 75.8 | 74.0 | 60 | schematic |
-| Input-referred noise at 85 C, mV rms (estimate) | 0.425 | 0.409 | 0.409 | 0.451 | 0.448 | 0.6 | stage 1 extracted |
-| Stage-1 residue error, full-scale step, mV | 0.14 | 0.32 | 0.60 | 0.27 | 0.20 | 2 | stage 1 extracted |
-| C2/C1 of the drawn array against 1, worse side, % | 0.079 | 0.068 | | 0.094 | | 0.2 | stage 1 extracted |
-
-ss_cold is ss, 1.62 V, -40 C with res and cap high; ss_hot ss, 1.62 V, 85 C; ff_cold ff, 1.98 V,
--40 C with res and cap low; ff_hot ff, 1.62 V, 85 C with res and cap low. Power at tt and the C2/C1
-row (from signoff/mdac1.toml at tt, ss_cold and ff_cold) are rows of the run; power at the other
-corners is printed by the same chain runs. doc/crossings.md gives each block's shortest bench at
-the remaining crossings of the ranges and the chain's spread over eight mismatch samples at tt and
-ss_cold.
-
-Comparator offset sigma at 1.62 V, ss, -40 C over 50 samples (run ci) is 11.7 mV at the +0.25 V
-threshold, and 10.6, 10.5, 9.4 and 13.0 mV at +0.125, 0, -0.125 and -0.25 V, against 25 mV.
-
-The noise figure is an estimate. ngspice has no periodic noise analysis, so each stage's
-amplification-phase noise comes from .noise in its closed loop, its sampled noise is kT/C of the
-capacitors in the netlist, and the two are referred to the input through the stage gains (sampled
-noise divided by 4^(i-1), amplification noise by 4^i).
-
-![Output codes and spectrum at tt](img/chain_spectrum_tt.png)
-
-The plot is made by `python3 -m betapipe.plots RUN_FOLDER doc/img/chain_spectrum_tt.png "NAME"`
-(which needs matplotlib) from the tt chain run of run ci, stage 1 extracted.
-
-![Stage 1 as drawn](img/mdac1_layout.png)
-
-The layout picture is made by `make layout-plot` from build/gds/mdac1.gds, the GDS of run ci's
-commit: the C1/C2 array in its ring of dummies at the top, with sump's balance plate over the top
-row, the switch row below it, and the amplifier at the bottom with the averaging resistors to its
-left and the Miller, CMFB and bypass capacitors to its right.
+| Condition | Value |
+|---|---|
+| Supply, vdda and vddd | 1.8 V typical, 1.62 V to 1.98 V |
+| Temperature | -40 C to 85 C |
+| Sample rate | 10 MS/s (clk at 10 MHz, 1.8 V CMOS) |
+| Input | 1.0 Vpp differential full scale (+/-0.5 V), common mode 0.8 V, from 50 ohm per side |
+| References | vrefp 1.05 V and vrefn 0.55 V, vcm 0.8 V, each from 10 ohm or less |
+| Bias | 10 uA into ibias |
+| Output | d[7:0] in offset binary, 128 at zero differential input, from the correction logic |
 
 ## Pins
 
@@ -100,10 +64,169 @@ rising edge, and d holds the sample taken at rising edge k from rising edge k+4 
 
 | Interval | Value at tt | Range over corners | Run |
 |---|---|---|---|
+| Sample instant | ph1e falling, about 1 ns after clk rises | | clockgen_timing |
+| Sampling delay of stage 1's tracking network at 4.53 MHz | 0.43 ns | 0.19 ns (ff_cold) to 3.03 ns (ss_cold) | ci, chain's block runs |
 | Non-overlap of ph1 and ph2 | 1.63 ns | 1.12 ns (ff_cold) to 2.48 ns (ss_hot) | ci, clockgen_timing |
 | Early phase ahead of its phase | 0.85 ns | 0.59 ns (ff_cold) to 1.30 ns (ss_cold) | ci, clockgen_timing |
 | Strobe to DAC select | 0.64 ns | 0.43 ns (ff_cold) to 0.97 ns (ss_hot) | ci, subadc_timing |
-| Latency, clk rising edges | 4 | | logic |
+| Latency | 4 rising edges of clk | | logic |
+
+The sample taken at rising edge k of clk appears on d, with valid high, from rising edge k+4 on.
+d is registered on the rising edge, so it is read on the falling edge or at the next rising edge.
+valid is low from reset until the first sample whose codes were all captured after reset.
+
+## Performance
+
+Every figure in this section comes from the sign-off run in CI on a clean clone of commit d677aa7
+(2026-12-23, run "ci", 31 minutes on 8 cores), whose summary table the README gives, unless it
+names another run. Stage 1 is simulated from its extracted layout wherever a bench uses it (the
+chain, the stage-1 loop, step and noise benches, and the model's block runs); every other block
+from its schematic with the kit's models and estimated wire loads. The model rows come from the
+real-number model (doc/model.md) with parameters from block runs made in the same run at the same
+corner. Both configurations gave SIGNOFF PASS, and the four planted faults (one in a circuit, one
+that moves the model's yield, one in the layout and one in the logic) were all caught.
+
+The table is printed by `python3 -m betapipe.datasheet build/signoff/betapipe/spec/values.csv` from
+that run's values. A blank cell is a corner at which the specification does not state the row. The
+noise row is at 85 C at every corner, and the logic and flow rows, which no process corner bears
+on, stand under tt.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| SNDR, transistor chain, typical | at least 44 | dB | 49.15 |  |  |  |  | stage 1 extracted |
+| SNDR, transistor chain, every corner | at least 41 | dB | 49.15 | 48.88 | 48.91 | 48.53 | 49.14 | stage 1 extracted |
+| stage-1 opamp DC gain | at least 60 | dB | 72.92 | 73.95 | 72.09 | 73.64 | 67.35 | stage 1 extracted |
+| stage-1 main loop phase margin | at least 60 | deg | 76.96 | 84.54 | 78.4 | 77.38 | 68.02 | stage 1 extracted |
+| stage-1 CMFB loop phase margin | at least 60 | deg | 90.16 | 90.56 | 91.75 | 87.26 | 85.27 | stage 1 extracted |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | deg | 76.39 | 82.95 | 76.19 | 78.52 | 69.05 | schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | deg | 77.83 | 78.71 | 78.84 | 75.77 | 74.03 | schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | mV | 0.1392 | 0.3203 | 0.6046 | 0.2705 | 0.202 | stage 1 extracted |
+| comparator offset sigma | at most 25 | mV |  | 11.72 |  |  |  | schematic |
+| input-referred thermal noise, rms, estimate | at most 0.6 | mV | 0.4248 | 0.4087 | 0.4087 | 0.4514 | 0.448 | stage 1 extracted |
+| power at 10 MS/s | at most 6 | mW | 2.301 |  |  |  |  | stage 1 extracted |
+| power at 10 MS/s, stretch | at most 3.5 (stretch) | mW | 2.301 |  |  |  |  | stage 1 extracted |
+| model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 | % |  | 100 | 100 |  |  | model, from block runs with stage 1 extracted |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | dB | 0.2621 |  |  |  |  | model and chain, stage 1 extracted |
+| self-checking bench around the model, failed checks | at most 0 |  | 0 |  |  |  |  | RTL and model |
+| reset test in Icarus, outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | RTL and model |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 | ns | 42.92 |  |  |  |  | routed logic |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 | ns | 0.145 |  |  |  |  | routed logic |
+| routing violations after the stock flow | at most 0 |  | 0 |  |  |  |  | routed logic |
+| non-overlap between ph1 and ph2, least | at least 1 | ns | 1.629 | 2.454 | 2.454 | 1.115 | 1.808 | schematic |
+| non-overlap between ph1 and ph2, greatest | at most 3 | ns | 1.644 | 2.476 | 2.478 | 1.125 | 1.836 | schematic |
+| early phase ahead of its phase, least | at least 0.5 | ns | 0.846 | 1.296 | 1.251 | 0.5879 | 0.8849 | schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | ns | 0.851 | 1.301 | 1.257 | 0.592 | 0.8905 | schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | mV | 8.972 | 6.286 | 4.423 | 12.75 | 3.864 | stage 1 extracted |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | mV | 0.6707 | 0.7247 | 6.697 | 2.751 | 6.119 | schematic |
+| comparator offset sigma at the +0.125 V threshold | at most 25 | mV |  | 10.64 |  |  |  | schematic |
+| comparator offset sigma at the -0.125 V threshold | at most 25 | mV |  | 9.345 |  |  |  | schematic |
+| comparator offset sigma at the 0 V flash threshold | at most 25 | mV |  | 10.47 |  |  |  | schematic |
+| comparator offset sigma at the -0.25 V flash threshold | at most 25 | mV |  | 13.05 |  |  |  | schematic |
+| strobe to DAC select, sub-ADC | at most 3 | ns | 0.6425 | 0.9656 | 0.9701 | 0.4283 | 0.6283 | schematic |
+| overlap of any two DAC selects | at most 0 | ns | 0 | 0 | 0 | 0 | 0 | schematic |
+
+ss_cold is ss, 1.62 V, -40 C with res and cap high; ss_hot ss, 1.62 V, 85 C; ff_cold ff, 1.98 V,
+-40 C with res and cap low; ff_hot ff, 1.62 V, 85 C with res and cap low. The C2/C1 ratio of the
+drawn array, from signoff/mdac1.toml, is within 0.094 % of 1 on the worse side (ff_cold), against
+0.2 %. doc/crossings.md gives each block's shortest bench at the remaining crossings of the ranges
+and the chain's spread over eight mismatch samples at tt and ss_cold.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so each stage's
+amplification-phase noise comes from .noise in its closed loop, its sampled noise is kT/C of the
+capacitors in the netlist, and the two are referred to the input through the stage gains (sampled
+noise divided by 4^(i-1), amplification noise by 4^i).
+
+### Chain and model
+
+The chain converts a coherent 64-sample sine of 29 cycles (4.53 MHz) at -1 dBFS with every analog
+block as transistors. Its post replays the stage codes through the correction RTL, and converts the
+same input with the model, noise and mismatch off. The model takes the source at the instants at
+which stage 1's ph1e fell, earlier by the sampling delay that a tracking-phase run of the extracted
+stage 1 gives at that corner. A 64-sample record of an 8-bit quantizer moves by a few dB as the
+tone's phase moves within a sample, so the model's SNDR over eight start phases is printed beside it.
+
+| Figure, dB | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Chain SNDR | 49.15 | 48.88 | 48.91 | 48.53 | 49.14 |
+| Model SNDR on the same input | 48.88 | 49.03 | 49.34 | 48.97 | 48.67 |
+| Gap (the row at tt, at most 1.5) | 0.26 | 0.15 | 0.43 | 0.45 | 0.47 |
+| Model SNDR over eight start phases | 48.7 to 50.4 | 47.5 to 50.7 | 48.3 to 51.1 | 49.0 to 49.7 | 48.0 to 50.5 |
+| Ideal 8-bit quantizer at the ph1e instants | 48.63 | 50.90 | 50.90 | 48.19 | 48.65 |
+
+![Output codes and spectrum at tt](img/chain_spectrum_tt.png)
+
+The picture is made by `python3 -m betapipe.plots RUN_FOLDER doc/img/chain_spectrum_tt.png "NAME"`
+from the tt chain run of run ci.
+
+### Linearity and long spectra, from the model
+
+The 64-sample record is quantization-limited, so linearity and long spectra come from the model.
+model_mc converts 200 dies at ss_cold and ss_hot, each with its capacitors drawn from the kit's MIM
+mismatch over the units' areas and its comparator offsets from ten fixed-seed comparator samples,
+through a code-density ramp of 20 samples to a code with noise on.
+
+| Figure, 200 dies | ss_cold | ss_hot | Limit |
+|---|---|---|---|
+| Dies with no missing code and DNL within 0.5 LSB | 100 % | 100 % | at least 99 % |
+| Worst DNL, noise on, LSB | 0.449 | 0.450 | |
+| Worst DNL, the same dies with noise off, LSB | 0.251 | 0.251 | |
+| Worst INL, the same dies with noise off, LSB | 0.236 | 0.261 | |
+| Comparator offset sigma drawn, worst of ten samples' thresholds, mV | 11.7 | 13.0 | |
+
+With 20 samples to a code each code's count moves in steps of 0.05 LSB, and with the noise on the
+counts scatter by about one sample at each code edge, so most of the gap between the two worst
+DNLs is the histogram's own scatter. With the noise off and the comparator offsets also set to
+zero, the same 200 dies at ss_hot give a worst DNL of 0.15 LSB (betapipe.model.convert run by hand
+on run ci's ss_hot parameters). The rest of the 0.25 LSB comes from the flash comparators' offsets,
+which the redundancy does not cover. Stage 1's capacitor ratio has a sigma of about 0.07 %, which
+moves the codes at its two decision points by about 0.045 LSB per sigma.
+
+![DNL spread over 200 dies](img/model_dies_dnl.png)
+
+The picture is made by `make plot-dies MODEL_MC_RUN=RUN_FOLDER` from the ss_hot model_mc run of run
+ci.
+
+`make linearity` and `make spectrum` run the model's long records on the nominal die with noise on
+(doc/model_records.md, runs of 2026-12-23, outside CI): a ramp of 2^18 samples and two 4096-point
+coherent records.
+
+| Figure | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| Worst DNL, LSB | 0.037 | 0.038 | 0.043 |
+| Worst INL, LSB | 0.060 | 0.058 | 0.064 |
+| Missing codes | 0 | 0 | 0 |
+| SNDR at 4.978 MHz, -1 dBFS, dB | 48.54 | 48.66 | 48.53 |
+| SFDR at 4.978 MHz, -1 dBFS, dB | 68.9 | 66.6 | 66.7 |
+| SNDR at 2.493 MHz, -6 dBFS, dB | 43.55 | 43.65 | 43.50 |
+
+An ideal 8-bit quantizer gives 48.75 dB and 43.72 dB on the same two records, so the model's
+records are quantization-limited too.
+
+![DNL and INL of the nominal die at tt](img/model_linearity_tt.png)
+
+![4096-point spectra at tt](img/model_spectrum_tt.png)
+
+### Power by block
+
+| Block, tt | Power, mW | Run |
+|---|---|---|
+| Stage 1 (mdac1, extracted), its own supply | 0.514 | ci, mdac1_loop |
+| Stage 2 | 0.414 | ci, stage_loops |
+| Stages 3, 4 and 5, each | 0.388 | ci, stage_loops |
+| Stage 6 | 0.180 | ci, stage_loops |
+| Whole converter, every supply and reference | 2.30 | ci, chain |
+
+The stage figures are each stage's own supply averaged over a clock period in its loop bench, and
+add up to 2.27 mW. Bias, ladder and references, clock generator, comparators and decoders take the
+rest of the chain's 2.30 mW; their share is not measured on its own, and the difference between
+benches makes it only a rough figure.
+
+![Stage 1 as drawn](img/mdac1_layout.png)
+
+The layout picture is made by `make layout-plot` from build/gds/mdac1.gds: the C1/C2 array in its
+ring of dummies at the top, with sump's balance plate over the top row, the switch row below it,
+and the amplifier at the bottom with the averaging resistors to its left and the Miller, CMFB and
+bypass capacitors to its right.
 
 ## Known limits of this release
 
@@ -115,4 +238,10 @@ rising edge, and d holds the sample taken at rising edge k from rising edge k+4 
   2 to 6 draw more than before. The specification's limit is 6 mW and its stretch 3.5 mW.
 - The extracted stage 1 draws 11 % less than its schematic at tt, because its load and output-source
   fingers differ in width (doc/notes/lay-mdac1.md). The figures above are the extracted ones.
-- The model rows wait for the real-number model, which is not built yet.
+- At ss_cold stage 1's tracking network lags the source by 3.0 ns at 4.53 MHz, against 0.43 ns at
+  tt, because the summing-node gate has little overdrive at 1.62 V and -40 C. It costs no SNDR on
+  the chain's record, since a pure delay moves no code, but it is a phase shift of about 5 degrees
+  at that frequency.
+- The model has no tracking bandwidth, jitter or memory between samples, and stages 2 to 6 take
+  stage 1's slew rate. The flash comparators' noise is in neither the model nor the noise
+  estimate.

@@ -134,7 +134,9 @@ with the DNL of codes 1 to 254 in LSB. The picture shows each code's DNL range o
 histogram of every die's worst DNL magnitude against the specification's 0.5 LSB, with the count
 of dies within it. A missing code has a DNL of -1, so a die within 0.5 LSB has no missing code.
 
-model_mc does not write die_dnl.txt yet, because its 200-die conversion is not built, so this
-picture has not been drawn from a real run and none is committed. tests/test_plots.py draws it from
-tests/cases/die_dnl.txt, a 200 x 254 table in the same format written by tests/cases/die_dnl.py,
-in which 198 of the 200 dies are within 0.5 LSB.
+`make model_mc` runs model_mc at ss_cold and ss_hot into build/model_mc, as CI does. The committed
+doc/img/model_dies_dnl.png was drawn from the ss_hot model_mc run of the sign-off run in CI on
+commit d677aa7 (2026-12-23), where all 200 dies were within 0.5 LSB with a worst DNL of 0.45 LSB,
+with `python3 -m betapipe.plots dies RUN_FOLDER doc/img/model_dies_dnl.png "CI run on d677aa7"`.
+tests/test_plots.py draws the same picture from tests/cases/die_dnl.txt, a 200 x 254 table in the
+same format written by tests/cases/die_dnl.py, in which 198 of the 200 dies are within 0.5 LSB.
