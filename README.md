@@ -31,7 +31,8 @@ drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted n
 
 The table below is spec/table.md of the sign-off run in CI (`bash .ci/run` on a clean clone of
 commit d677aa7, 2026-12-23, 31 minutes on 8 cores, with an empty HOME), with the C2/C1 row of
-signoff/mdac1.toml added at its end. Both configurations gave SIGNOFF PASS. signoff/mdac1.toml:
+signoff/mdac1.toml added at its end. CI on a clean clone of commit 2f4ac00, which brought these
+figures into the documents, gave the same values in every row. Both configurations gave SIGNOFF PASS. signoff/mdac1.toml:
 DRC clean in both decks, LVS matched, its layout fault caught. signoff/betapipe.toml: every row met
 and its three faults caught (a halved Miller capacitor, an unscaled C2 unit that the model's Monte
 Carlo must catch, and an early stage-3 code in the logic). signoff/pending is empty.
@@ -90,8 +91,9 @@ make convert     # the converter at typical: SNDR, SFDR and power of the transis
 make test        # known-answer tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make convert` runs the chain bench at tt alone and ends with status 0 when its rows are met. It
-takes about 25 minutes (24 min 42 s for the tt chain in run ci, beside the other benches). The chain's post converts the same input with the real-number model, after the block
+`make convert` runs the chain bench at tt alone and ends with status 0 when its rows are met. On
+2026-12-23 at commit 2f4ac00 it took 29 min 37 s and ended with status 0, with SNDR 49.15 dB, power
+2.30 mW and the model 0.26 dB from the chain, while CI ran beside it on the same 8 cores. The chain's post converts the same input with the real-number model, after the block
 runs that give the model its parameters at that corner, and prints model_gap_db beside the chain's
 SNDR.
 

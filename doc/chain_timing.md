@@ -28,4 +28,5 @@ model. In the sign-off run of CI on a clean clone of commit d677aa7 (2026-12-23,
 chain runs took, from their start to the end of their post, 24 min 42 s (tt), 25 min 25 s
 (ss_cold), 22 min 45 s (ss_hot), 25 min 15 s (ff_cold) and 21 min 17 s (ff_hot), of which the post
 took 3 min 6 s to 3 min 23 s. model_mc took 7 min 36 s at ss_cold and 6 min 57 s at ss_hot beside
-them, and the whole of CI took 31 minutes (1,842 s).
+them, and the whole of CI took 31 minutes (1,842 s). CI on commit 2f4ac00 gave the same figures in 36 minutes (2,159 s),
+with `make convert` running beside it on the same cores.
