@@ -2,6 +2,8 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+# stage 1's drawn core, which every bench that uses stage 1 simulates extracted
+GDS := build/gds/mdac1.gds
 
 .PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc linearity spectrum plots plot-dies layout layout-plot clean
 
@@ -29,7 +31,7 @@ pending:
 test: build unit signoff
 
 # The converter at typical: SNDR, SFDR and power of the transistor chain
-convert:
+convert: $(GDS)
 	signoff sim signoff/betapipe.toml chain --corner tt
 
 sizing:
@@ -38,26 +40,26 @@ sizing:
 # Outside CI: each block's shortest bench once at every crossing; doc/crossings.md records the runs
 CROSSINGS := ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot,ff_highrc_hot_lowv
 CROSSING_BENCHES := mdac1_loop stage_loops mdac1_step subadc_timing clockgen_timing
-crossings:
+crossings: $(GDS)
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim signoff/crossings/crossings.toml comparator_offset --corner $(CROSSINGS) --samples 10 --out build/crossings/comparator
 
 # Outside CI: the chain at tt and ss_cold with eight fixed-seed mismatch samples each
-chain_mc:
+chain_mc: $(GDS)
 	signoff sim signoff/betapipe.toml chain --corner tt,ss_cold --samples 8 --out build/chain_mc
 
 # The model's 200-die Monte Carlo at both slow corners, as in CI, for make plot-dies
-model_mc:
+model_mc: $(GDS)
 	signoff sim signoff/betapipe.toml model_mc --corner ss_cold,ss_hot --out build/model_mc
 
 # Outside CI: the model's code-density and 4096-point records at tt and both slow corners
 # Each corner's block runs keep three ngspice processes busy, so -j 1 runs the corners one after another.
 RECORD_CORNERS := tt,ss_cold,ss_hot
 RECORDS_CONFIG := signoff/records/model_records.toml
-linearity:
+linearity: $(GDS)
 	signoff sim $(RECORDS_CONFIG) model_linearity --corner $(RECORD_CORNERS) -j 1 --out build/records/linearity
 
-spectrum:
+spectrum: $(GDS)
 	signoff sim $(RECORDS_CONFIG) model_spectrum --corner $(RECORD_CORNERS) -j 1 --out build/records/spectrum
 
 # The datasheet's pictures of the model records, from the run folders of make linearity and make spectrum
@@ -75,10 +77,14 @@ plot-dies:
 
 # Stage 1 drawn by Magic's device generators, and its picture
 # Magic exits 0 even when the script stops on an error, so the GDS is removed first and must come back.
+# make layout always draws it again; a target that simulates stage 1 needs only an up-to-date GDS.
 layout:
-	rm -f build/gds/mdac1.gds
+	rm -f $(GDS)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac1.tcl
-	test -s build/gds/mdac1.gds
+	test -s $(GDS)
+
+$(GDS): layout/mdac1.tcl
+	$(MAKE) layout
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py

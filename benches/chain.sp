@@ -59,9 +59,17 @@ rinn inn_s vinn 50
 
 .control
 tran 1n 7.36u
-let supply = -v(vdda)*i(vdda) - v(vdda)*i(vddd) - v(refp_s)*i(vrefp) - v(refn_s)*i(vrefn) - v(vcm_s)*i(vvcm) + v(vdda)*10u
-meas tran power_w avg supply from=650n to=7050n
-let power_mw = power_w*1000
+let core = -v(vdda)*i(vdda) - v(vdda)*i(vddd) + v(vdda)*10u
+let refp_power = -v(refp_s)*i(vrefp)
+let refn_power = -v(refn_s)*i(vrefn)
+let vcm_power = -v(vcm_s)*i(vvcm)
+meas tran core_w avg core from=650n to=7050n
+meas tran refp_w avg refp_power from=650n to=7050n
+meas tran refn_w avg refn_power from=650n to=7050n
+meas tran vcm_w avg vcm_power from=650n to=7050n
+* Each reference pin counts as the magnitude of its mean V times I, because vrefn takes the ladder's
+* current in and vcm can go either way.
+let power_mw = (core_w + abs(refp_w) + abs(refn_w) + abs(vcm_w))*1000
 print power_mw
 
 * stage-1 sampling instants on the simulator's own time points, before linearize blurs the edges

@@ -239,7 +239,8 @@ def sampled_variance(sampling, wiring, temp_c):
     """Input-referred sampled variance, V^2, differential.
 
     The summing switch leaves kT (Cs + Cp) of charge on each summing node, and the amplification
-    phase moves it all onto C2, so at the input it reads kT (Cs + Cp) / Cs^2 per side.
+    phase moves it all onto C1, the feedback capacitor, so at the input it reads kT (Cs + Cp) / Cs^2
+    per side.
     """
     return ktc_differential(sampling, temp_c) * (1 + wiring / sampling)
 

@@ -171,3 +171,35 @@ def test_noise_changes_codes_near_transitions_only(folder):
     assert changed.size > 0
     assert np.max(np.abs(noisy - quiet)) == 1
     assert np.max(distance_to_transition(vin[changed])) < 6 * np.sqrt(input_variance)
+
+
+# Stages 2 to 6 take stage 1's slew rate and no offset of their own (doc/model.md). Within the
+# window a residue slews for about a nanosecond, so a slew rate ten times off either way leaves
+# every code. A residue offset inside the redundancy shifts the transfer by offset / 2^i at the
+# input and leaves the code widths.
+LATER_STAGES = range(2, model.STAGES + 1)
+
+
+def test_later_stages_slew_rate_moves_no_code(folder):
+    typical = model.read_parameters(TYPICAL)
+    vin = ramp(8001)
+    nominal = model.convert(TYPICAL, vin, folder, noise=False, mismatch=False)[0]
+    for factor in (0.1, 10.0):
+        values = {f"s{stage}_slew": typical[f"s{stage}_slew"] * factor for stage in LATER_STAGES}
+        codes = model.convert(with_values(TYPICAL, **values), vin, folder, noise=False, mismatch=False)[0]
+        np.testing.assert_array_equal(codes, nominal)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_later_stage_offset_shifts_the_transfer_only(folder, stage):
+    vin = ramp(64 * 256)
+    nominal = model.convert(TYPICAL, vin, folder, noise=False, mismatch=False)[0]
+    offset = 0.02
+    codes = model.convert(with_values(TYPICAL, **{f"s{stage}_offset": offset}), vin, folder,
+                          noise=False, mismatch=False)[0]
+    inner = (nominal > 0) & (nominal < 255)
+    shift = np.mean(codes[inner] - nominal[inner])
+    assert shift == pytest.approx(offset / 2 ** stage / LSB, abs=0.1)
+    assert np.max(np.abs(codes - nominal)) <= int(np.ceil(offset / 2 ** stage / LSB))
+    assert code_density(codes)["missing"] == []
+    assert code_density(codes)["dnl_max"] < code_density(nominal)["dnl_max"] + 0.1

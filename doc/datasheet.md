@@ -28,7 +28,7 @@ The sampling capacitance and sampled noise are those of `signoff sim signoff/bet
 --corner tt` at 85 C (2026-12-23), stage 1 from its extraction. The kit's MIM model has no fringe
 term, so stages 2 to 6 come out about 2 % below nominal, which moves no ratio. Stage 1's sampled
 noise counts its summing-node wiring: the switch leaves kT (Cs + Cp) of charge on each summing node,
-all of which the amplification phase moves onto C2.
+all of which the amplification phase moves onto C1, the feedback capacitor.
 
 ## Operating conditions
 

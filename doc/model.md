@@ -150,6 +150,17 @@ the same signoff run and at the same corner, on the extracted stage 1 and the sc
 | sampled_noise, amplifier_noise | the noise bench |
 | capacitors and their sigmas | the netlist, with the kit's MIM mismatch coefficient over each unit's area |
 
+Stages 2 to 6 have no step bench of their own, so they take two figures by rule rather than by
+run. Their slew rate is stage 1's: each output stage's current and its load both follow ko, so the
+rate stays the same to first order. The error of that rule does not reach the codes. A full-scale
+residue slews for about a nanosecond of the 46 ns window, and in the model a slew rate ten times
+lower or higher in stages 2 to 6 leaves every code of an 8,001-point ramp unchanged
+(tests/test_model.py, with the typical test parameters). Their offset is zero because their
+schematic is symmetric, and a mismatch offset only shifts the transfer. A 20 mV residue offset at
+the output of stage i moves the input-referred transfer by 20 mV / 2^i and leaves the code widths,
+so it adds no missing code and no DNL beyond the ramp's count steps (checked for stages 2 and 3 in
+the same test file). The converter's own offset is not a row of the specification.
+
 model_mc then converts 200 dies (seed DIE_SEED of betapipe/model_mc.py), each over a ramp of 20
 samples to a code that overranges both ends by two codes, so each code's DNL is read in steps of
 0.05 LSB. A die passes with no missing code and every DNL within 0.5 LSB, and yield_pct counts the

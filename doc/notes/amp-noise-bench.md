@@ -23,7 +23,7 @@ At 85 C the bench gives 0.384 mV at tt, 0.363 mV at ss_cold and ss_hot, and 0.41
 The bench first stopped on the extracted stage 1 (`signoff sim signoff/betapipe.toml noise --corner
 tt`): it refused any plain capacitor on a summing node, and the extraction has 44 fF of wiring on
 each. Those capacitors now count. The summing switch leaves kT (Cs + Cp) of charge on each summing
-node, and the amplification phase moves all of it onto C2, so the sampled variance at the input is
+node, and the amplification phase moves all of it onto C1, the feedback capacitor, so the sampled variance at the input is
 kT/C of the sampling capacitors times (1 + Cp / Cs). The bench measures Cp of each side with the
 same AC source as Cs, prints it as s1_sum_wiring_ff, and uses the larger side. Stage 1's sampled
 noise at tt and 85 C rose from 157 uV to 166 uV, and the input-referred total is 0.425 mV there
