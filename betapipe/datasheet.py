@@ -1,9 +1,10 @@
-"""Every row of a sign-off run at every corner, as the datasheet's table.
+"""Every row of a sign-off run at every corner, as the datasheet's table, and the figures of merit.
 
-python3 -m betapipe.datasheet VALUES_CSV prints it from spec/values.csv of a signoff run.
+python3 -m betapipe.datasheet VALUES_CSV prints both from spec/values.csv of a signoff run.
 """
 
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -78,7 +79,43 @@ def table(values):
     return "\n".join(lines)
 
 
+# figures of merit
+
+SAMPLE_RATE = 10e6
+
+
+def walden_j_per_step(power_w, sndr_db, sample_rate=SAMPLE_RATE):
+    """P / (2^ENOB fs), with ENOB = (SNDR - 1.76) / 6.02."""
+    if not (power_w > 0 and sample_rate > 0 and math.isfinite(sndr_db)):
+        raise ValueError("power, sample rate and SNDR must be positive and finite")
+    enob = (sndr_db - 1.76) / 6.02
+    return power_w / (2 ** enob * sample_rate)
+
+
+def schreier_db(power_w, sndr_db, sample_rate=SAMPLE_RATE):
+    """SNDR + 10 log10(bandwidth / P), with the Nyquist bandwidth fs / 2."""
+    if not (power_w > 0 and sample_rate > 0 and math.isfinite(sndr_db)):
+        raise ValueError("power, sample rate and SNDR must be positive and finite")
+    return sndr_db + 10 * math.log10(sample_rate / 2 / power_w)
+
+
+def merit(values):
+    """Both figures of merit at tt, from the rows sndr_typical (dB) and power (mW)."""
+    try:
+        sndr_db = values["sndr_typical"]["tt"]
+        power_w = values["power"]["tt"] / 1000
+    except KeyError as missing:
+        raise ValueError(f"the run has no {missing} value at tt for the figures of merit") from None
+    return {"walden_fj_per_step": walden_j_per_step(power_w, sndr_db) * 1e15,
+            "schreier_db": schreier_db(power_w, sndr_db)}
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit(__doc__)
-    print(table(read_values(sys.argv[1])))
+    values = read_values(sys.argv[1])
+    print(table(values))
+    figures = merit(values)
+    print()
+    print(f"Walden figure of merit at tt: {figures['walden_fj_per_step']:.0f} fJ per conversion step")
+    print(f"Schreier figure of merit at tt: {figures['schreier_db']:.1f} dB")
