@@ -268,8 +268,19 @@ def noise_control(tags):
     return "\n".join(lines)
 
 
+def sparse_header(folder, header):
+    """A copy of the corner header that ends by selecting Sparse 1.3.
+
+    KLU gives wrong .noise results, and a later .options card overrides the solver of an earlier one.
+    """
+    path = Path(folder) / "header_sparse.spice"
+    path.write_text(Path(header).read_text().rstrip("\n") + "\n.options sparse\n")
+    return path
+
+
 def run(folder, header, netlist, vdd, temp_c):
     folder = Path(folder)
+    header = sparse_header(folder, header)
     stages = loops.stage_list("mdac1") + loops.stage_list("stages")
     tags = [stage.tag for stage in stages]
     cells = {stage.tag: (stage.cell, {} if stage.cell == "mdac1" else {"k": stage.k, "ko": round(stage.ko, 4)})

@@ -6,7 +6,8 @@ import pytest
 from betapipe import loops
 from betapipe.noise import BOLTZMANN
 from betapipe.noise_bench import (NoiseBenchError, capacitance_control, capacitance_lines, integrate_density,
-                                  read_capacitance, read_spectrum, read_wiring, sampled_variance, sampling_caps)
+                                  read_capacitance, read_spectrum, read_wiring, sampled_variance, sampling_caps,
+                                  sparse_header)
 from betapipe.noise import ktc_differential
 
 KT = BOLTZMANN * 300.15
@@ -148,3 +149,12 @@ def test_unreadable_spectrum_file_fails(tmp_path):
     (tmp_path / "short.txt").write_text("1e3 1e-9\n1e4 1e-9\n")
     with pytest.raises(NoiseBenchError):
         read_spectrum(tmp_path / "short.txt")
+
+
+def test_noise_decks_run_on_sparse_under_a_klu_header(tmp_path):
+    spiceinit(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1 reltol=1e-3 trtol=1 klu\n.temp 27\n")
+    deck = f"solver\n.include {sparse_header(tmp_path, header)}\nR1 a 0 1k\nV1 a 0 DC 1\n.control\nop\n.endc\n.end\n"
+    log = loops.run_ngspice(deck, tmp_path, "solver")
+    assert "Using SPARSE 1.3 as Direct Linear Solver" in log
