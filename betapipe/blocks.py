@@ -282,7 +282,8 @@ def run_comparator(folder, header, netlist, seed=None):
 
 def run_loops(which, folder, header, netlist, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    report = loops.run(which, folder, header, netlist, vdd, swing=True)
+    # Under KLU the swing's DC sweep crawls at ss_cold (17 minutes against 39 s), so these decks run on Sparse 1.3
+    report = loops.run(which, folder, noise_bench.sparse_header(folder, header), netlist, vdd, swing=True)
     worst = max(figures["op_error_mv"] for figures in report.values())
     if worst > loops.OP_LIMIT_MV:
         raise BlockError(f"{which} loop bench: operating point {worst:.1f} mV from the transient")
