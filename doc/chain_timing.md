@@ -1,32 +1,168 @@
 # Chain run time
 
 The chain bench converts 74 clock periods (six of start-up, the 64-sample record and four of
-latency) at 1.1k transistors, on one thread. Before the 64-sample record was run at every corner we
-timed a 10-cycle chain (1.06 us of transient, the same deck with an earlier stop) at tt and ff_cold.
+latency) at 1.1k transistors, on one thread. Its post then runs the block benches that give the
+model its parameters at that corner, three ngspice processes at a time, and converts the record with
+the model. The chain is the longest run of the sign-off by far, so its cost sets how long CI takes
+and whether it finishes at all.
 
-| Run | Options | ngspice time |
-|---|---|---|
-| 10 cycles, tt | reltol=1e-3 | about 40 s |
-| 10 cycles, tt | reltol=1e-3 trtol=1 | 169 s |
-| 10 cycles, ff_cold | reltol=1e-3 trtol=1 | 165 s |
-| 74 cycles, tt, `signoff sim signoff/betapipe.toml chain --corner tt` | reltol=1e-3 | 8 min 35 s |
+Two settings decide that cost. The project runs with trtol = 1, because at ngspice's default the
+StrongARM latches can settle the wrong way within one long time step (notes/cmp-timestep.md), and
+that costs about four times the default's run time. The linear solver is KLU since the runs below.
+ngspice uses Sparse 1.3 unless `klu` is among the options, and KLU gives wrong .noise results, so
+the noise bench selects Sparse again for its own decks (`.options sparse` after the corner header,
+which overrides the solver of the header's option line).
 
-The project runs with trtol=1, because at ngspice's default the StrongARM latches can settle the
-wrong way within one long time step (see notes/cmp-timestep.md). From the 10-cycle runs a whole
-chain then takes about 21 minutes at tt and ff_cold, so the chain bench is given 45 minutes.
+## Solver
 
-In the sign-off run of CI on a clean clone of commit 6c70e4f (2026-12-23, 8 cores, every bench side
-by side, stage 1 extracted) the five chain runs took, from their start to the end of their
-post-processing, 25 min 6 s (tt), 25 min 41 s (ss_cold), 22 min 28 s (ss_hot), 24 min 49 s
-(ff_cold) and 21 min 56 s (ff_hot), inside the bench's 45 minutes, and the whole of CI took
-27 minutes (1,614 s). The extracted stage 1 and the fifth corner make each chain run slower than in
-the first cut's CI run (commit 07c29bb, 15 min 54 s at tt, 17 minutes for all of CI).
+The two chains below were started together on 2026-12-23 at commit 49605d1, with
+`signoff sim CONFIG chain --corner tt -j 1`, where CONFIG was signoff/betapipe.toml with only its
+spice options changed. The machine was shared with other runs throughout (8 threads, load 6 to 8).
+The Sparse chain ran out of the bench's 45 minutes, so its deck was run again with ngspice alone
+from 19:20 UTC, beside the ss_cold and trtol = 1.5 chains below, and its codes were replayed
+through the correction RTL as the post does.
 
-Since the model came in, the chain's post also runs the block benches that give the model its
-parameters at that corner (the step bench sets their length) and converts the record with the
-model. In the sign-off run of CI on a clean clone of commit d677aa7 (2026-12-23, 8 cores) the five
-chain runs took, from their start to the end of their post, 24 min 42 s (tt), 25 min 25 s
-(ss_cold), 22 min 45 s (ss_hot), 25 min 15 s (ff_cold) and 21 min 17 s (ff_hot), of which the post
-took 3 min 6 s to 3 min 23 s. model_mc took 7 min 36 s at ss_cold and 6 min 57 s at ss_hot beside
-them, and the whole of CI took 31 minutes (1,842 s). CI on commit 2f4ac00 gave the same figures in 36 minutes (2,159 s),
-with `make convert` running beside it on the same cores.
+| Options | ngspice, chain | With the post | SNDR | SFDR | Power |
+|---|---|---|---|---|---|
+| reltol=1e-3 trtol=1 (Sparse) | over 45 min, timed out | | | | |
+| the same, run again alone | 52 min 37 s | | 49.147 dB | 57.20 dB | 2.3006 mW |
+| reltol=1e-3 trtol=1 klu | 30 min 46 s | 41 min 32 s | 49.113 dB | 57.78 dB | 2.3006 mW |
+
+The Sparse run's SNDR is that of CI on d677aa7. The two records differ in one stage decision of one
+sample. At sample 23 stage 6 decided 0 with KLU and +1 with Sparse, the flash then took 2 against
+1, and the output code is 184 against 185. A line fitted through all 64 KLU codes against the
+source puts that sample 0.50 LSB below its code, which is on the edge between 184 and 185 to the
+fit's precision. Its residue sat on stage 6's comparator threshold and on a flash threshold at
+once, so any rounding decides it, and the other 63 samples and every other stage decision are
+equal. The model rows are equal too: the model gives 48.885 dB with KLU, as in CI, and only the
+gap moves with the chain (0.228 dB against 0.262 dB).
+
+The other benches were run at tt with both solvers, one after another, on 2026-12-23 with the
+KLU commit's noise bench (`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`). The figures
+are those that each bench prints.
+
+| Bench | Figures | Equal | Different, with KLU against Sparse |
+|---|---|---|---|
+| clockgen_timing | 30 | all | |
+| subadc_timing | 20 | all | |
+| comparator_offset | 15 | 11 | four of the five trip offsets by 0.2 uV or less (0.84943 against 0.84926 mV at the +0.25 V threshold) |
+| noise | 60 | all | |
+| mdac1_loop | 17 | 11, the gains, margins and bandwidths | the operating levels by 5 uV or less (op_error_mv 8.9733 against 8.9724), stage-1 power 514.27 against 514.29 uW |
+| stage_loops | 44 | 11, the DC gains and feedback factors | phase margins by up to 0.02 deg (pm_deg, the stages_pm row, 76.412 against 76.392), unity-gain frequencies by up to 0.05 %, operating levels by 0.5 uV |
+| mdac1_step | | | settle_error_mv 0.1389 against 0.1392 in CI on commit d677aa7 (the Sparse run here waited for a free process and ran out of its 30 minutes) |
+
+At ss_cold the KLU chain gave 48.884 dB and the model 49.032 dB (CI with Sparse: 48.88 dB and
+49.03 dB), and stage_loops gave pm_deg 83.10 deg, cmfb_pm_deg 78.72 deg and op_error_mv 0.7251
+against 82.95 deg, 78.71 deg and 0.7247 in CI. The differences are far inside the simulator's own
+tolerance (reltol = 1e-3). The two solvers round differently, so Newton stops at a slightly different iterate and the time step follows another
+path, and the settled levels that each bench reads move in their last digits. model_mc was not run
+with either solver for this comparison.
+
+## Latch time step
+
+The hazard is a step that covers the whole regeneration, after which Newton picks whichever latch
+state the matrix favours. We looked for options that hold it at a lower cost than trtol = 1 for
+every device. The comparator testbenches ran at tt with no mismatch, with their own
+`.options trtol=1` line removed so that the configuration's options applied, one after another on
+2026-12-23 at commit 49605d1 (`signoff sim CONFIG comparator_offset --corner tt --samples 0`, and
+the same for subadc_timing). A setting passes when every trip point lands within 1 mV of its
+threshold and the sub-ADC takes all four decisions at 5 mV of overdrive.
+
+| Options (all with klu) | Trip points at +0.25, +0.125, 0, -0.125, -0.25 V, mV | Sub-ADC | Offset bench, ngspice |
+|---|---|---|---|
+| reltol=1e-3 trtol=1 | 0.85, 0.71, -0.42, -0.56, -0.69 | right, select 0.643 ns | 28.5 s |
+| reltol=1e-3 (trtol 7) | -68.15, -68.29, -68.43, -68.56, -68.70 | wrong decision | 24.4 s |
+| reltol=1e-3 method=gear | 0.86, -47.29, -7.43, -47.57, -48.71 | wrong decisions | 49.2 s |
+| reltol=1e-3 trtol=3 | -67.15, -69.29, -69.43, -69.57, -67.70 | right | 23.0 s |
+| reltol=1e-3 trtol=2 | -5.15, -0.29, 0.57, 0.43, -5.70 | right | 39.8 s |
+| reltol=1e-3 trtol=1.5 | 0.85, 0.71, -0.42, -0.56, -0.70 | right | 30.9 s |
+| reltol=1e-3 chgtol=1e-16 | -16.16, -4.29, -4.43, -4.57, -16.70 | right | 35.2 s |
+| reltol=1e-3 chgtol=1e-17 | -19.16, -1.29, -1.42, -1.56, -19.70 | right | 40.9 s |
+| reltol=1e-3 chgtol=1e-18 | 0.85, 0.72, -0.41, -0.56, -0.70 | right | 51.6 s |
+| reltol=1e-3 trtol=2 chgtol=1e-15 | 0.85, 0.72, -0.41, -0.56, -0.69 | right | 51.8 s |
+| reltol=1e-4 | 0.85, 0.72, -0.41, -0.56, -0.70 | right | 37.2 s |
+
+The offset bench alone says little about cost, since every strobe forces short steps whatever the
+options. Of the settings that pass, trtol = 1.5 is the only one that loosens the step for every
+device, so it was the one run as a whole chain. It ran from the KLU chain's own deck with only the
+option line changed (ngspice alone, no post), from 19:15 UTC on 2026-12-23, beside the ss_cold chain
+of the next section.
+
+| Options | Corner | ngspice, chain | Stage codes against trtol = 1 | Power |
+|---|---|---|---|---|
+| reltol=1e-3 trtol=1 klu | tt | 30 min 46 s (from 18:33 UTC, beside the Sparse chain) | reference | 2.3006 mW |
+| reltol=1e-3 trtol=1.5 klu | tt | 23 min 39 s | equal at all 147 clock edges | 2.3007 mW |
+
+trtol = 1.5 held at tt, but we keep trtol = 1. The two chains did not run side by side, so the
+saving (about a quarter) is not yet measured cleanly, trtol = 2 already misses the offset bench by
+5 mV, and no other corner was run. A whole sign-off with trtol = 1.5 and a side-by-side pair of
+chains at ss_cold would be needed first. A tighter step only around the strobe edges or breakpoints
+at the strobe cannot be written as an option, since the strobes come out of the clock generator and
+ngspice has no step limit over a time window.
+
+## Time-outs
+
+Every bench was timed once on this machine while it was fully loaded (the other chains above and
+other work, load 6 to 8 on 8 threads), with the options of the KLU commit. The chain was also timed
+at ss_cold, the slowest corner in CI. A bench's minutes are twice its time here, plus a tenth,
+rounded up to 5 minutes, so that it holds on a machine of our kind twice as slow under CI's full
+load. CI ran every chain corner in 25 minutes here with Sparse, while the Sparse chain above timed
+out after 45, so our load was heavier than CI's and the rule has some margin.
+
+| Bench | Measured at | Time here | Minutes |
+|---|---|---|---|
+| chain | ss_cold, KLU, with its post | 59 min 23 s, of which the post's slow swing sweep took about 17 min (notes/model-klu-swing.md) and ngspice 33 min 6 s | 100 |
+| chain | tt, KLU, with its post | 41 min 32 s, of which 30 min 46 s in ngspice | |
+| model_mc | ss_cold, estimate | 7 min 36 s in CI on d677aa7, so about 14 min here | 35 |
+| mdac1_step | tt | 9 min 2 s, not timed at the slow corners, so its minutes stay at signoff's default of 30 | 30 |
+| noise | tt (85 C) | 2 min 19 s | 10 |
+| flow | once | 3 min 2 s | 10 |
+| stage_loops | tt | 1 min 19 s | 5 |
+| clockgen_timing | tt | 53 s | 5 |
+| comparator_offset | tt, one sample | 41 s | 5 |
+| mdac1_loop | tt | 36 s | 5 |
+| subadc_timing | tt | 11 s | 5 |
+| logic | once | 4 s | 5 |
+| mdac1_ratio (signoff/mdac1.toml) | tt | 6 s of CPU | 5 |
+| mdac1_loop (signoff/mdac1.toml) | tt, as in signoff/betapipe.toml | 36 s | 5 |
+
+The chain's minutes take its ss_cold run with the post as it now runs, about 44 minutes here (the
+ngspice time plus the post's 11 minutes at tt). A machine twice as slow needs about 88 minutes, so
+the 120 minutes of CI leave little room beside it.
+
+## CPU time of the sign-off
+
+CPU time is the measure of what CI needs on fewer cores. From the runs above (user time, KLU, on
+this loaded machine) and the number of runs that CI makes of each bench:
+
+| Bench | Runs in CI | CPU each | Total |
+|---|---|---|---|
+| chain, with its post | 5 corners | 47 min (tt, measured; the other corners taken as tt) | 236 min |
+| model_mc | 2 corners, and 2 more for its planted fault | about 20 min (estimate, three processes for 7 min 36 s in CI) | 80 min |
+| mdac1_step | 5 | 9.0 min | 45 min |
+| comparator_offset | 50 samples at ss_cold | 41 s (tt sample) | 34 min |
+| stage_loops | 5, and 5 more for its planted fault | 78 s | 13 min |
+| noise | 5 | 136 s | 11 min |
+| clockgen_timing, subadc_timing, mdac1_loop | 5 each | 53 s, 11 s, 35 s | 8 min |
+| flow, logic | once, logic twice | 242 s, 3 s | 4 min |
+| signoff/mdac1.toml, pytest | | not measured, a few minutes (estimate) | 5 min |
+| Sum | | | about 440 min |
+
+On 2 cores of this speed that is at least 220 minutes, so CI does not fit its 120 minutes on a
+2-core machine. The figure is inflated because every process here shared its core with another
+thread (CI's own run on d677aa7 used at most 31 minutes on 8 cores, or 248 core-minutes, with
+Sparse), but even the chain alone, five runs of 31 to 33 minutes of ngspice, needs about 80 minutes
+of 2 cores, and twice that on a machine twice as slow. Fitting 2 cores would need fewer chain
+corners in CI or a cheaper latch setting (the trtol = 1.5 result above).
+
+## Earlier records
+
+A 10-cycle chain (1.06 us of transient) took about 40 s at tt at ngspice's default, and 169 s at tt
+and 165 s at ff_cold with trtol = 1. The whole chain took 8 min 35 s at tt at the default. In the
+sign-off run of CI on a clean clone of commit 6c70e4f (2026-12-23, 8 cores, Sparse) the five chain
+runs took 21 min 56 s to 25 min 41 s, and the whole of CI took 27 minutes. Since the model came in,
+CI on a clean clone of commit d677aa7 (2026-12-23, 8 cores, Sparse) gave 21 min 17 s (ff_hot) to
+25 min 25 s (ss_cold) for the chain with its post, 7 min 36 s for model_mc at ss_cold and
+31 minutes for the whole of CI. CI on a clean clone of 49605d1 on another machine of the project's
+kind, also with Sparse, stopped every chain at its 45 minutes, and the developers' run of the same
+commit took 33 minutes.
