@@ -97,10 +97,41 @@ def solve_alpha(stage1_variance, k_min, limit=NOISE_LIMIT, margin=NOISE_MARGIN, 
 
 # loads and output stages
 
-def next_load_ff(number, scales):
-    """Load of stage number's outputs per side: (to the next stage's vcmi, to ground), fF."""
+MDAC = ROOT / "cells/mdac.sp"
+WIRED_NODES = ("sump", "sumn", "x1", "x2", "outp", "outn", "b1p", "b1n", "b2p", "b2n")
+
+
+def estimated_wiring(path=MDAC):
+    """Estimated wiring of the undrawn stage per node, as (fixed part in fF, the scale of the rest).
+
+    Each estimate is written as {C*(1+k)} or {C*(1+ko)} farad to vssa: half fixed, half scaled.
+    """
+    found = {}
+    for line in _instances(Path(path).read_text()):
+        match = re.match(r"(?i)^cw\w*\s+(\w+)\s+vssa\s+\{([0-9.]+)e-15\*\(1\+(k|ko)\)\}$", line)
+        if match:
+            found[match.group(1).lower()] = (float(match.group(2)), match.group(3).lower())
+        elif re.match(r"(?i)^cw", line):
+            raise SizingError(f"cannot read the wiring estimate '{line}' in {path}")
+    if set(found) != set(WIRED_NODES):
+        raise SizingError(f"{path} has wiring estimates on {sorted(found)}, not on {sorted(WIRED_NODES)}")
+    return found
+
+
+def wiring_ff(node, k, ko, wiring=None):
+    fixed, scale = (wiring or estimated_wiring())[node]
+    return fixed * (1 + (k if scale == "k" else ko))
+
+
+def next_load_ff(number, scales, wiring=None):
+    """Load of stage number's outputs per side: (to the next stage's vcmi, to ground), fF.
+
+    The next stage's bottom plates hang on this output while it tracks, so their wiring is load.
+    """
     if number < STAGES:
-        return 2 * C1_FF * scales[number], 2 * COMPARATOR_INPUT_FF + WIRING_FF
+        k = scales[number]
+        plates = sum(wiring_ff(node, k, 1.0, wiring) for node in ("b1p", "b2p"))
+        return 2 * C1_FF * k, 2 * COMPARATOR_INPUT_FF + WIRING_FF + plates
     return 0.0, 3 * COMPARATOR_INPUT_FF + WIRING_FF
 
 
@@ -111,20 +142,31 @@ def feedback_load_ff(k):
     return c1 * rest / (c1 + rest)
 
 
-def stage_load_ff(number, scales):
-    return sum(next_load_ff(number, scales)) + feedback_load_ff(scales[number - 1])
+def stage_load_ff(number, scales, wiring=None):
+    """Load that the output stage drives per side, fF, with the fixed part of its own output wiring."""
+    fixed, _ = (wiring or estimated_wiring())["outp"]
+    return sum(next_load_ff(number, scales, wiring)) + feedback_load_ff(scales[number - 1]) + fixed
 
 
-def output_scales(scales, digits=3):
+def effective_load_ff(number, scales, wiring=None):
+    """Load that sets the second pole, gm6 / (C_L + C_x (1 + C_L / Cc)), with the fixed part of x1's wiring as C_x."""
+    wiring = wiring or estimated_wiring()
+    load = stage_load_ff(number, scales, wiring)
+    fixed, _ = wiring["x1"]
+    return load + fixed * (1 + load / (CC_FF * scales[number - 1]))
+
+
+def output_scales(scales, digits=3, wiring=None):
     """ko of stages 1 to 6.
 
     The crossover is the same in every stage (gm1 and Cc both follow k). The second pole is
     gm6 / (C_load + C_own), with gm6 and the output stage's own capacitance (CMFB caps, drains,
-    first-stage node) both following ko, so ko cancels from C_own and keeping stage 1's ratio
-    of second pole to crossover gives ko = C_load(i) / C_load(1).
+    the scaled half of its output wiring) both following ko, so ko cancels from C_own and keeping
+    stage 1's ratio of second pole to crossover gives ko = C_load(i) / C_load(1).
     """
-    first = stage_load_ff(1, scales)
-    return [round(stage_load_ff(number, scales) / first, digits) for number in range(1, STAGES + 1)]
+    wiring = wiring or estimated_wiring()
+    first = effective_load_ff(1, scales, wiring)
+    return [round(effective_load_ff(number, scales, wiring) / first, digits) for number in range(1, STAGES + 1)]
 
 
 # stage scales as the netlists write them

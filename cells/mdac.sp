@@ -63,6 +63,22 @@ XPDNN b2n selnb refp vdda sky130_fd_pr__pfet_01v8_lvt w={12*k} l=0.35 ad={0.29*1
 
 * amplifier and its cm loop
 * The OTA inputs are crossed because outp follows the OTA's inp.
-XOTA sumn sump outp outn cmi c1o c1i vbn vbnc vbp vbpc vdda vssa ota k={k} ko={ko}
+XOTA sumn sump outp outn cmi c1o c1i x1 x2 vbn vbnc vbp vbpc vdda vssa ota k={k} ko={ko}
 XCMFB outp outn cmo vcm ph1 ph1b ph2 ph2b vbn vbnc vbp vbpc vdda vssa sccmfb k={k} ko={ko}
+
+* estimated wiring, from stage 1's extraction at k = ko = 1
+* Half of each node's wiring is taken as fixed (tracks between the array, the switch row and the
+* amplifier) and half as following the devices on it, with k, or ko on the outputs. Bottom plates
+* leave out stage 1's coupling to the same side's other plate, input track and summing node, which
+* carry the same signal while the stage tracks.
+CWSUMP sump vssa {22e-15*(1+k)}
+CWSUMN sumn vssa {22e-15*(1+k)}
+CWX1 x1 vssa {29e-15*(1+k)}
+CWX2 x2 vssa {29e-15*(1+k)}
+CWOUTP outp vssa {31e-15*(1+ko)}
+CWOUTN outn vssa {31e-15*(1+ko)}
+CWB1P b1p vssa {22e-15*(1+k)}
+CWB1N b1n vssa {22e-15*(1+k)}
+CWB2P b2p vssa {28e-15*(1+k)}
+CWB2N b2n vssa {28e-15*(1+k)}
 .ends mdac

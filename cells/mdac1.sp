@@ -88,6 +88,6 @@ XPDNN b2n selnb refp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.4
 
 * amplifier and its cm loop
 * The OTA inputs are crossed because outp follows the OTA's inp.
-XOTA sumn sump outp outn cmi c1o c1i vbn vbnc vbp vbpc vdda vssa ota k=1 ko=1
+XOTA sumn sump outp outn cmi c1o c1i x1 x2 vbn vbnc vbp vbpc vdda vssa ota k=1 ko=1
 XCMFB outp outn cmo vcm ph1 ph1b ph2 ph2b vbn vbnc vbp vbpc vdda vssa sccmfb k=1 ko=1
 .ends mdac1

@@ -1,5 +1,5 @@
 * Two-stage Miller OTA with a local common-mode loop on the first stage
-.subckt ota inp inn outp outn cmi c1o c1i vbn vbnc vbp vbpc vdda vssa k=1 ko=1
+.subckt ota inp inn outp outn cmi c1o c1i x1 x2 vbn vbnc vbp vbpc vdda vssa k=1 ko=1
 
 * tail, 34 uA to 38 uA at k = 1
 XM5 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w={18*k} l=2 ad={5.22*k} as={5.22*k} pd={36*k+0.58} ps={36*k+0.58}

@@ -64,13 +64,37 @@ def test_stage_1_noise_by_hand():
 
 
 def test_floor_stage_output_scale_by_hand():
-    # stage 4 drives stage 5 at k = 0.405 (162 fF), two comparators and wiring (54 fF), and its own
-    # C1 = 81 fF in series with C2 plus 15 % input parasitic (93.15 fF), 43.33 fF
-    # stage 1 drives 200 + 54 fF and 200 fF in series with 230 fF, 107.0 fF
+    # Stage 4 drives stage 5 at k = 0.405 (162 fF), two comparators and the route (54 fF), stage 5's
+    # bottom plates (22 + 28 fF x 1.405) and its own C1 = 81 fF in series with C2 plus 15 % input
+    # parasitic (93.15 fF), and the fixed 31 fF of its output wiring. The fixed 29 fF on x1 adds
+    # 29 (1 + C_L / Cc) with Cc = 141.75 fF. Stage 1 drives 200 + 54 + 50 x 1.5 fF, 200 fF in
+    # series with 230 fF and 31 fF, with Cc = 350 fF.
     scales = sizing.stage_scales(0.5, 0.405)
     kos = sizing.output_scales(scales)
-    assert kos[3] == pytest.approx((162 + 54 + 81 * 93.15 / 174.15) / (254 + 200 * 230 / 430), abs=1e-3)
+    floor = 162 + 54 + 50 * 1.405 + 81 * 93.15 / 174.15 + 31
+    first = 200 + 54 + 50 * 1.5 + 200 * 230 / 430 + 31
+    expected = (floor + 29 * (1 + floor / 141.75)) / (first + 29 * (1 + first / 350))
+    assert kos[3] == pytest.approx(expected, abs=1e-3)
     assert kos[0] == 1
+
+
+def test_wiring_estimates_read_from_the_stage_cell():
+    wiring = sizing.estimated_wiring()
+    assert set(wiring) == set(sizing.WIRED_NODES)
+    assert wiring["sump"] == (22.0, "k") and wiring["outp"] == (31.0, "ko")
+    # half fixed and half scaled, so stage 1's 44 fF summing node gives 30.8 fF at k = 0.4
+    assert sizing.wiring_ff("sump", 0.4, 1.0) == pytest.approx(30.8)
+    assert sizing.next_load_ff(1, [1, 0.5, 0.405, 0.405, 0.405, 0.405]) == pytest.approx((200, 54 + 75))
+
+
+def test_unreadable_wiring_estimate_fails(tmp_path):
+    cell = tmp_path / "mdac.sp"
+    cell.write_text("CWSUMP sump vssa 44f\n")
+    with pytest.raises(sizing.SizingError):
+        sizing.estimated_wiring(cell)
+    cell.write_text("CWSUMP sump vssa {22e-15*(1+k)}\n")
+    with pytest.raises(sizing.SizingError):
+        sizing.estimated_wiring(cell)
 
 
 def test_last_stage_drives_three_comparators():
