@@ -5,7 +5,7 @@ PYTHON ?= python3
 # stage 1's drawn core, which every bench that uses stage 1 simulates extracted
 GDS := build/gds/mdac1.gds
 
-.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc linearity spectrum plots plot-dies layout layout-plot clean
+.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc linearity spectrum power-blocks plots plot-dies layout layout-plot clean
 
 all: build
 
@@ -61,6 +61,11 @@ linearity: $(GDS)
 
 spectrum: $(GDS)
 	signoff sim $(RECORDS_CONFIG) model_spectrum --corner $(RECORD_CORNERS) -j 1 --out build/records/spectrum
+
+# Outside CI: the power of every block at tt, with the whole converter's total beside it
+# The OTAs are split by device currents, which only the schematic keeps, so stage 1 is not extracted here.
+power-blocks:
+	signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1 --out build/power
 
 # The datasheet's pictures of the model records, from the run folders of make linearity and make spectrum
 LINEARITY_RUNS := build/records/linearity/spec/model_linearity
