@@ -15,7 +15,7 @@ Xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
 Vsig vsig 0 0.8
 * ph1
 XLPH1N vssd ph1 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XLPH1NL vsig ph1 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=102.984 l=0.15 ad=29.865 as=29.865 pd=206.548 ps=206.548
+XLPH1NL vsig ph1 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=104.176 l=0.15 ad=30.211 as=30.211 pd=208.932 ps=208.932
 XLPH1P vddd ph1 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 CWPH1 ph1 vssd 150f
 * ph1b
@@ -31,11 +31,11 @@ XLPH1EBPL vsig ph1eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=21.72 l=0.35 ad=6.2
 CWPH1EB ph1eb vssd 100f
 * ph2
 XLPH2N vssd ph2 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XLPH2NL vsig ph2 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=70.312 l=0.15 ad=20.39 as=20.39 pd=141.204 ps=141.204
+XLPH2NL vsig ph2 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=71.64 l=0.15 ad=20.776 as=20.776 pd=143.86 ps=143.86
 XLPH2P vddd ph2 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 CWPH2 ph2 vssd 150f
 * ph2b
-XLPH2BPL vsig ph2b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=140.624 l=0.35 ad=40.781 as=40.781 pd=281.828 ps=281.828
+XLPH2BPL vsig ph2b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=143.28 l=0.35 ad=41.551 as=41.551 pd=287.14 ps=287.14
 CWPH2B ph2b vssd 150f
 * ph2e
 XLPH2ENL vsig ph2e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=7.86 l=0.15 ad=2.279 as=2.279 pd=16.3 ps=16.3

@@ -197,3 +197,9 @@ def test_unreadable_width_fails(tmp_path):
     cell.write_text("XNI1P a ph1 b vssa sky130_fd_pr__nfet_01v8_lvt w={6*q} l=0.15\n")
     with pytest.raises(sizing.SizingError):
         sizing.switch_widths(cell)
+
+
+# The power record instantiates the stages again with their own supplies, so it must carry the
+# top level's k and ko.
+def test_power_record_stages_follow_the_top_level():
+    assert sizing.written_stages(sizing.ROOT / "benches/power_blocks.sp") == sizing.written_stages()
