@@ -237,3 +237,83 @@ Found while closing the review
        the model's inputs are taken that much earlier, scaled by the measured gain
        (doc/notes/model-sample-delay.md). The gap on the same record fell to 0.26 dB.
      - model_agreement at tt; the chain prints model_sample_delay_ns at every corner.
+
+Review of the specification as built
+------------------------------------
+
+The signed-off design (stage 1 drawn and extracted, the model and its Monte Carlo in place) was
+read again as at a design review, CI was run on a clean clone on another machine of the project's
+kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - RV13
+     - Stages 2 to 6 carried no estimated wiring on their own nodes, while stage 1's extraction
+       carries 44 fF on each summing node, 58 fF on each first-stage output and 62 fF on each
+       output. Their loop margins, the model's beta and tau and their sampled noise were read on
+       an unloaded schematic.
+     - moderate
+     - cells/mdac.sp carries estimated wiring on the summing nodes, x1 and x2, the outputs and
+       the bottom plates, half fixed and half following k (ko on the outputs), from stage 1's
+       extraction. The OTA brings x1 and x2 out as ports for it. The sizing script counts the
+       wiring in each output stage's load, which raised ko to 0.863, 0.867 and 0.37, because
+       stage 6 fell to 59.7 deg at ff_hot with the old ko.
+     - stages_pm and stages_cmfb_pm at every corner, input_noise, the model rows (their block
+       runs read the same netlist); tests/test_sizing.py.
+   * - RV14
+     - The power expression added the vrefn and vcm terms with their sign, so the ladder's
+       current flowing into vrefn counted as about -15 uW.
+     - minor
+     - The chain measures the mean V times I of each reference pin and adds its magnitude.
+     - power and power_stretch at tt.
+   * - RV15
+     - The model's stages 2 to 6 took stage 1's slew rate and an offset of zero, not figures of
+       their own.
+     - minor
+     - The rule is stated in doc/model.md with its bound. A slew rate ten times off either way
+       moves no code of an 8,001-point ramp, and a 20 mV residue offset at a stage output only
+       shifts the transfer by 20 mV / 2^i.
+     - tests/test_model.py (the later-stage slew and offset cases).
+   * - RV16
+     - The noise bench and the datasheet said the held charge moves onto C2. In a flip-around
+       stage it moves onto C1, the feedback capacitor.
+     - minor
+     - Reworded.
+     - none needed
+   * - RV17
+     - CI on another machine of the project's kind stopped every chain at its 45 minutes.
+       Machines of the kind differ by about two times in speed, and CI runs every bench at once.
+     - serious
+     - KLU for every transient (the chain's ngspice time at tt fell from 52 min 37 s to
+       30 min 46 s on this machine under load), Sparse kept for .noise and for the block runs'
+       swing sweep, which crawls under KLU (doc/notes/model-klu-swing.md). Every bench's minutes
+       are twice its time under full load plus a tenth, the chain's 100. No cheaper setting than
+       trtol = 1 was proven at every corner (doc/chain_timing.md), and CI does not fit 120 minutes
+       on 2 cores.
+     - CI's own time on a clean clone, and the timing record (doc/chain_timing.md).
+   * - RV18
+     - ``make convert`` on a fresh clone stopped at once, because it did not build the layout
+       that the chain simulates.
+     - serious for a new user
+     - Every target that simulates stage 1 depends on build/gds/mdac1.gds, which is drawn when
+       it is missing or older than the layout script.
+     - ``make convert`` on a fresh clone with an empty HOME, recorded in the README.
+   * - RV19
+     - The output stage's current is the load's current multiplied through devices of different
+       length and finger width, so it moves with threshold roll-off and mismatch (the extracted
+       stage 1 draws 11 % less than its schematic), and the output stages draw about 81 % of the
+       converter's power (make power-blocks).
+     - moderate
+     - Not fixed yet. A matched output stage (l = 1 in M3's own finger) brought the converter to
+       1.50 mW at tt on the schematic, but stage 1's main-loop margin fell to 47.8 deg at
+       ss_cold, under the 60 deg limit, because the nulling zero lifts the crossover at the cold
+       corners (doc/notes/amp-output-stage-matched.md). The narrower comparator pair that would
+       lower k_min to 0.272 waits for the same redesign (doc/notes/cmp-input-load.md).
+     - power at tt and the breakdown of make power-blocks; still open.

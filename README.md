@@ -30,12 +30,14 @@ drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted n
 ## Results
 
 The table below is spec/table.md of the sign-off run in CI (`bash .ci/run` on a clean clone of
-commit d677aa7, 2026-12-23, 31 minutes on 8 cores, with an empty HOME), with the C2/C1 row of
-signoff/mdac1.toml added at its end. CI on a clean clone of commit 2f4ac00, which brought these
-figures into the documents, gave the same values in every row. Both configurations gave SIGNOFF PASS. signoff/mdac1.toml:
-DRC clean in both decks, LVS matched, its layout fault caught. signoff/betapipe.toml: every row met
-and its three faults caught (a halved Miller capacitor, an unscaled C2 unit that the model's Monte
-Carlo must catch, and an early stage-3 code in the logic). signoff/pending is empty.
+commit 0deaaba, 2026-12-23, 74 minutes (4,444 s) on 8 cores with an empty HOME, with `make convert`
+and `make power-blocks` running beside it), with the C2/C1 row of signoff/mdac1.toml added at its
+end. Both configurations gave SIGNOFF PASS. signoff/mdac1.toml: DRC clean in both decks, LVS
+matched, its layout fault caught. signoff/betapipe.toml: every row met and its three faults caught
+(a halved Miller capacitor, an unscaled C2 unit that the model's Monte Carlo must catch, and an
+early stage-3 code in the logic). signoff/pending holds no signoff item, and one part not yet
+built: the output stages set by matched devices (design review RV19), which would bring the power
+down.
 
 Stage 1 (mdac1) is drawn, and every row whose bench uses it (the chain, the stage-1 loop, step and
 noise benches, and the block runs that give the model its parameters) simulates its extracted
@@ -46,35 +48,35 @@ and the logic rows from the RTL in Icarus and the routed netlist of the stock fl
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| SNDR, transistor chain, typical | at least 44 | 49.147 | dB | tt | 49.147 | 49.147 | met on the schematic | stage 1 extracted |
-| SNDR, transistor chain, every corner | at least 41 | 48.526 | dB | ff_cold | 48.526 | 49.147 | met on the schematic | stage 1 extracted |
+| SNDR, transistor chain, typical | at least 44 | 49.344 | dB | tt | 49.344 | 49.344 | met on the schematic | stage 1 extracted |
+| SNDR, transistor chain, every corner | at least 41 | 48.526 | dB | ff_cold | 48.526 | 49.344 | met on the schematic | stage 1 extracted |
 | stage-1 opamp DC gain | at least 60 | 67.346 | dB | ff_hot | 67.346 | 73.953 | met on the schematic | stage 1 extracted |
-| stage-1 main loop phase margin | at least 60 | 68.019 | deg | ff_hot | 68.019 | 84.538 | met on the schematic | stage 1 extracted |
-| stage-1 CMFB loop phase margin | at least 60 | 85.271 | deg | ff_hot | 85.271 | 91.749 | met on the schematic | stage 1 extracted |
-| worst main loop phase margin, stages 2 to 6 | at least 60 | 69.052 | deg | ff_hot | 69.052 | 82.946 | met on the schematic | schematic |
-| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 74.028 | deg | ff_hot | 74.028 | 78.836 | met on the schematic | schematic |
-| stage-1 residue error at the end of the amplification phase | at most 2 | 0.6046 | mV | ss_hot | 0.1392 | 0.6046 | met on the schematic | stage 1 extracted |
-| comparator offset sigma | at most 25 | 11.724 | mV | ss_cold, sigma of 50 samples | 11.724 | 11.724 | met on the schematic | schematic |
-| input-referred thermal noise, rms, estimate | at most 0.6 | 0.45135 | mV | ff_cold temp=85 | 0.4087 | 0.45135 | met on the schematic | stage 1 extracted |
-| power at 10 MS/s | at most 6 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic | stage 1 extracted |
-| power at 10 MS/s, stretch | at most 3.5 | 2.3006 | mW | tt | 2.3006 | 2.3006 | met on the schematic (stretch) | stage 1 extracted |
+| stage-1 main loop phase margin | at least 60 | 66.088 | deg | ff_hot | 66.088 | 82.038 | met on the schematic | stage 1 extracted |
+| stage-1 CMFB loop phase margin | at least 60 | 85.453 | deg | ff_hot | 85.453 | 91.962 | met on the schematic | stage 1 extracted |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | 63.115 | deg | ff_hot | 63.115 | 74.509 | met on the schematic | schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 72.779 | deg | ff_hot | 72.779 | 77.786 | met on the schematic | schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | 0.7492 | mV | ss_cold | 0.1484 | 0.7492 | met on the schematic | stage 1 extracted |
+| comparator offset sigma | at most 25 | 11.721 | mV | ss_cold, sigma of 50 samples | 11.721 | 11.721 | met on the schematic | schematic |
+| input-referred thermal noise, rms, estimate | at most 0.6 | 0.44224 | mV | ff_cold temp=85 | 0.39457 | 0.44224 | met on the schematic | stage 1 extracted |
+| power at 10 MS/s | at most 6 | 2.6124 | mW | tt | 2.6124 | 2.6124 | met on the schematic | stage 1 extracted |
+| power at 10 MS/s, stretch | at most 3.5 | 2.6124 | mW | tt | 2.6124 | 2.6124 | met on the schematic (stretch) | stage 1 extracted |
 | model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic | model, from block runs with stage 1 extracted |
-| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | 0.2621 | dB | tt | 0.2621 | 0.2621 | met on the schematic | model and chain, stage 1 extracted |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | 0.4594 | dB | tt | 0.4594 | 0.4594 | met on the schematic | model and chain, stage 1 extracted |
 | self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | 42.916 | ns | tt | 42.916 | 42.916 | met | routed logic |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met | routed logic |
 | routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
-| non-overlap between ph1 and ph2, least | at least 1 | 1.1152 | ns | ff_cold | 1.1152 | 2.4542 | met on the schematic | schematic |
-| non-overlap between ph1 and ph2, greatest | at most 3 | 2.4783 | ns | ss_hot | 1.1252 | 2.4783 | met on the schematic | schematic |
-| early phase ahead of its phase, least | at least 0.5 | 0.58794 | ns | ff_cold | 0.58794 | 1.2959 | met on the schematic | schematic |
-| early phase ahead of its phase, greatest | at most 1.5 | 1.3007 | ns | ss_cold | 0.59196 | 1.3007 | met on the schematic | schematic |
-| stage-1 loop bench, operating point against the settled transient | at most 20 | 12.745 | mV | ff_cold | 3.8635 | 12.745 | met on the schematic | stage 1 extracted |
-| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 6.6973 | mV | ss_hot | 0.67075 | 6.6973 | met on the schematic | schematic |
-| comparator offset sigma at the +0.125 V threshold | at most 25 | 10.642 | mV | ss_cold, sigma of 50 samples | 10.642 | 10.642 | met on the schematic | schematic |
-| comparator offset sigma at the -0.125 V threshold | at most 25 | 9.3453 | mV | ss_cold, sigma of 50 samples | 9.3453 | 9.3453 | met on the schematic | schematic |
-| comparator offset sigma at the 0 V flash threshold | at most 25 | 10.467 | mV | ss_cold, sigma of 50 samples | 10.467 | 10.467 | met on the schematic | schematic |
-| comparator offset sigma at the -0.25 V flash threshold | at most 25 | 13.05 | mV | ss_cold, sigma of 50 samples | 13.05 | 13.05 | met on the schematic | schematic |
+| non-overlap between ph1 and ph2, least | at least 1 | 1.1156 | ns | ff_cold | 1.1156 | 2.455 | met on the schematic | schematic |
+| non-overlap between ph1 and ph2, greatest | at most 3 | 2.4782 | ns | ss_hot | 1.1252 | 2.4782 | met on the schematic | schematic |
+| early phase ahead of its phase, least | at least 0.5 | 0.58813 | ns | ff_cold | 0.58813 | 1.2961 | met on the schematic | schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | 1.3009 | ns | ss_cold | 0.59213 | 1.3009 | met on the schematic | schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | 12.746 | mV | ff_cold | 3.8603 | 12.746 | met on the schematic | stage 1 extracted |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 6.687 | mV | ss_hot | 0.64484 | 6.687 | met on the schematic | schematic |
+| comparator offset sigma at the +0.125 V threshold | at most 25 | 10.584 | mV | ss_cold, sigma of 50 samples | 10.584 | 10.584 | met on the schematic | schematic |
+| comparator offset sigma at the -0.125 V threshold | at most 25 | 9.3827 | mV | ss_cold, sigma of 50 samples | 9.3827 | 9.3827 | met on the schematic | schematic |
+| comparator offset sigma at the 0 V flash threshold | at most 25 | 10.457 | mV | ss_cold, sigma of 50 samples | 10.457 | 10.457 | met on the schematic | schematic |
+| comparator offset sigma at the -0.25 V flash threshold | at most 25 | 13.052 | mV | ss_cold, sigma of 50 samples | 13.052 | 13.052 | met on the schematic | schematic |
 | strobe to DAC select, sub-ADC | at most 3 | 0.97013 | ns | ss_hot | 0.42825 | 0.97013 | met on the schematic | schematic |
 | overlap of any two DAC selects | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic | schematic |
 | C2/C1 of the drawn array against 1, worse side | at most 0.2 | 0.094078 | % | ff_cold | 0.067802 | 0.094078 | met | stage 1 extracted |
@@ -91,9 +93,11 @@ make convert     # the converter at typical: SNDR, SFDR and power of the transis
 make test        # known-answer tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make convert` runs the chain bench at tt alone and ends with status 0 when its rows are met. On
-2026-12-23 at commit 2f4ac00 it took 29 min 37 s and ended with status 0, with SNDR 49.15 dB, power
-2.30 mW and the model 0.26 dB from the chain, while CI ran beside it on the same 8 cores. The chain's post converts the same input with the real-number model, after the block
+`make convert` draws stage 1 if its layout is missing or older than the layout script, runs the
+chain bench at tt alone and ends with status 0 when its rows are met. On 2026-12-23 on a fresh clone
+of commit 0deaaba with an empty HOME it took 51 min 53 s and ended with status 0, with SNDR
+49.34 dB, power 2.61 mW and the model 0.46 dB from the chain, while CI ran beside it on the same 8
+cores. The chain's post converts the same input with the real-number model, after the block
 runs that give the model its parameters at that corner, and prints model_gap_db beside the chain's
 SNDR.
 
@@ -109,6 +113,7 @@ outside CI, and their results are recorded with their runs:
 | `make model_mc` | the model's 200-die Monte Carlo at ss_cold and ss_hot, as in CI, for `make plot-dies` | doc/datasheet.md |
 | `make linearity` | the model's code-density DNL and INL, 2^18 samples, at tt, ss_cold and ss_hot | doc/model_records.md |
 | `make spectrum` | the model's 4096-point spectra at -1 dBFS near Nyquist and -6 dBFS near fs/4 | doc/model_records.md |
+| `make power-blocks` | every block's power at tt, each OTA split into first stage and output stage, on the schematic | doc/notes/power-blocks.md |
 | `make plots`, `make plot-dies` | the datasheet's pictures of those records and of model_mc's 200 dies | doc/img/ |
 
 CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
@@ -117,7 +122,7 @@ CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
 
 | Tool | Use |
 |---|---|
-| ngspice 45 | every transistor bench |
+| ngspice 45 | every transistor bench, with the KLU solver except for .noise and the model's swing sweep |
 | SKY130 kit (sky130A under PDK_ROOT) | device models, standard cells for the flow |
 | signoff | the project's sign-off: runs the benches over corners and mismatch and holds each figure to the specification's limits; only its last line SIGNOFF PASS is signed off |
 | Icarus Verilog 13 | the correction RTL, its benches, the chain's code replay and the real-number model |

@@ -130,6 +130,27 @@ The chain's minutes take its ss_cold run with the post as it now runs, about 44 
 ngspice time plus the post's 11 minutes at tt). A machine twice as slow needs about 88 minutes, so
 the 120 minutes of CI leave little room beside it.
 
+## CI with KLU
+
+CI on a clean clone of commit 0deaaba (2026-12-23, 8 cores, empty HOME, KLU, stage 2 to 6 wiring
+estimates in place) ran beside `make convert` on another clone and `make power-blocks`, so ten
+ngspice processes shared eight cores for most of the chain's time. Every chain started at 20:49.
+
+| Corner | ngspice | With the post |
+|---|---|---|
+| tt | 39 min 2 s | 54 min 16 s |
+| ss_cold | 46 min 2 s | 56 min 49 s |
+| ss_hot | 34 min 28 s | 51 min 3 s |
+| ff_cold | 44 min 29 s | 56 min 24 s |
+| ff_hot | 35 min 58 s | 52 min 37 s |
+
+The post took 11 to 17 minutes under that load, most of it the block runs. model_mc took 19 minutes
+at each slow corner, mdac1_step about 11 minutes and noise about 4. The spec group closed after
+3,533 s, and the whole of CI took 74 minutes (4,444 s). After this run the chain's minutes went from 100
+to 125, model_mc's from 35 to 45 and noise's from 10 to 15, by the same rule (twice the time under
+this load, plus a tenth). KLU cut the chain's ngspice time by about 40 % (Solver, above), short of
+the half that a whole CI would need to fit a 2-core machine, and trtol = 1 is still the main cost.
+
 ## CPU time of the sign-off
 
 CPU time is the measure of what CI needs on fewer cores. From the runs above (user time, KLU, on

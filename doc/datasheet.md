@@ -12,21 +12,22 @@ of them at the floor, so noise sets no lower bound and alpha takes the specifica
 k_min is where two comparators of 12 fF and 30 fF of wiring reach a third of the sampling
 capacitance. The closed-loop bandwidth of every stage therefore stays close to that of stage 1
 while its power falls. The output stage of each OTA follows its own factor ko, set from the load
-that the stage really drives (the next stage's capacitors, its comparators and the wiring), which
-does not shrink as fast as k.
+that the stage really drives (the next stage's capacitors and bottom plates, its comparators and
+the wiring), which does not shrink as fast as k.
 
-| Stage | k | ko | C1 = C2 per side, nominal | Sampling capacitance per side, tt | Sampled noise at 85 C, at its input |
-|---|---|---|---|---|---|
-| 1 | 1 | 1 | 200 fF | 400 fF, and 44 fF of summing-node wiring | 166 uV |
-| 2 | 0.5 | 0.747 | 100 fF | 196 fF | 225 uV |
-| 3 | 0.405 | 0.718 | 81 fF | 159 fF | 250 uV |
-| 4 | 0.405 | 0.718 | 81 fF | 159 fF | 250 uV |
-| 5 | 0.405 | 0.718 | 81 fF | 159 fF | 250 uV |
-| 6 | 0.405 | 0.303 | 81 fF | 159 fF | 250 uV |
+| Stage | k | ko | C1 = C2 per side, nominal | Sampling capacitance per side, tt | Summing-node wiring per side | Sampled noise at 85 C, at its input |
+|---|---|---|---|---|---|---|
+| 1 | 1 | 1 | 200 fF | 400 fF | 44 fF, extracted | 166 uV |
+| 2 | 0.5 | 0.863 | 100 fF | 196 fF | 33 fF, estimated | 243 uV |
+| 3 | 0.405 | 0.867 | 81 fF | 159 fF | 31 fF, estimated | 273 uV |
+| 4 | 0.405 | 0.867 | 81 fF | 159 fF | 31 fF, estimated | 273 uV |
+| 5 | 0.405 | 0.867 | 81 fF | 159 fF | 31 fF, estimated | 273 uV |
+| 6 | 0.405 | 0.37 | 81 fF | 159 fF | 31 fF, estimated | 273 uV |
 
-The sampling capacitance and sampled noise are those of `signoff sim signoff/betapipe.toml noise
---corner tt` at 85 C (2026-12-23), stage 1 from its extraction. The kit's MIM model has no fringe
-term, so stages 2 to 6 come out about 2 % below nominal, which moves no ratio. Stage 1's sampled
+The sampling capacitance, wiring and sampled noise are those of run ci's noise bench at tt and
+85 C, stage 1 from its extraction and stages 2 to 6 with the wiring that cells/mdac.sp estimates
+from it (half fixed and half following k). The kit's MIM model has no fringe
+term, so stages 2 to 6 come out about 2 % below nominal, which moves no ratio. Every stage's sampled
 noise counts its summing-node wiring: the switch leaves kT (Cs + Cp) of charge on each summing node,
 all of which the amplification phase moves onto C1, the feedback capacitor.
 
@@ -77,11 +78,12 @@ valid is low from reset until the first sample whose codes were all captured aft
 
 ## Performance
 
-Every figure in this section comes from the sign-off run in CI on a clean clone of commit d677aa7
-(2026-12-23, run "ci", 31 minutes on 8 cores), whose summary table the README gives, unless it
-names another run. Stage 1 is simulated from its extracted layout wherever a bench uses it (the
-chain, the stage-1 loop, step and noise benches, and the model's block runs); every other block
-from its schematic with the kit's models and estimated wire loads. The model rows come from the
+Every figure in this section comes from the sign-off run in CI on a clean clone of commit 0deaaba
+(2026-12-23, run "ci", 74 minutes (4,444 s) on 8 cores with an empty HOME, with `make convert` and
+`make power-blocks` running beside it), whose summary table the README gives, unless it names
+another run. Stage 1 is simulated from its extracted layout wherever a bench uses it (the chain,
+the stage-1 loop, step and noise benches, and the model's block runs), and every other block from
+its schematic with the kit's models and estimated wire loads. The model rows come from the
 real-number model (doc/model.md) with parameters from block runs made in the same run at the same
 corner. Both configurations gave SIGNOFF PASS, and the four planted faults (one in a circuit, one
 that moves the model's yield, one in the layout and one in the logic) were all caught.
@@ -93,34 +95,34 @@ on, stand under tt.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| SNDR, transistor chain, typical | at least 44 | dB | 49.15 |  |  |  |  | stage 1 extracted |
-| SNDR, transistor chain, every corner | at least 41 | dB | 49.15 | 48.88 | 48.91 | 48.53 | 49.14 | stage 1 extracted |
+| SNDR, transistor chain, typical | at least 44 | dB | 49.34 |  |  |  |  | stage 1 extracted |
+| SNDR, transistor chain, every corner | at least 41 | dB | 49.34 | 48.92 | 48.91 | 48.53 | 48.98 | stage 1 extracted |
 | stage-1 opamp DC gain | at least 60 | dB | 72.92 | 73.95 | 72.09 | 73.64 | 67.35 | stage 1 extracted |
-| stage-1 main loop phase margin | at least 60 | deg | 76.96 | 84.54 | 78.4 | 77.38 | 68.02 | stage 1 extracted |
-| stage-1 CMFB loop phase margin | at least 60 | deg | 90.16 | 90.56 | 91.75 | 87.26 | 85.27 | stage 1 extracted |
-| worst main loop phase margin, stages 2 to 6 | at least 60 | deg | 76.39 | 82.95 | 76.19 | 78.52 | 69.05 | schematic |
-| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | deg | 77.83 | 78.71 | 78.84 | 75.77 | 74.03 | schematic |
-| stage-1 residue error at the end of the amplification phase | at most 2 | mV | 0.1392 | 0.3203 | 0.6046 | 0.2705 | 0.202 | stage 1 extracted |
+| stage-1 main loop phase margin | at least 60 | deg | 74.76 | 82.04 | 76.07 | 75.27 | 66.09 | stage 1 extracted |
+| stage-1 CMFB loop phase margin | at least 60 | deg | 90.36 | 90.78 | 91.96 | 87.44 | 85.45 | stage 1 extracted |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | deg | 70.15 | 74.51 | 70.03 | 71.45 | 63.11 | schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | deg | 76.7 | 77.77 | 77.79 | 74.67 | 72.78 | schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | mV | 0.1484 | 0.7492 | 0.5051 | 0.2919 | 0.1572 | stage 1 extracted |
 | comparator offset sigma | at most 25 | mV |  | 11.72 |  |  |  | schematic |
-| input-referred thermal noise, rms, estimate | at most 0.6 | mV | 0.4248 | 0.4087 | 0.4087 | 0.4514 | 0.448 | stage 1 extracted |
-| power at 10 MS/s | at most 6 | mW | 2.301 |  |  |  |  | stage 1 extracted |
-| power at 10 MS/s, stretch | at most 3.5 (stretch) | mW | 2.301 |  |  |  |  | stage 1 extracted |
+| input-referred thermal noise, rms, estimate | at most 0.6 | mV | 0.4134 | 0.3946 | 0.3946 | 0.4422 | 0.4397 | stage 1 extracted |
+| power at 10 MS/s | at most 6 | mW | 2.612 |  |  |  |  | stage 1 extracted |
+| power at 10 MS/s, stretch | at most 3.5 (stretch) | mW | 2.612 |  |  |  |  | stage 1 extracted |
 | model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 | % |  | 100 | 100 |  |  | model, from block runs with stage 1 extracted |
-| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | dB | 0.2621 |  |  |  |  | model and chain, stage 1 extracted |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | dB | 0.4594 |  |  |  |  | model and chain, stage 1 extracted |
 | self-checking bench around the model, failed checks | at most 0 |  | 0 |  |  |  |  | RTL and model |
 | reset test in Icarus, outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | RTL and model |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | ns | 42.92 |  |  |  |  | routed logic |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | ns | 0.145 |  |  |  |  | routed logic |
 | routing violations after the stock flow | at most 0 |  | 0 |  |  |  |  | routed logic |
-| non-overlap between ph1 and ph2, least | at least 1 | ns | 1.629 | 2.454 | 2.454 | 1.115 | 1.808 | schematic |
+| non-overlap between ph1 and ph2, least | at least 1 | ns | 1.629 | 2.455 | 2.454 | 1.116 | 1.808 | schematic |
 | non-overlap between ph1 and ph2, greatest | at most 3 | ns | 1.644 | 2.476 | 2.478 | 1.125 | 1.836 | schematic |
-| early phase ahead of its phase, least | at least 0.5 | ns | 0.846 | 1.296 | 1.251 | 0.5879 | 0.8849 | schematic |
-| early phase ahead of its phase, greatest | at most 1.5 | ns | 0.851 | 1.301 | 1.257 | 0.592 | 0.8905 | schematic |
-| stage-1 loop bench, operating point against the settled transient | at most 20 | mV | 8.972 | 6.286 | 4.423 | 12.75 | 3.864 | stage 1 extracted |
-| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | mV | 0.6707 | 0.7247 | 6.697 | 2.751 | 6.119 | schematic |
-| comparator offset sigma at the +0.125 V threshold | at most 25 | mV |  | 10.64 |  |  |  | schematic |
-| comparator offset sigma at the -0.125 V threshold | at most 25 | mV |  | 9.345 |  |  |  | schematic |
-| comparator offset sigma at the 0 V flash threshold | at most 25 | mV |  | 10.47 |  |  |  | schematic |
+| early phase ahead of its phase, least | at least 0.5 | ns | 0.8462 | 1.296 | 1.252 | 0.5881 | 0.8852 | schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | ns | 0.8513 | 1.301 | 1.258 | 0.5921 | 0.8907 | schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | mV | 8.975 | 6.287 | 4.42 | 12.75 | 3.86 | stage 1 extracted |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | mV | 0.717 | 0.6448 | 6.687 | 2.867 | 6.098 | schematic |
+| comparator offset sigma at the +0.125 V threshold | at most 25 | mV |  | 10.58 |  |  |  | schematic |
+| comparator offset sigma at the -0.125 V threshold | at most 25 | mV |  | 9.383 |  |  |  | schematic |
+| comparator offset sigma at the 0 V flash threshold | at most 25 | mV |  | 10.46 |  |  |  | schematic |
 | comparator offset sigma at the -0.25 V flash threshold | at most 25 | mV |  | 13.05 |  |  |  | schematic |
 | strobe to DAC select, sub-ADC | at most 3 | ns | 0.6425 | 0.9656 | 0.9701 | 0.4283 | 0.6283 | schematic |
 | overlap of any two DAC selects | at most 0 | ns | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -147,11 +149,20 @@ tone's phase moves within a sample, so the model's SNDR over eight start phases 
 
 | Figure, dB | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Chain SNDR | 49.15 | 48.88 | 48.91 | 48.53 | 49.14 |
-| Model SNDR on the same input | 48.88 | 49.03 | 49.34 | 48.97 | 48.67 |
-| Gap (the row at tt, at most 1.5) | 0.26 | 0.15 | 0.43 | 0.45 | 0.47 |
-| Model SNDR over eight start phases | 48.7 to 50.4 | 47.5 to 50.7 | 48.3 to 51.1 | 49.0 to 49.7 | 48.0 to 50.5 |
+| Chain SNDR | 49.34 | 48.92 | 48.91 | 48.53 | 48.98 |
+| Model SNDR on the same input | 48.88 | 48.96 | 49.34 | 48.97 | 48.60 |
+| Gap (the row at tt, at most 1.5) | 0.46 | 0.04 | 0.43 | 0.45 | 0.38 |
+| Model SNDR over eight start phases | 48.6 to 50.4 | 47.4 to 50.7 | 48.3 to 51.1 | 49.0 to 49.7 | 48.0 to 50.5 |
 | Ideal 8-bit quantizer at the ph1e instants | 48.63 | 50.90 | 50.90 | 48.19 | 48.65 |
+
+The ideal quantizer's row is taken at the instants at which ph1e fell, not at those at which stage
+1 really samples, which lag them by the sampling delay (3.0 ns at ss_cold). On a 64-sample record
+an ideal quantizer moves from 47.9 dB to 50.9 dB with the sampling phase, so the 2.0 dB between
+the chain and that row at ss_cold and ss_hot is the record's phase, not a loss in the circuit. A
+fit of delay, gain and offset to the ss_cold codes of a KLU chain run (2026-12-23, before the
+wiring estimates of stages 2 to 6) put the delay at 2.51 ns and left a residual of 0.289 LSB rms,
+an ideal quantizer's, and an ideal quantizer at those fitted instants gave 49.11 dB against the
+chain's 48.88 dB.
 
 ![Output codes and spectrum at tt](img/chain_spectrum_tt.png)
 
@@ -170,7 +181,7 @@ through a code-density ramp of 20 samples to a code with noise on.
 | Dies with no missing code and DNL within 0.5 LSB | 100 % | 100 % | at least 99 % |
 | Worst DNL, noise on, LSB | 0.449 | 0.450 | |
 | Worst DNL, the same dies with noise off, LSB | 0.251 | 0.251 | |
-| Worst INL, the same dies with noise off, LSB | 0.236 | 0.261 | |
+| Worst INL, the same dies with noise off, LSB | 0.236 | 0.279 | |
 | Comparator offset sigma drawn, worst of ten samples' thresholds, mV | 11.7 | 13.0 | |
 
 With 20 samples to a code each code's count moves in steps of 0.05 LSB, and with the noise on the
@@ -206,20 +217,40 @@ records are quantization-limited too.
 
 ![4096-point spectra at tt](img/model_spectrum_tt.png)
 
-### Power by block
+### Power
 
-| Block, tt | Power, mW | Run |
-|---|---|---|
-| Stage 1 (mdac1, extracted), its own supply | 0.514 | ci, mdac1_loop |
-| Stage 2 | 0.414 | ci, stage_loops |
-| Stages 3, 4 and 5, each | 0.388 | ci, stage_loops |
-| Stage 6 | 0.180 | ci, stage_loops |
-| Whole converter, every supply and reference | 2.30 | ci, chain |
+The chain's power, every supply and reference pin (each reference as the magnitude of its mean V
+times I), at 10 MS/s, from run ci:
 
-The stage figures are each stage's own supply averaged over a clock period in its loop bench, and
-add up to 2.27 mW. Bias, ladder and references, clock generator, comparators and decoders take the
-rest of the chain's 2.30 mW; their share is not measured on its own, and the difference between
-benches makes it only a rough figure.
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Power, mW | 2.612 | 2.258 | 2.128 | 3.310 | 2.254 |
+
+ff_cold, the only corner at 1.98 V, draws the most. How much of its excess is the supply and how
+much the output stages' current ratio was not separated.
+
+Figures of merit at tt, from the chain's SNDR and power of run ci (`python3 -m betapipe.datasheet`):
+Walden 1.09 pJ per conversion step, Schreier 142.2 dB.
+
+The breakdown by block comes from `make power-blocks` (doc/notes/power-blocks.md), which runs every
+block on the schematic from its own supply and splits each OTA by its tail and output-sink currents.
+Its only complete run so far (2026-12-23) was made on a design that differs from this release in
+two ways: the comparator input pairs at 2.5 / 0.4 um (tried and not taken, doc/notes/cmp-input-load.md)
+and the stages' output stages at the earlier ko (0.747, 0.718 and 0.303). The run of this release
+ran out of its time beside CI. Its total was 2.39 mW on the schematic, against 2.30 mW for the
+extracted chain of that time.
+
+| Block, tt, uW | OTA first stage | OTA output stage | Sub-ADC |
+|---|---|---|---|
+| Stage 1 | 56.0 | 468.7 | 5.6 |
+| Stage 2 | 27.7 | 342.9 | 5.6 |
+| Stages 3, 4 and 5, each | 22.4 | 325 | 5.3 |
+| Stage 6 | 22.4 | 137.4 | 5.3 |
+
+The flash took 3.1 uW, the clock generator 89.6 uW, the bias with its 10 uA input 121.0 uW, and the
+ladder with the references 43.8 uW. The CMFB and the switches draw nothing of their own from vdda,
+since the charge that they move comes from vcm, vbn, the references and the clock lines. The OTA
+output stages took 81 % of the converter, which is where the next power step has to come from.
 
 ![Stage 1 as drawn](img/mdac1_layout.png)
 
@@ -232,10 +263,14 @@ bypass capacitors to its right.
 
 - Only stage 1 (mdac1) is drawn. Every other block is simulated from its schematic with the
   estimated wire loads of top/betapipe.sp.
-- Power at tt is 2.30 mW, about 0.3 mW above the 2.0 mW that the first cut drew. The scaling floor
-  rose from k = 0.3 to 0.405, where two comparators and the wiring reach a third of a stage's
-  sampling capacitance, and the output stages follow their real loads (ko up to 0.747), so stages
-  2 to 6 draw more than before. The specification's limit is 6 mW and its stretch 3.5 mW.
+- Power at tt is 2.61 mW. The output stages of the OTAs take about four fifths of it
+  (`make power-blocks`), and their current is still set by M6 at l = 0.5 against the load M3 at
+  l = 1, so it moves with threshold roll-off and mismatch. Since stages 2 to 6 carry estimated
+  wiring on their own nodes, their output stages were widened to keep stage 6's margin at ff_hot
+  (ko 0.863, 0.867 and 0.37 against 0.747, 0.718 and 0.303), which added about 0.3 mW. A matched
+  output stage at 1.50 mW (schematic) lost stage 1's main-loop margin at the cold corners, so it is
+  not taken yet (doc/notes/amp-output-stage-matched.md). The specification's limit is 6 mW and its
+  stretch 3.5 mW.
 - The extracted stage 1 draws 11 % less than its schematic at tt, because its load and output-source
   fingers differ in width (doc/notes/lay-mdac1.md). The figures above are the extracted ones.
 - At ss_cold stage 1's tracking network lags the source by 3.0 ns at 4.53 MHz, against 0.43 ns at
@@ -243,5 +278,5 @@ bypass capacitors to its right.
   the chain's record, since a pure delay moves no code, but it is a phase shift of about 5 degrees
   at that frequency.
 - The model has no tracking bandwidth, jitter or memory between samples, and stages 2 to 6 take
-  stage 1's slew rate. The flash comparators' noise is in neither the model nor the noise
+  stage 1's slew rate, a rule whose error moves no code (doc/model.md). The flash comparators' noise is in neither the model nor the noise
   estimate.

@@ -12,7 +12,7 @@ The split reads device currents, which an extracted block renumbers, so every bl
 
 ## Results at tt
 
-From `make power-blocks` (`signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1`), 2026-12-23, with the comparator input pairs at 2.5 / 0.4 um and the stages at the top level's k of 0.5 and 0.405. The run took 32 minutes beside other simulations. Figures are in uW.
+From `make power-blocks` (`signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1`), 2026-12-23, with the comparator input pairs at 2.5 / 0.4 um (tried and not taken, notes/cmp-input-load.md) and the stages at k of 0.5 and 0.405 with the earlier ko of 0.747, 0.718 and 0.303, before stages 2 to 6 carried their own estimated wiring. A run of the design with the wiring ran out of 70 minutes beside a whole CI run. The run took 32 minutes beside other simulations. Figures are in uW.
 
 | Stage | OTA first stage | OTA output stage | CMFB and switches | Sub-ADC | Stage total | Share |
 |---|---|---|---|---|---|---|
