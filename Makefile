@@ -64,7 +64,7 @@ spectrum: $(GDS)
 
 # Outside CI: the power of every block at tt, with the whole converter's total beside it
 # The OTAs are split by device currents, which only the schematic keeps, so stage 1 is not extracted here.
-power-blocks:
+power-blocks: $(GDS)
 	signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1 --out build/power
 
 # The datasheet's pictures of the model records, from the run folders of make linearity and make spectrum
