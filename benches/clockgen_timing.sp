@@ -15,11 +15,11 @@ Xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
 Vsig vsig 0 0.8
 * ph1
 XLPH1N vssd ph1 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XLPH1NL vsig ph1 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=104.176 l=0.15 ad=30.211 as=30.211 pd=208.932 ps=208.932
+XLPH1NL vsig ph1 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=102.592 l=0.15 ad=29.752 as=29.752 pd=205.764 ps=205.764
 XLPH1P vddd ph1 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 CWPH1 ph1 vssd 150f
 * ph1b
-XLPH1BPL vsig ph1b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=253.968 l=0.35 ad=73.651 as=73.651 pd=508.516 ps=508.516
+XLPH1BPL vsig ph1b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=253.184 l=0.35 ad=73.423 as=73.423 pd=506.948 ps=506.948
 CWPH1B ph1b vssd 150f
 * ph1e
 XLPH1ENL vsig ph1e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=10.86 l=0.15 ad=3.149 as=3.149 pd=22.3 ps=22.3
@@ -31,11 +31,11 @@ XLPH1EBPL vsig ph1eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=21.72 l=0.35 ad=6.2
 CWPH1EB ph1eb vssd 100f
 * ph2
 XLPH2N vssd ph2 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XLPH2NL vsig ph2 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=71.64 l=0.15 ad=20.776 as=20.776 pd=143.86 ps=143.86
+XLPH2NL vsig ph2 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=70.376 l=0.15 ad=20.409 as=20.409 pd=141.332 ps=141.332
 XLPH2P vddd ph2 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 CWPH2 ph2 vssd 150f
 * ph2b
-XLPH2BPL vsig ph2b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=143.28 l=0.35 ad=41.551 as=41.551 pd=287.14 ps=287.14
+XLPH2BPL vsig ph2b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=140.752 l=0.35 ad=40.818 as=40.818 pd=282.084 ps=282.084
 CWPH2B ph2b vssd 150f
 * ph2e
 XLPH2ENL vsig ph2e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=7.86 l=0.15 ad=2.279 as=2.279 pd=16.3 ps=16.3

@@ -1,5 +1,6 @@
 """Gate and capacitor loads on the nets of a hierarchical SPICE netlist, counted from the netlists."""
 
+import math
 import re
 from collections import defaultdict
 from pathlib import Path
@@ -9,6 +10,10 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 # cap_mim_m3_1 at the typical corner: area and edge terms
 MIM_AREA_F = 2.0e-15
 MIM_EDGE_F = 0.19e-15
+
+
+# functions that ngspice's parameter expressions share with Python
+FUNCTIONS = {"sqrt": math.sqrt, "pow": math.pow}
 
 
 class NetlistError(ValueError):
@@ -30,12 +35,12 @@ def evaluate(text, scope):
             return scope[text.lower()]
         return number(text)
     expression = text[1:-1]
-    if not re.fullmatch(r"[\w\s.+\-*/()]*", expression):
+    if not re.fullmatch(r"[\w\s.,+\-*/()]*", expression):
         raise NetlistError(f"cannot evaluate {text}")
-    names = set(re.findall(r"[A-Za-z_]\w*", expression)) - {"e"}
+    names = set(re.findall(r"[A-Za-z_]\w*", expression)) - {"e"} - set(FUNCTIONS)
     if missing := names - set(scope):
         raise NetlistError(f"{text} uses {sorted(missing)}, which are not set")
-    return float(eval(expression, {"__builtins__": {}}, dict(scope)))
+    return float(eval(expression, {"__builtins__": {}, **FUNCTIONS}, dict(scope)))
 
 
 def logical_lines(text):

@@ -21,7 +21,9 @@ COMPARATOR_INPUT_FF = 12.0
 WIRING_FF = 30.0
 # OTA input parasitic per side, a fraction of C1 (pair gate and summing-node wiring)
 INPUT_PARASITIC = 0.15
+# stage 1's Miller capacitor, fF; stage i's is CC_FF * k^CC_EXPONENT (cells/ota.sp)
 CC_FF = 350.0
+CC_EXPONENT = 0.75
 GAMMA = 2 / 3
 
 # the specification's noise limit and range of alpha
@@ -148,25 +150,38 @@ def stage_load_ff(number, scales, wiring=None):
     return sum(next_load_ff(number, scales, wiring)) + feedback_load_ff(scales[number - 1]) + fixed
 
 
+def cc_ff(k):
+    """Miller capacitor of a stage at scale k, fF."""
+    return CC_FF * k ** CC_EXPONENT
+
+
 def effective_load_ff(number, scales, wiring=None):
     """Load that sets the second pole, gm6 / (C_L + C_x (1 + C_L / Cc)), with the fixed part of x1's wiring as C_x."""
     wiring = wiring or estimated_wiring()
     load = stage_load_ff(number, scales, wiring)
     fixed, _ = wiring["x1"]
-    return load + fixed * (1 + load / (CC_FF * scales[number - 1]))
+    return load + fixed * (1 + load / cc_ff(scales[number - 1]))
 
 
 def output_scales(scales, digits=3, wiring=None):
     """ko of stages 1 to 6.
 
-    The crossover is the same in every stage (gm1 and Cc both follow k). The second pole is
-    gm6 / (C_load + C_own), with gm6 and the output stage's own capacitance (CMFB caps, drains,
-    the scaled half of its output wiring) both following ko, so ko cancels from C_own and keeping
-    stage 1's ratio of second pole to crossover gives ko = C_load(i) / C_load(1).
+    gm1 follows k and Cc follows k^e (e = CC_EXPONENT), so stage i crosses over at k^(1-e) of
+    stage 1's frequency. The second pole is gm6 / (C_load + C_own), with gm6 and the output
+    stage's own capacitance (CMFB caps, drains, the scaled half of its output wiring) both
+    following ko, so ko cancels from C_own, and keeping stage 1's ratio of second pole to
+    crossover gives ko = k^(1-e) C_load(i) / C_load(1). ko is held at k or above: below it the
+    4/ko part of the nulling resistor puts its zero under the crossover (stage 6 at ko = 0.245
+    gave 54 deg at ss_cold), and the CMFB's 40 ko fF sense units fall under the MIM minimum.
     """
     wiring = wiring or estimated_wiring()
     first = effective_load_ff(1, scales, wiring)
-    return [round(effective_load_ff(number, scales, wiring) / first, digits) for number in range(1, STAGES + 1)]
+    kos = []
+    for number in range(1, STAGES + 1):
+        k = scales[number - 1]
+        ko = k ** (1 - CC_EXPONENT) * effective_load_ff(number, scales, wiring) / first
+        kos.append(round(max(ko, k), digits))
+    return kos
 
 
 # stage scales as the netlists write them
@@ -226,7 +241,7 @@ def mim_units(k, ko):
             ("sccmfb Cs", 2.0, (40 * ko - 0.76) / 4.38),
             ("sccmfb Cr", 2.0, (80 * ko - 0.76) / 4.38),
             ("ota CA (CMFB sense)", 4.0, 9 * k),
-            ("ota Cc", 13.05, 350 * k / 2 / 13.2 - 0.15)]
+            ("ota Cc", 13.05, 350 * k ** 0.75 / 2 / 13.2 - 0.15)]
 
 
 def mim_ff(w, l):
@@ -594,7 +609,7 @@ def print_stages(scales, kos, op_typical, vdd):
         point = op_typical[str(number)]
         power = point["supply"] * vdd * 1e6
         total += power
-        print(f"{number:5d}  {k:.3f}  {ko:.3f}  {C1_FF * k:5.0f}  {CC_FF * k:5.0f}  {20 * k:6.2f}  {33 * ko:5.1f}  "
+        print(f"{number:5d}  {k:.3f}  {ko:.3f}  {C1_FF * k:5.0f}  {cc_ff(k):5.0f}  {20 * k:6.2f}  {33 * ko:5.1f}  "
               f"{stage_load_ff(number, scales):7.1f}  {point['tail'] * 1e6:7.1f}  "
               f"{point['output'] * 1e6:6.1f}  {point['supply'] * 1e6:9.1f}  {power:8.1f}")
     print(f"OTA and CMFB power at tt, 1.8 V, 27 C from the settled transient: stage 1 "

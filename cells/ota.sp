@@ -40,10 +40,14 @@ XM8 outp cmi vssa vssa sky130_fd_pr__nfet_01v8 w={40*ko} l=1 ad={11.6*ko} as={11
 XM9 outn cmi vssa vssa sky130_fd_pr__nfet_01v8 w={40*ko} l=1 ad={11.6*ko} as={11.6*ko} pd={80*ko+0.58} ps={80*ko+0.58}
 
 * miller compensation with nulling resistor, Cc = 350 fF at k = 1
+* Cc follows k^0.75, so a later stage crosses over at k^0.25 of stage 1's frequency, and its
+* output stage needs k^0.25 of stage 1's gm per unit of load (ko in top/betapipe.sp). The later
+* stages need less settling accuracy, each by the gain of the stages before it; with Cc following
+* sqrt(k) their settling cost 0.8 dB of SNDR at ss_cold (doc/notes/amp-output-stage-matched.md).
 * The 6/k part of the nulling resistor places the zero against each stage's own crossover,
 * and the 4/ko part follows 1/gm of M6.
 XRZ1 x1 z1 vssa sky130_fd_pr__res_high_po w=0.69 l={6/k+4/ko}
 XRZ2 x2 z2 vssa sky130_fd_pr__res_high_po w=0.69 l={6/k+4/ko}
-XCC1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=13.05 l={350*k/2/13.2-0.15}
-XCC2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=13.05 l={350*k/2/13.2-0.15}
+XCC1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=13.05 l={350*pow(k,0.75)/2/13.2-0.15}
+XCC2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=13.05 l={350*pow(k,0.75)/2/13.2-0.15}
 .ends ota

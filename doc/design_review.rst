@@ -311,9 +311,15 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        stage 1 draws 11 % less than its schematic), and the output stages draw about 81 % of the
        converter's power (make power-blocks).
      - moderate
-     - Not fixed yet. A matched output stage (l = 1 in M3's own finger) brought the converter to
-       1.50 mW at tt on the schematic, but stage 1's main-loop margin fell to 47.8 deg at
-       ss_cold, under the 60 deg limit, because the nulling zero lifts the crossover at the cold
-       corners (doc/notes/amp-output-stage-matched.md). The narrower comparator pair that would
-       lower k_min to 0.272 waits for the same redesign (doc/notes/cmp-input-load.md).
-     - power at tt and the breakdown of make power-blocks; still open.
+     - Not fixed. Three matched output stages were tried and none kept the margins
+       (doc/notes/amp-output-stage-matched.md): M6 at l = 1 in M3's finger lost stage 1's
+       main-loop margin (47.8 deg at ss_cold) or, with a larger Cc, its settling (16.3 mV at
+       ss_cold); the loads at M6's length (l = 0.5) missed the extracted step bench's 1.0 mV at
+       ss_cold and ss_hot, lost 2.3 dB of gain at ff_hot, drew more and spread more under mismatch
+       (7.1 % against 5.8 % sigma of stage-1 power). The power step was taken in stages 2 to 6
+       instead: their Miller capacitor follows k^0.75, so they cross over lower and their output
+       stages shrink (ko 0.71, 0.669 and 0.405 against 0.863, 0.867 and 0.37). With Cc following
+       sqrt(k) their settling cost 0.8 dB of SNDR at ss_cold. The narrower comparator pair that
+       would lower k_min to 0.272 waits for the matched redesign (doc/notes/cmp-input-load.md).
+     - the chain's power at every corner in CI, and the chains of the note; the matched
+       devices are still open (signoff/pending).

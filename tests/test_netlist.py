@@ -1,6 +1,6 @@
 import pytest
 
-from betapipe.netlist import NetlistError, gate_loads, number, read_subcircuits
+from betapipe.netlist import NetlistError, evaluate, gate_loads, number, read_subcircuits
 
 CASE = "tests/cases/loads_known.sp"
 
@@ -40,3 +40,10 @@ def test_unknown_subcircuit_or_parameter_fails(tmp_path):
     path.write_text(".subckt top a b\nX1 a b a b sky130_fd_pr__nfet_01v8 w={2*q} l=0.15\n.ends top\n")
     with pytest.raises(NetlistError):
         gate_loads(read_subcircuits([path]), "top", ["b"])
+
+
+def test_square_root_in_an_expression():
+    # the Miller capacitor's length at k = 0.25: 350 sqrt(0.25) / 2 / 13.2 - 0.15 = 6.4788 um
+    assert evaluate("{350*sqrt(k)/2/13.2-0.15}", {"k": 0.25}) == pytest.approx(6.47879, rel=1e-5)
+    with pytest.raises(NetlistError):
+        evaluate("{exp(k)}", {"k": 0.25})

@@ -67,15 +67,31 @@ def test_floor_stage_output_scale_by_hand():
     # Stage 4 drives stage 5 at k = 0.405 (162 fF), two comparators and the route (54 fF), stage 5's
     # bottom plates (22 + 28 fF x 1.405) and its own C1 = 81 fF in series with C2 plus 15 % input
     # parasitic (93.15 fF), and the fixed 31 fF of its output wiring. The fixed 29 fF on x1 adds
-    # 29 (1 + C_L / Cc) with Cc = 141.75 fF. Stage 1 drives 200 + 54 + 50 x 1.5 fF, 200 fF in
-    # series with 230 fF and 31 fF, with Cc = 350 fF.
+    # 29 (1 + C_L / Cc) with Cc = 350 x 0.405^0.75 fF. Stage 1 drives 200 + 54 + 50 x 1.5 fF, 200 fF
+    # in series with 230 fF and 31 fF, with Cc = 350 fF. Stage 4 crosses over at 0.405^0.25 of
+    # stage 1's frequency, so its ko is 0.405^0.25 times the ratio of the loads.
     scales = sizing.stage_scales(0.5, 0.405)
     kos = sizing.output_scales(scales)
     floor = 162 + 54 + 50 * 1.405 + 81 * 93.15 / 174.15 + 31
     first = 200 + 54 + 50 * 1.5 + 200 * 230 / 430 + 31
-    expected = (floor + 29 * (1 + floor / 141.75)) / (first + 29 * (1 + first / 350))
+    cc = 350 * 0.405 ** 0.75
+    expected = 0.405 ** 0.25 * (floor + 29 * (1 + floor / cc)) / (first + 29 * (1 + first / 350))
     assert kos[3] == pytest.approx(expected, abs=1e-3)
     assert kos[0] == 1
+
+
+def test_last_stage_output_scale_is_held_at_its_k():
+    # Stage 6 drives three comparators and its route alone, so the load ratio would put ko near
+    # 0.22; it is held at k = 0.405.
+    kos = sizing.output_scales(sizing.stage_scales(0.5, 0.405))
+    assert kos[5] == 0.405
+
+
+def test_miller_capacitor_follows_k_to_three_quarters():
+    assert sizing.cc_ff(1.0) == 350
+    assert sizing.cc_ff(0.405) == pytest.approx(350 * 0.405 ** 0.75)
+    _, w, l = sizing.mim_units(0.405, 0.405)[-1]
+    assert sizing.mim_ff(w, l) == pytest.approx(sizing.cc_ff(0.405), rel=0.01)
 
 
 def test_wiring_estimates_read_from_the_stage_cell():

@@ -5,8 +5,9 @@ Betapipe is an 8-bit, 10 MS/s pipelined ADC hard IP for SKY130. It runs from 1.8
 references of 1.05 V and 0.55 V. Six 1.5-bit stages and a 2-bit flash make the codes, and the
 correction logic adds them with their one-bit overlap. The stages are scaled: stage i is built at
 k = 0.5^(i-1), floored at 0.405 where two comparators and the wiring reach a third of its sampling
-capacitance, so input pair, sampling capacitors, Miller capacitor and first-stage current shrink
-along the pipeline while each output stage is sized by ko for the load it really drives. Stage 1 is
+capacitance, so input pair, sampling capacitors and first-stage current shrink with k along the
+pipeline, the Miller capacitor with k^0.75, and each output stage is sized by ko for the load it
+really drives and the crossover its stage needs. Stage 1 is
 drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted netlist.
 
 ```

@@ -1,5 +1,9 @@
 # Matched output stage at lower power, not taken yet
 
+Three attempts are recorded here. The first is the candidate below; the second and third follow
+under Second attempt and Third attempt. None is in the design. The power step that was taken
+instead, the Miller capacitor following k^0.75 in stages 2 to 6, is under What was taken.
+
 The output stage's current is M3's current multiplied by M6 (l = 0.5) against M3 (l = 1), so it
 moves with threshold roll-off and mismatch. We tried to set it by matched devices and to size each
 stage's output stage for its own second pole. The candidate below brought the six OTAs from
@@ -70,3 +74,109 @@ The nulling resistor should be set against the crossover at the cold corners as 
 ff_hot, where it was tuned. A smaller 6/k part, or a resistor that tracks 1/gm6 (a triode
 device biased from the output stage) rather than a fixed poly length, would keep the zero on the
 second pole over the corners.
+
+## Second attempt: M6 at l = 1 with a larger Cc
+
+Run on 2026-12-24 with `signoff sim signoff/betapipe.toml mdac1_loop --corner CORNER --schematic`
+(and mdac1_step) on copies of the project in which only cells/ota.sp was changed: M6 and M7 in
+M3's own 4 um finger at l = 1, M3, M3C and the tail as in the design. Stage-1 main-loop margin in
+deg and stage-1 power at tt:
+
+| M6, M7 | Cc | RZ length | tt | ss_cold | ss_hot | ff_cold | ff_hot | Power, uW |
+|---|---|---|---|---|---|---|---|---|
+| 68 / 1 | 450 fF | 14 um | 64.5 | 55.5 | 69.0 | 62.0 | 64.1 | 382 |
+| 68 / 1 | 450 fF | 10 um | 68.4 | 77.2 | 73.2 | 65.5 | 60.7 | 382 |
+| 68 / 1 | 450 fF | 6 um | 62.0 | 73.4 | 65.8 | 59.7 | 54.6 | 382 |
+| 68 / 1 | 450 fF | 2 um | 52.1 | 60.6 | 55.1 | 50.5 | 47.2 | 382 |
+| 68 / 1 | 600 fF | 10 um | 82.5 | 91.7 | 86.5 | 80.0 | 73.5 | 382 |
+| 72 / 1 | 600 fF | 10 um | 83.6 | 91.7 | 87.6 | 81.1 | 74.7 | 401 |
+| 72 / 1 | 600 fF | 7 um | 77.4 | 88.8 | 80.6 | 75.2 | 68.7 | 401 |
+| 72 / 1 | 500 fF | 7 um | 69.9 | 81.5 | 73.6 | 67.4 | 61.7 | 401 |
+
+With 600 fF the margins hold, but the step bench fails: 0.44 mV at tt, 16.3 mV at ss_cold and
+4.54 mV at ss_hot with RZ 10 um, 7.5 mV and 13.3 mV at ss_cold with RZ 4 um and 7 um, and 1.90 mV
+at ss_cold with 500 fF and RZ 7 um, whose margin is 61.7 deg at ff_hot. A copy of the ss_cold step
+deck run for 16 clock periods showed two causes. The output common mode was still at 1.04 V at the
+bench's first sample (0.79 V settled), so start-up is slower, and even settled the fast-clock
+residue stayed 1.8 mV short of the slow run's, because the first stage slews into the larger Cc
+(the bench read 40.6 V/us at ss_cold against 57.6 V/us for the design, extracted, in CI on 8352b0d). The tail current, which would speed
+slewing, also sets M6's current through the mirror, so every lever that restores settling gives
+back the power.
+
+## Third attempt: the loads at M6's length
+
+Run the same way on 2026-12-24. M3 and M4 at l = 0.5 (4k / 0.5, one 4 um finger; two 2 um
+fingers in stage 1's layout), M6 and M7 at 24ko / 0.5 (six times M3), Cc 400 sqrt(k) fF, RZ as in
+the design, ko 0.584, 0.517, 0.517, 0.517 and 0.405 from the sizing script with that Cc law. The
+layout script drew it with the output sources in the loads' 2 um finger, and `signoff run
+signoff/mdac1.toml` passed DRC, LVS, the C2/C1 row and the layout fault. Stage 1:
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| mdac1_loop pm_deg, schematic | 85.2 | 92.3 | 87.0 | 85.1 | 75.6 |
+| mdac1_loop pm_deg, extracted | 78.1 | 85.1 | 80.4 | 77.0 | 69.8 |
+| mdac1_loop dc_gain_db, extracted | 70.7 | 71.7 | 69.4 | 71.6 | 65.0 |
+| stage1_power_uw, extracted | 549.7 | 455.7 | 462.5 | 659.4 | 470.9 |
+| mdac1_step settle_error_mv, schematic | 0.09 | 0.23 | 0.39 | 0.01 | 0.25 |
+| mdac1_step settle_error_mv, extracted | 0.43 | 1.17 | 1.04 | 0.61 | 0.71 |
+| noise input_noise_mv, schematic | 0.396 | 0.383 | 0.383 | 0.420 | 0.416 |
+
+It fails on four counts. The extracted step bench reads 1.17 mV at ss_cold and 1.04 mV at ss_hot,
+above the 1.0 mV that the design keeps (0.75 mV and 0.51 mV in CI on 8352b0d), and with Cc at
+350 fF the extracted margin at ff_hot falls to 64.7 deg. The gain at ff_hot is 65.0 dB against
+67.3 dB, since the load's lower threshold at l = 0.5 leaves M3 and M3C less room. The extracted stage 1 draws
+550 uW at tt against 514 uW for the design (CI on 8352b0d), since its mirror ratio is now whole,
+and the sizing script's operating point puts 142.2 uA in each output source against 18.2 uA in M3,
+a ratio of 7.8 for widths of 6: at l = 0.5 the output source's higher drain voltage adds a third.
+And the spread under mismatch grew. `signoff sim signoff/betapipe.toml mdac1_loop --corner tt
+--schematic --samples 20` gave stage1_power_uw a sigma of 41.2 uW on 577 uW (7.1 %), against
+33.4 uW on 576 uW (5.8 %) for the design, because M3's gate area fell from 16 um2 to 2 um2. Wider
+loads at l = 0.5 did not bring it back: 8k / 0.5 with 48ko / 0.5 gave 6.5 % (595 uW), and 8k / 0.5
+with 40ko / 0.5 gave 6.5 % (509 uW) but 64.3 dB of gain at ff_hot on the schematic.
+
+The chain with this stage 1 and stages 2 to 6 at Cc 400 sqrt(k) (`signoff sim
+signoff/betapipe.toml chain --corner CORNER --schematic`) gave 48.31 dB and 1.920 mW at tt, and
+47.28 dB and 1.717 mW at ss_cold, where model_agreement read 1.78 dB against its 1.5 dB limit.
+That loss at ss_cold belongs to the later stages' Cc law, not to this stage 1 (next section).
+
+## What was taken
+
+Stage 1 keeps its drawn sizes. Stages 2 to 6 take the power step: their Miller capacitor follows
+k^0.75 instead of k, so each crosses over at k^0.25 of stage 1's frequency, and the sizing script
+derives ko = k^0.25 C_load(i) / C_load(1), held at k or above. Chains at ss_cold on the schematic,
+run on 2026-12-24 as above, show how far the later stages' bandwidth can fall:
+
+| Stage 1 | Cc of stages 2 to 6 | ko, stages 2 / 3 to 5 / 6 | SNDR, ss_cold | Power, ss_cold | model_gap_db |
+|---|---|---|---|---|---|
+| third attempt | 400 sqrt(k) fF | 0.584 / 0.517 / 0.405 | 47.28 dB | 1.717 mW | 1.78 |
+| third attempt | 400 k^0.65 fF | 0.654 / 0.601 / 0.405 | 47.04 dB | 1.831 mW | 2.02 |
+| third attempt | 400 k^0.75 fF | 0.706 / 0.664 / 0.405 | 47.64 dB | 1.916 mW | 1.40 |
+| third attempt | 400 k fF | 0.856 / 0.857 / 0.405 | 48.61 dB | 2.174 mW | 0.49 |
+| design | 350 sqrt(k) fF | 0.586 / 0.52 / 0.405 | 47.83 dB | 1.813 mW | 1.38 |
+| design | 350 k^0.75 fF | 0.71 / 0.669 / 0.405 | 48.61 dB | 2.038 mW | 0.49 |
+| design | 350 k fF, as before | 0.863 / 0.867 / 0.37 | 48.61 dB | 2.318 mW | 0.58 |
+
+The last row gave the same codes at every sample as the row with Cc following k, so at k^0.75 the
+later stages' settling no longer shows in the record. Fitting the codes without their first two or
+four samples moves no row by more than 0.1 dB, so the loss with sqrt(k) is not start-up but
+settling of stages 2 to 6 in every sample.
+
+The design before and after, both on the schematic (the later stages are never drawn, and stage 1
+is the same in both), from the same command at the other corners:
+
+| Corner | SNDR before | SNDR after | Power before | Power after |
+|---|---|---|---|---|
+| tt | 48.31 dB | 48.31 dB | 2.666 mW | 2.348 mW |
+| ss_cold | 48.61 dB | 48.61 dB | 2.318 mW | 2.038 mW |
+| ss_hot | 47.89 dB | 47.89 dB | 2.175 mW | 1.918 mW |
+| ff_hot | 48.10 dB | 48.10 dB | 2.290 mW | 2.022 mW |
+| ff_cold | | 48.44 dB | | 2.955 mW |
+
+So k^0.75 takes 12 % off the converter at tt and moves no SNDR on the schematic, and sqrt(k)
+would take 0.8 dB at ss_cold for another 0.25 mW. The gaps to the ideal quantizer (2.3 dB at
+ss_cold and 3.0 dB at ss_hot on the schematic) are there before and after, so they are not the
+later stages' crossover. With Cc at k^0.75 the stages' loops gave (`signoff sim
+signoff/betapipe.toml stage_loops --corner CORNER --schematic`) a worst main-loop margin of 70.4 deg
+at ff_hot (63.1 deg before), a worst CMFB margin of 72.3 deg, and at least 68.8 dB of gain, and
+stage 1's extracted step bench read 0.76 mV at ss_cold with the lighter stage-2 load (0.75 mV
+before). The matched output stage, with its better-defined ratio, is still the open part of RV19.
