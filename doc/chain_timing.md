@@ -151,6 +151,24 @@ to 125, model_mc's from 35 to 45 and noise's from 10 to 15, by the same rule (tw
 this load, plus a tenth). KLU cut the chain's ngspice time by about 40 % (Solver, above), short of
 the half that a whole CI would need to fit a 2-core machine, and trtol = 1 is still the main cost.
 
+Two later CI runs on clean clones (2026-12-24, 8 cores, empty HOME, KLU) took less, under lighter
+load. Times are from the run folders' file times: the deck written, the chain's log closed, the
+post's log closed.
+
+| Corner | 8352b0d, ngspice | 8352b0d, with the post | 1b8a886, ngspice | 1b8a886, with the post |
+|---|---|---|---|---|
+| tt | 25 min 57 s | 33 min 13 s | 23 min 57 s | 29 min 31 s |
+| ss_cold | 29 min 58 s | 34 min 39 s | 26 min 30 s | 30 min 49 s |
+| ss_hot | 22 min 24 s | 31 min 18 s | 23 min 14 s | 29 min 21 s |
+| ff_cold | 29 min 25 s | 34 min 26 s | 26 min 56 s | 30 min 48 s |
+| ff_hot | 22 min 12 s | 31 min 23 s | 21 min 53 s | 28 min 59 s |
+
+CI on 8352b0d ran niced beside up to twenty ngspice processes of block-level design runs and took
+about 40 minutes (01:33 to 02:13 UTC); its spec group closed after 2,081 s. CI on 1b8a886 ran beside
+`make crossings` and `make power-blocks` and took 37 minutes (2,197 s); its spec group closed after
+1,850 s. The chain's minutes stay at 125, which holds the slowest of these with more than the rule's
+margin.
+
 ## CPU time of the sign-off
 
 CPU time is the measure of what CI needs on fewer cores. From the runs above (user time, KLU, on

@@ -9,8 +9,9 @@ extraction and every other block from its schematic.
 
 ## Each block's shortest bench at every crossing
 
-`make crossings`, run again on 2026-12-23 on commit 0deaaba (stages 2 to 6 with their estimated
-wiring and the wider output stages of ko 0.863, 0.867 and 0.37), beside other runs, and took about 16 minutes. It runs
+`make crossings`, run again on 2026-12-24 on commit 1b8a886 (the Miller capacitor of stages 2 to 6
+at 350 k^0.75 fF and their output stages at ko 0.71, 0.669 and 0.405), beside a whole CI run and
+`make power-blocks`, and took 13 minutes (781 s). It runs
 signoff/crossings/crossings.toml, which includes signoff/betapipe.toml and adds these corners:
 
 | Crossing | Process | Supply | Temperature | res and cap |
@@ -31,35 +32,38 @@ signoff/betapipe.toml at each crossing, from build/crossings/*/spec/values.csv.
 | opamp_gain | 72.37 | 71.79 | 73.86 | 69.39 | 68.37 | at least 60 | dB |
 | opamp_pm | 72.37 | 68.48 | 81.58 | 76.63 | 75.15 | at least 60 | deg |
 | cmfb_pm | 82.28 | 85.07 | 95.19 | 94.55 | 93.74 | at least 60 | deg |
-| stages_pm | 65.89 | 64.80 | 75.26 | 72.26 | 70.55 | at least 60 | deg |
-| stages_cmfb_pm | 70.87 | 71.78 | 80.86 | 80.63 | 79.96 | at least 60 | deg |
-| residue_settling | 0.864 | 0.157 | 0.309 | 0.173 | 0.115 | at most 2 | mV |
-| clock_nonoverlap_min | 2.455 | 1.668 | 1.844 | 1.260 | 1.808 | at least 1 | ns |
-| clock_nonoverlap_max | 2.476 | 1.680 | 1.864 | 1.274 | 1.836 | at most 3 | ns |
-| clock_early_lead_min | 1.296 | 0.863 | 0.939 | 0.631 | 0.885 | at least 0.5 | ns |
-| clock_early_lead_max | 1.301 | 0.868 | 0.943 | 0.636 | 0.891 | at most 1.5 | ns |
+| stages_pm | 72.99 | 72.27 | 82.75 | 79.20 | 77.31 | at least 60 | deg |
+| stages_cmfb_pm | 70.75 | 71.19 | 80.91 | 80.51 | 79.84 | at least 60 | deg |
+| residue_settling | 0.884 | 0.152 | 0.289 | 0.158 | 0.133 | at most 2 | mV |
+| clock_nonoverlap_min | 2.454 | 1.668 | 1.843 | 1.259 | 1.808 | at least 1 | ns |
+| clock_nonoverlap_max | 2.476 | 1.679 | 1.864 | 1.274 | 1.836 | at most 3 | ns |
+| clock_early_lead_min | 1.296 | 0.862 | 0.939 | 0.631 | 0.885 | at least 0.5 | ns |
+| clock_early_lead_max | 1.301 | 0.868 | 0.943 | 0.636 | 0.890 | at most 1.5 | ns |
 | mdac1_op_check | 6.01 | 1.90 | 7.21 | 2.15 | 3.55 | at most 20 | mV |
-| stages_op_check | 0.61 | 4.08 | 0.16 | 3.38 | 6.04 | at most 20 | mV |
+| stages_op_check | 0.63 | 4.10 | 0.14 | 3.32 | 5.97 | at most 20 | mV |
 | subadc_select_time | 0.932 | 0.680 | 0.641 | 0.486 | 0.657 | at most 3 | ns |
 | subadc_select_overlap | 0 | 0 | 0 | 0 | 0 | at most 0 | ns |
-| comparator_offset (+0.25 V), sigma of 10 | 5.94 | 5.32 | 5.55 | 5.30 | 6.06 | at most 25 | mV |
-| comparator_offset_p125, sigma of 10 | 11.19 | 11.57 | 11.58 | 12.53 | 12.59 | at most 25 | mV |
+| comparator_offset (+0.25 V), sigma of 10 | 5.95 | 5.32 | 5.56 | 5.30 | 6.06 | at most 25 | mV |
+| comparator_offset_p125, sigma of 10 | 11.19 | 11.58 | 11.58 | 12.53 | 12.59 | at most 25 | mV |
 | comparator_offset_0, sigma of 10 | 11.66 | 11.89 | 12.37 | 12.27 | 13.94 | at most 25 | mV |
 | comparator_offset_m125, sigma of 10 | 8.35 | 8.25 | 8.36 | 8.00 | 9.15 | at most 25 | mV |
-| comparator_offset_m250, sigma of 10 | 10.32 | 9.71 | 9.99 | 9.63 | 11.08 | at most 25 | mV |
+| comparator_offset_m250, sigma of 10 | 10.33 | 9.72 | 9.99 | 9.63 | 11.08 | at most 25 | mV |
 
 Every block works and meets every row at every crossing, so no crossing was added as a corner or
 listed on signoff/pending. Ten samples give the offset sigma only roughly (the 50-sample run of CI
 at ss_cold gives 11.7 mV at +0.25 V); they show that no comparator stops resolving at a crossing.
 The least DC gain is at ff with the passives high, 1.62 V and 85 C (68.4 dB), the crossing where
 the load cascode's headroom is least, which the replica bias of every cascode now holds. The least
-margin of stages 2 to 6 is 64.8 deg, at ss with the passives low, 1.98 V and 85 C.
+margin of stages 2 to 6 is 72.3 deg, at ss with the passives low, 1.98 V and 85 C (64.8 deg before
+the later stages' Miller capacitor followed k^0.75, since their output stages are now sized for a
+lower crossover).
 
 ## The chain with mismatch
 
 `make chain_mc` runs `signoff sim signoff/betapipe.toml chain --corner tt,ss_cold --samples 8`, the
 whole converter with eight fixed-seed mismatch samples at each corner. The run below was made on
-the design before stages 2 to 6 carried their estimated wiring and wider output stages, and before
+the design before stages 2 to 6 carried their estimated wiring and their output stages were
+resized (twice since, the second time for the Miller capacitor at k^0.75), and before
 the reference pins were counted by magnitude, and was not run again since, because 18 chains take
 about two hours of eight cores on this machine with KLU. Run on 2026-12-23, 57 min on 8 cores (18 chain runs, one thread each). The command exits 1 because
 the row model_agreement, which reads the model's figure from the chain, prints nothing until the

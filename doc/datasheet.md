@@ -81,9 +81,9 @@ valid is low from reset until the first sample whose codes were all captured aft
 
 ## Performance
 
-Every figure in this section comes from the sign-off run in CI on a clean clone of commit 0deaaba
-(2026-12-23, run "ci", 74 minutes (4,444 s) on 8 cores with an empty HOME, with `make convert` and
-`make power-blocks` running beside it), whose summary table the README gives, unless it names
+Every figure in this section comes from the sign-off run in CI on a clean clone of commit 1b8a886
+(2026-12-24, run "ci", 37 minutes (2,197 s) on 8 cores with an empty HOME, with `make crossings`
+and `make power-blocks` running beside it), whose summary table the README gives, unless it names
 another run. Stage 1 is simulated from its extracted layout wherever a bench uses it (the chain,
 the stage-1 loop, step and noise benches, and the model's block runs), and every other block from
 its schematic with the kit's models and estimated wire loads. The model rows come from the
@@ -99,17 +99,17 @@ on, stand under tt.
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | SNDR, transistor chain, typical | at least 44 | dB | 49.34 |  |  |  |  | stage 1 extracted |
-| SNDR, transistor chain, every corner | at least 41 | dB | 49.34 | 48.92 | 48.91 | 48.53 | 48.98 | stage 1 extracted |
+| SNDR, transistor chain, every corner | at least 41 | dB | 49.34 | 48.88 | 48.91 | 48.94 | 48.98 | stage 1 extracted |
 | stage-1 opamp DC gain | at least 60 | dB | 72.92 | 73.95 | 72.09 | 73.64 | 67.35 | stage 1 extracted |
 | stage-1 main loop phase margin | at least 60 | deg | 74.76 | 82.04 | 76.07 | 75.27 | 66.09 | stage 1 extracted |
 | stage-1 CMFB loop phase margin | at least 60 | deg | 90.36 | 90.78 | 91.96 | 87.44 | 85.45 | stage 1 extracted |
-| worst main loop phase margin, stages 2 to 6 | at least 60 | deg | 70.15 | 74.51 | 70.03 | 71.45 | 63.11 | schematic |
-| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | deg | 76.7 | 77.77 | 77.79 | 74.67 | 72.78 | schematic |
-| stage-1 residue error at the end of the amplification phase | at most 2 | mV | 0.1484 | 0.7492 | 0.5051 | 0.2919 | 0.1572 | stage 1 extracted |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | deg | 77.21 | 81.08 | 77.05 | 78.43 | 70.38 | schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | deg | 76.34 | 78.19 | 77.66 | 74.15 | 72.25 | schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | mV | 0.1468 | 0.7585 | 0.5213 | 0.2902 | 0.2073 | stage 1 extracted |
 | comparator offset sigma | at most 25 | mV |  | 11.72 |  |  |  | schematic |
-| input-referred thermal noise, rms, estimate | at most 0.6 | mV | 0.4134 | 0.3946 | 0.3946 | 0.4422 | 0.4397 | stage 1 extracted |
-| power at 10 MS/s | at most 6 | mW | 2.612 |  |  |  |  | stage 1 extracted |
-| power at 10 MS/s, stretch | at most 3.5 (stretch) | mW | 2.612 |  |  |  |  | stage 1 extracted |
+| input-referred thermal noise, rms, estimate | at most 0.6 | mV | 0.4069 | 0.3879 | 0.3879 | 0.4349 | 0.4322 | stage 1 extracted |
+| power at 10 MS/s | at most 6 | mW | 2.294 |  |  |  |  | stage 1 extracted |
+| power at 10 MS/s, stretch | at most 3.5 (stretch) | mW | 2.294 |  |  |  |  | stage 1 extracted |
 | model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 | % |  | 100 | 100 |  |  | model, from block runs with stage 1 extracted |
 | model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | dB | 0.4594 |  |  |  |  | model and chain, stage 1 extracted |
 | self-checking bench around the model, failed checks | at most 0 |  | 0 |  |  |  |  | RTL and model |
@@ -117,12 +117,12 @@ on, stand under tt.
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | ns | 42.92 |  |  |  |  | routed logic |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | ns | 0.145 |  |  |  |  | routed logic |
 | routing violations after the stock flow | at most 0 |  | 0 |  |  |  |  | routed logic |
-| non-overlap between ph1 and ph2, least | at least 1 | ns | 1.629 | 2.455 | 2.454 | 1.116 | 1.808 | schematic |
+| non-overlap between ph1 and ph2, least | at least 1 | ns | 1.629 | 2.454 | 2.453 | 1.115 | 1.808 | schematic |
 | non-overlap between ph1 and ph2, greatest | at most 3 | ns | 1.644 | 2.476 | 2.478 | 1.125 | 1.836 | schematic |
-| early phase ahead of its phase, least | at least 0.5 | ns | 0.8462 | 1.296 | 1.252 | 0.5881 | 0.8852 | schematic |
-| early phase ahead of its phase, greatest | at most 1.5 | ns | 0.8513 | 1.301 | 1.258 | 0.5921 | 0.8907 | schematic |
+| early phase ahead of its phase, least | at least 0.5 | ns | 0.846 | 1.296 | 1.251 | 0.5879 | 0.8849 | schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | ns | 0.851 | 1.301 | 1.257 | 0.5919 | 0.8904 | schematic |
 | stage-1 loop bench, operating point against the settled transient | at most 20 | mV | 8.975 | 6.287 | 4.42 | 12.75 | 3.86 | stage 1 extracted |
-| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | mV | 0.717 | 0.6448 | 6.687 | 2.867 | 6.098 | schematic |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | mV | 0.7339 | 0.6624 | 6.682 | 2.868 | 6.016 | schematic |
 | comparator offset sigma at the +0.125 V threshold | at most 25 | mV |  | 10.58 |  |  |  | schematic |
 | comparator offset sigma at the -0.125 V threshold | at most 25 | mV |  | 9.383 |  |  |  | schematic |
 | comparator offset sigma at the 0 V flash threshold | at most 25 | mV |  | 10.46 |  |  |  | schematic |
@@ -152,10 +152,10 @@ tone's phase moves within a sample, so the model's SNDR over eight start phases 
 
 | Figure, dB | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Chain SNDR | 49.34 | 48.92 | 48.91 | 48.53 | 48.98 |
-| Model SNDR on the same input | 48.88 | 48.96 | 49.34 | 48.97 | 48.60 |
-| Gap (the row at tt, at most 1.5) | 0.46 | 0.04 | 0.43 | 0.45 | 0.38 |
-| Model SNDR over eight start phases | 48.6 to 50.4 | 47.4 to 50.7 | 48.3 to 51.1 | 49.0 to 49.7 | 48.0 to 50.5 |
+| Chain SNDR | 49.34 | 48.88 | 48.91 | 48.94 | 48.98 |
+| Model SNDR on the same input | 48.88 | 49.03 | 49.34 | 48.97 | 48.60 |
+| Gap (the row at tt, at most 1.5) | 0.46 | 0.15 | 0.43 | 0.03 | 0.38 |
+| Model SNDR over eight start phases | 48.6 to 50.4 | 47.5 to 50.7 | 48.4 to 51.1 | 49.0 to 49.7 | 48.0 to 50.5 |
 | Ideal 8-bit quantizer at the ph1e instants | 48.63 | 50.90 | 50.90 | 48.19 | 48.65 |
 
 The ideal quantizer's row is taken at the instants at which ph1e fell, not at those at which stage
@@ -182,9 +182,9 @@ through a code-density ramp of 20 samples to a code with noise on.
 | Figure, 200 dies | ss_cold | ss_hot | Limit |
 |---|---|---|---|
 | Dies with no missing code and DNL within 0.5 LSB | 100 % | 100 % | at least 99 % |
-| Worst DNL, noise on, LSB | 0.449 | 0.450 | |
+| Worst DNL, noise on, LSB | 0.449 | 0.448 | |
 | Worst DNL, the same dies with noise off, LSB | 0.251 | 0.251 | |
-| Worst INL, the same dies with noise off, LSB | 0.236 | 0.279 | |
+| Worst INL, the same dies with noise off, LSB | 0.234 | 0.279 | |
 | Comparator offset sigma drawn, worst of ten samples' thresholds, mV | 11.7 | 13.0 | |
 
 With 20 samples to a code each code's count moves in steps of 0.05 LSB, and with the noise on the
@@ -202,7 +202,8 @@ ci.
 
 `make linearity` and `make spectrum` run the model's long records on the nominal die with noise on
 (doc/model_records.md, runs of 2026-12-23, outside CI): a ramp of 2^18 samples and two 4096-point
-coherent records.
+coherent records. They were made before stages 2 to 6 took their estimated wiring and the Miller
+capacitor at k^0.75, and were not run again on this release.
 
 | Figure | tt | ss_cold | ss_hot |
 |---|---|---|---|
@@ -227,13 +228,17 @@ times I), at 10 MS/s, from run ci:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Power, mW | 2.612 | 2.258 | 2.128 | 3.310 | 2.254 |
+| Power, mW | 2.294 | 1.976 | 1.870 | 2.902 | 1.985 |
+| Before the later stages' Miller capacitor followed k^0.75 (CI on 8352b0d), mW | 2.612 | 2.258 | 2.128 | 3.310 | 2.254 |
 
 ff_cold, the only corner at 1.98 V, draws the most. How much of its excess is the supply and how
-much the output stages' current ratio was not separated.
+much the output stages' current ratio was not separated. The chain's power under mismatch (`make chain_mc`)
+was not run on this release; its last run, on an earlier design, is in doc/crossings.md. At the
+block level, 20 mismatch samples of the stage-1 loop bench at tt on the schematic give a sigma of
+5.8 % of stage 1's power (doc/notes/amp-output-stage-matched.md).
 
 Figures of merit at tt, from the chain's SNDR and power of run ci (`python3 -m betapipe.datasheet`):
-Walden 1.09 pJ per conversion step, Schreier 142.2 dB.
+Walden 0.96 pJ per conversion step, Schreier 142.7 dB.
 
 The breakdown by block comes from `make power-blocks` (doc/notes/power-blocks.md), which runs every
 block on the schematic from its own supply and splits each OTA by its tail and output-sink currents.
@@ -266,13 +271,13 @@ bypass capacitors to its right.
 
 - Only stage 1 (mdac1) is drawn. Every other block is simulated from its schematic with the
   estimated wire loads of top/betapipe.sp.
-- Power at tt is 2.61 mW. The output stages of the OTAs take about four fifths of it
-  (`make power-blocks`), and their current is still set by M6 at l = 0.5 against the load M3 at
-  l = 1, so it moves with threshold roll-off and mismatch. Since stages 2 to 6 carry estimated
-  wiring on their own nodes, their output stages were widened to keep stage 6's margin at ff_hot
-  (ko 0.863, 0.867 and 0.37 against 0.747, 0.718 and 0.303), which added about 0.3 mW. A matched
-  output stage at 1.50 mW (schematic) lost stage 1's main-loop margin at the cold corners, so it is
-  not taken yet (doc/notes/amp-output-stage-matched.md). The specification's limit is 6 mW and its
+- Power at tt is 2.29 mW (2.61 mW before stages 2 to 6 took the Miller capacitor at k^0.75 and
+  the smaller output stages that go with it). The OTAs' output stages still take most of it, and
+  their current is still set by M6 at l = 0.5 against the load M3 at l = 1, so it moves with
+  threshold roll-off and mismatch. Three matched output stages were tried and none kept the
+  margins (doc/notes/amp-output-stage-matched.md): at l = 1 stage 1 lost its main-loop margin or,
+  with a larger Cc, its settling; with the loads at l = 0.5 its extracted settling, its gain at
+  ff_hot and its spread under mismatch all got worse. The specification's limit is 6 mW and its
   stretch 3.5 mW.
 - The extracted stage 1 draws 11 % less than its schematic at tt, because its load and output-source
   fingers differ in width (doc/notes/lay-mdac1.md). The figures above are the extracted ones.
