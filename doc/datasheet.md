@@ -246,7 +246,7 @@ Its only complete run so far (2026-12-23) was made on a design that differs from
 two ways: the comparator input pairs at 2.5 / 0.4 um (tried and not taken, doc/notes/cmp-input-load.md)
 and the stages' output stages at the earlier ko (0.747, 0.718 and 0.303), with the Miller
 capacitor following k. It has not been run to its end on this release (ko 0.71, 0.669 and 0.405,
-the Miller capacitor at k^0.75). Its total was 2.39 mW on the schematic, against 2.30 mW for the
+the Miller capacitor at k^0.75): a run on 1b8a886 ran out of its 120 minutes (doc/notes/power-blocks.md). Its total was 2.39 mW on the schematic, against 2.30 mW for the
 extracted chain of that time.
 
 | Block, tt, uW | OTA first stage | OTA output stage | Sub-ADC |

@@ -33,3 +33,13 @@ From `make power-blocks` (`signoff sim signoff/records/power_blocks.toml power_b
 | total of the whole converter | 2386.4 | |
 
 The blocks meet the total to 1e-5 %. The OTA output stages take 81 % of the converter (1.92 mW) and the first stages 7 %. The CMFB and the switches draw nothing of their own from vdda, because the charge they move comes from vcm, vbn, the references and the clock lines, and is counted there.
+
+## Runs that did not finish
+
+`make power-blocks` on a clean clone of commit 1b8a886 (2026-12-24, from 03:11 UTC) stopped when
+ngspice had not finished after the bench's 120 minutes (rc 2 after 7,202 s). For its first 37
+minutes it shared the 8 cores with a whole CI run and `make crossings`, and from then on it ran
+alone, one thread, with 1 h 42 min of CPU at the stop. Its earlier run of 32 minutes was made on a
+design with smaller output stages and no wiring estimates on stages 2 to 6; why the deck now takes
+more than three times as long was not found, so the minutes were not changed, and the breakdown
+above is still that of the earlier design.
