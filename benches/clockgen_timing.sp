@@ -15,35 +15,35 @@ Xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
 Vsig vsig 0 0.8
 * ph1
 XLPH1N vssd ph1 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XLPH1NL vsig ph1 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=102.592 l=0.15 ad=29.752 as=29.752 pd=205.764 ps=205.764
+XLPH1NL vsig ph1 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=93.8 l=0.15 ad=27.202 as=27.202 pd=188.18 ps=188.18
 XLPH1P vddd ph1 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 CWPH1 ph1 vssd 150f
 * ph1b
-XLPH1BPL vsig ph1b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=253.184 l=0.35 ad=73.423 as=73.423 pd=506.948 ps=506.948
+XLPH1BPL vsig ph1b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=235.6 l=0.35 ad=68.324 as=68.324 pd=471.78 ps=471.78
 CWPH1B ph1b vssd 150f
 * ph1e
-XLPH1ENL vsig ph1e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=10.86 l=0.15 ad=3.149 as=3.149 pd=22.3 ps=22.3
+XLPH1ENL vsig ph1e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=9.576 l=0.15 ad=2.777 as=2.777 pd=19.732 ps=19.732
 CWPH1E ph1e vssd 100f
 * ph1eb
 XLPH1EBN vssd ph1eb vssd vssd sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XLPH1EBP vddd ph1eb vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XLPH1EBPL vsig ph1eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=21.72 l=0.35 ad=6.299 as=6.299 pd=44.02 ps=44.02
+XLPH1EBPL vsig ph1eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=19.152 l=0.35 ad=5.5541 as=5.5541 pd=38.884 ps=38.884
 CWPH1EB ph1eb vssd 100f
 * ph2
 XLPH2N vssd ph2 vssd vssd sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XLPH2NL vsig ph2 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=70.376 l=0.15 ad=20.409 as=20.409 pd=141.332 ps=141.332
+XLPH2NL vsig ph2 vsig vssd sky130_fd_pr__nfet_01v8_lvt w=61.324 l=0.15 ad=17.784 as=17.784 pd=123.228 ps=123.228
 XLPH2P vddd ph2 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 CWPH2 ph2 vssd 150f
 * ph2b
-XLPH2BPL vsig ph2b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=140.752 l=0.35 ad=40.818 as=40.818 pd=282.084 ps=282.084
+XLPH2BPL vsig ph2b vsig vddd sky130_fd_pr__pfet_01v8_lvt w=122.648 l=0.35 ad=35.568 as=35.568 pd=245.876 ps=245.876
 CWPH2B ph2b vssd 150f
 * ph2e
-XLPH2ENL vsig ph2e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=7.86 l=0.15 ad=2.279 as=2.279 pd=16.3 ps=16.3
+XLPH2ENL vsig ph2e vsig vssd sky130_fd_pr__nfet_01v8_lvt w=6.576 l=0.15 ad=1.907 as=1.907 pd=13.732 ps=13.732
 CWPH2E ph2e vssd 100f
 * ph2eb
 XLPH2EBN vssd ph2eb vssd vssd sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XLPH2EBP vddd ph2eb vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XLPH2EBPL vsig ph2eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=15.72 l=0.35 ad=4.559 as=4.559 pd=32.02 ps=32.02
+XLPH2EBPL vsig ph2eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=13.152 l=0.35 ad=3.8141 as=3.8141 pd=26.884 ps=26.884
 CWPH2EB ph2eb vssd 100f
 
 .tran 10p 460n

@@ -55,15 +55,15 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xstage1 vinp vinn r1p r1n vrefp vrefn vcm vcmi tap5 tap3 ph1 ph1b ph1e ph1eb ph2 ph2b
 + vbn vbnc vbp vbpc b1_1 b1_0 vdda_s1 0 vddd_s1 0 stage1
 xstage2 r1p r1n r2p r2n vrefp vrefn vcm vcmi tap5 tap3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b2_1 b2_0 vdda_s2 0 vddd_s2 0 stage k=0.5 ko=0.71
++ vbn vbnc vbp vbpc b2_1 b2_0 vdda_s2 0 vddd_s2 0 stage k=0.5 ko=0.616
 xstage3 r2p r2n r3p r3n vrefp vrefn vcm vcmi tap5 tap3 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbn vbnc vbp vbpc b3_1 b3_0 vdda_s3 0 vddd_s3 0 stage k=0.405 ko=0.669
++ vbn vbnc vbp vbpc b3_1 b3_0 vdda_s3 0 vddd_s3 0 stage k=0.298 ko=0.533
 xstage4 r3p r3n r4p r4n vrefp vrefn vcm vcmi tap5 tap3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b4_1 b4_0 vdda_s4 0 vddd_s4 0 stage k=0.405 ko=0.669
++ vbn vbnc vbp vbpc b4_1 b4_0 vdda_s4 0 vddd_s4 0 stage k=0.298 ko=0.533
 xstage5 r4p r4n r5p r5n vrefp vrefn vcm vcmi tap5 tap3 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbn vbnc vbp vbpc b5_1 b5_0 vdda_s5 0 vddd_s5 0 stage k=0.405 ko=0.669
++ vbn vbnc vbp vbpc b5_1 b5_0 vdda_s5 0 vddd_s5 0 stage k=0.298 ko=0.533
 xstage6 r5p r5n r6p r6n vrefp vrefn vcm vcmi tap5 tap3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b6_1 b6_0 vdda_s6 0 vddd_s6 0 stage k=0.405 ko=0.405
++ vbn vbnc vbp vbpc b6_1 b6_0 vdda_s6 0 vddd_s6 0 stage k=0.298 ko=0.298
 xflash r6p r6n tap6 tap4 tap2 ph1eb bf_1 bf_0 vddd_flash 0 flash2
 
 * wire loads of the top level

@@ -470,6 +470,25 @@ def settled_levels(nodes, stage):
             "shift_p": sump - outp, "shift_n": sumn - outn, "shift_cm": nodes[f"cmo{t}"] - (outp + outn) / 2}
 
 
+def cm_error_mv(nodes, tag):
+    """Output common mode less vcm at the end of the last amplification phase, mV."""
+    try:
+        error = 1000 * ((nodes[f"outp{tag}"] + nodes[f"outn{tag}"]) / 2 - nodes["vcm"])
+    except KeyError as missing:
+        raise LoopBenchError(f"the transient wrote no level {missing} for stage {tag}") from None
+    if not math.isfinite(error):
+        raise LoopBenchError(f"output common mode of stage {tag} is not a number")
+    return error
+
+
+def worst_cm_error(errors):
+    """The signed error of largest magnitude."""
+    errors = list(errors)
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise LoopBenchError("no output common-mode error to compare")
+    return max(errors, key=abs)
+
+
 def run(which, folder, header, netlist, vdd, swing=False):
     """Loop figures of stage 1 or stages 2 to 6; with swing, each stage's output swing as well."""
     folder = Path(folder)
@@ -488,6 +507,7 @@ def run(which, folder, header, netlist, vdd, swing=False):
             raise LoopBenchError(f"stage {stage.tag} supply current was not measured")
         power[stage.tag] = -current * vdd * 1e6
     settled = {stage.tag: settled_levels(nodes, stage) for stage in stages}
+    cm_errors = {stage.tag: cm_error_mv(nodes, stage.tag) for stage in stages}
 
     checks = op_check_nodes(tags)
     static = deck(stages, header, netlist, True, vdd, closures=settled, nodeset=nodes, sweep=swing)
@@ -508,7 +528,8 @@ def run(which, folder, header, netlist, vdd, swing=False):
         figures = dict(loops[t])
         figures.update({"op_error_mv": 1000 * error, "vsum_op_v": now["sump"], "vocm_op_v": now["ocm"],
                         "vcmo_op_v": now["cmo"], "vsum_tran_v": level["sump"], "vocm_tran_v": level["ocm"],
-                        "vcmo_tran_v": level["cmo"], "power_uw": power[t], "ko": stage.ko})
+                        "vcmo_tran_v": level["cmo"], "power_uw": power[t], "ko": stage.ko,
+                        "cm_error_mv": cm_errors[t]})
         figures["cmfb_pm_deg"] = min(figures["cm_pm_deg"], figures["c1_pm_deg"])
         report[t] = figures
     return report
@@ -520,20 +541,23 @@ def print_figures(which, report):
         f = report["1"]
         for name in ("vsum_tran_v", "vsum_op_v", "vocm_tran_v", "vocm_op_v", "vcmo_tran_v", "vcmo_op_v"):
             lines.append((name, f[name]))
-        lines += [("op_error_mv", f["op_error_mv"]), ("dc_gain_db", f["dc_gain_db"]), ("pm_deg", f["pm_deg"]),
+        lines += [("op_error_mv", f["op_error_mv"]), ("cm_error_mv", f["cm_error_mv"]),
+                  ("dc_gain_db", f["dc_gain_db"]), ("pm_deg", f["pm_deg"]),
                   ("sccmfb_pm_deg", f["cm_pm_deg"]), ("c1_pm_deg", f["c1_pm_deg"]),
                   ("cmfb_pm_deg", f["cmfb_pm_deg"]), ("ugf_mhz", f["ugf_hz"] / 1e6),
                   ("sccmfb_ugf_mhz", f["cm_ugf_hz"] / 1e6), ("c1_ugf_mhz", f["c1_ugf_hz"] / 1e6),
                   ("stage1_power_uw", f["power_uw"]), ("beta", f["beta"])]
     else:
         for tag, f in report.items():
-            lines += [(f"s{tag}_op_error_mv", f["op_error_mv"]), (f"s{tag}_dc_gain_db", f["dc_gain_db"]),
+            lines += [(f"s{tag}_op_error_mv", f["op_error_mv"]), (f"s{tag}_cm_error_mv", f["cm_error_mv"]),
+                      (f"s{tag}_dc_gain_db", f["dc_gain_db"]),
                       (f"s{tag}_pm_deg", f["pm_deg"]), (f"s{tag}_sccmfb_pm_deg", f["cm_pm_deg"]),
                       (f"s{tag}_c1_pm_deg", f["c1_pm_deg"]), (f"s{tag}_ugf_mhz", f["ugf_hz"] / 1e6),
                       (f"s{tag}_power_uw", f["power_uw"]), (f"s{tag}_beta", f["beta"])]
         lines += [("pm_deg", min(f["pm_deg"] for f in report.values())),
                   ("cmfb_pm_deg", min(f["cmfb_pm_deg"] for f in report.values())),
                   ("op_error_mv", max(f["op_error_mv"] for f in report.values())),
+                  ("cm_error_mv", worst_cm_error(f["cm_error_mv"] for f in report.values())),
                   ("min_dc_gain_db", min(f["dc_gain_db"] for f in report.values()))]
     for name, value in lines:
         print(f"{name} = {value:.6g}")

@@ -17,7 +17,6 @@ BOLTZMANN = 1.380649e-23
 
 # stage-1 capacitors per side, fF
 C1_FF = 200.0
-COMPARATOR_INPUT_FF = 12.0
 WIRING_FF = 30.0
 # OTA input parasitic per side, a fraction of C1 (pair gate and summing-node wiring)
 INPUT_PARASITIC = 0.15
@@ -43,6 +42,14 @@ class SizingError(RuntimeError):
 
 
 # alpha and the floor
+
+# One comparator input in its driver's amplification phase, when the residue settles: the worst
+# c_amp_max_ff of benches/comparator_load.sp over the five corners, 4.885 fF at ff_hot, from
+# signoff sim signoff/records/power_blocks.toml comparator_load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+# on a4528e7 (2026-12-24), rounded up. The comparator is then in reset and shows about a third of
+# its full gate capacitance.
+COMPARATOR_INPUT_FF = 4.89
+
 
 def floor_scale():
     """k at which the next stage's two comparators and its wiring reach FLOOR_SHARE of its C1 + C2."""

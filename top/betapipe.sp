@@ -58,15 +58,15 @@ xcvcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xstage1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 ph1 ph1b ph1e ph1eb ph2 ph2b
 + vbn vbnc vbp vbpc b1_1 b1_0 vdda vssa vddd vssd stage1
 xstage2 r1p r1n r2p r2n vrefp vrefn vcm vcmi t5 t3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b2_1 b2_0 vdda vssa vddd vssd stage k=0.5 ko=0.71
++ vbn vbnc vbp vbpc b2_1 b2_0 vdda vssa vddd vssd stage k=0.5 ko=0.616
 xstage3 r2p r2n r3p r3n vrefp vrefn vcm vcmi t5 t3 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbn vbnc vbp vbpc b3_1 b3_0 vdda vssa vddd vssd stage k=0.405 ko=0.669
++ vbn vbnc vbp vbpc b3_1 b3_0 vdda vssa vddd vssd stage k=0.298 ko=0.533
 xstage4 r3p r3n r4p r4n vrefp vrefn vcm vcmi t5 t3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b4_1 b4_0 vdda vssa vddd vssd stage k=0.405 ko=0.669
++ vbn vbnc vbp vbpc b4_1 b4_0 vdda vssa vddd vssd stage k=0.298 ko=0.533
 xstage5 r4p r4n r5p r5n vrefp vrefn vcm vcmi t5 t3 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbn vbnc vbp vbpc b5_1 b5_0 vdda vssa vddd vssd stage k=0.405 ko=0.669
++ vbn vbnc vbp vbpc b5_1 b5_0 vdda vssa vddd vssd stage k=0.298 ko=0.533
 xstage6 r5p r5n r6p r6n vrefp vrefn vcm vcmi t5 t3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b6_1 b6_0 vdda vssa vddd vssd stage k=0.405 ko=0.405
++ vbn vbnc vbp vbpc b6_1 b6_0 vdda vssa vddd vssd stage k=0.298 ko=0.298
 xflash r6p r6n t6 t4 t2 ph1eb bf_1 bf_0 vddd vssd flash2
 
 * estimated wiring, clock lines across six stages
