@@ -1,5 +1,6 @@
 * Betapipe chain: coherent 64-sample sine of 29 cycles at -1 dBFS, 10 MS/s
 .include $ROOT/top/betapipe.sp
+.include $ROOT/benches/ibias.sp
 
 .param fclk=10e6
 .param tclk={1/fclk}
@@ -37,10 +38,8 @@ rrefn refn_s vrefn 10
 vvcm vcm_s 0 PWL(0 0 {tramp} 0.8)
 rvcm vcm_s vcm 10
 
-* bias current with 1 Mohm and 1 pF beside it
-ibias 0 ibias PWL(0 0 {tramp} 10u)
-rbias ibias 0 1meg
-cbias ibias 0 1p
+* bias current
+xibias ibias bench_ibias
 
 * clock through 50 ohm, 0.5 ns edges, rising at 50 ns + k tclk
 vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
@@ -55,11 +54,12 @@ rinn inn_s vinn 50
 .save v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0)
 + v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
 + v(vdda) v(refp_s) v(refn_s) v(vcm_s) v(ibias) v(xdut.ph1e) v(inp_s) v(inn_s)
-+ i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
++ i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm) i(v.xibias.vsense)
 
 .control
 tran 1n 7.36u
-let core = -v(vdda)*i(vdda) - v(vdda)*i(vddd) + v(vdda)*10u
+* The bias input counts as drawn from vdda.
+let core = -v(vdda)*i(vdda) - v(vdda)*i(vddd) + v(vdda)*i(v.xibias.vsense)
 let refp_power = -v(refp_s)*i(vrefp)
 let refn_power = -v(refn_s)*i(vrefn)
 let vcm_power = -v(vcm_s)*i(vvcm)
@@ -67,10 +67,12 @@ meas tran core_w avg core from=650n to=7050n
 meas tran refp_w avg refp_power from=650n to=7050n
 meas tran refn_w avg refn_power from=650n to=7050n
 meas tran vcm_w avg vcm_power from=650n to=7050n
+meas tran ibias_a avg i(v.xibias.vsense) from=650n to=7050n
 * Each reference pin counts as the magnitude of its mean V times I, because vrefn takes the ladder's
 * current in and vcm can go either way.
 let power_mw = (core_w + abs(refp_w) + abs(refn_w) + abs(vcm_w))*1000
-print power_mw
+let ibias_ua = ibias_a*1e6
+print power_mw ibias_ua
 
 * stage-1 sampling instants on the simulator's own time points, before linearize blurs the edges
 set wr_singlescale

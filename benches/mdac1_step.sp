@@ -1,5 +1,6 @@
 * Stage-1 residue settling: full-scale input steps, stage 2 as load
 .include $ROOT/top/betapipe.sp
+.include $ROOT/benches/ibias.sp
 
 .param tclk=100n
 .param tramp=100n
@@ -28,10 +29,8 @@ rrefn refn_s vrefn 10
 vvcm vcm_s 0 PWL(0 0 {tramp} 0.8)
 rvcm vcm_s vcm 10
 
-* bias current with 1 Mohm and 1 pF beside it
-ibias 0 ibias PWL(0 0 {tramp} 10u)
-rbias ibias 0 1meg
-cbias ibias 0 1p
+* bias current
+xibias ibias bench_ibias
 
 * clock through 50 ohm, 0.5 ns edges
 vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
@@ -47,7 +46,7 @@ vinn inn_s 0 PULSE(1.045 0.555 {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
 rinn inn_s vinn 50
 
 .save v(r1p) v(r1n) v(ph2e) v(ph2eb)
-.save v(ph2) v(ph2b)
+.save v(ph2) v(ph2b) i(v.xibias.vsense)
 
 .control
 tran 0.2n 660n
@@ -72,6 +71,11 @@ let toward = deriv(residue)*fast_first/abs(fast_first)
 meas tran slew_toward max toward from=$&slew_from to=$&t_first
 let slew_v_per_us = slew_toward/1e6
 print t_amp_ns slew_v_per_us
+
+* bias current delivered
+meas tran ibias_a avg i(v.xibias.vsense) from=300n to=660n
+let ibias_ua = ibias_a*1e6
+print ibias_ua
 
 * the same samples with ten times the amplification phase give the final values
 alterparam tclk=1u

@@ -2,6 +2,7 @@
 * Every block, stage 1 included, runs on its schematic: each OTA is split by the currents of its
 * tail and output sinks, and an extracted block renumbers its devices. Run it with --schematic.
 .include $ROOT/top/betapipe.sp
+.include $ROOT/benches/ibias.sp
 
 .param fclk=10e6
 .param tclk={1/fclk}
@@ -40,9 +41,7 @@ vrefn_t refn_ts 0 PWL(0 0 {tramp} 0.55)
 rrefn_t refn_ts vrefn_t 10
 vvcm_t vcm_ts 0 PWL(0 0 {tramp} 0.8)
 rvcm_t vcm_ts vcm_t 10
-ibias_t 0 ibias_t PWL(0 0 {tramp} 10u)
-rbias_t ibias_t 0 1meg
-cbias_t ibias_t 0 1p
+xibias_t ibias_t bench_ibias
 
 * the same converter in blocks
 xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd_clock 0 clockgen
@@ -126,10 +125,8 @@ rrefn refn_s vrefn 10
 vvcm vcm_s 0 PWL(0 0 {tramp} 0.8)
 rvcm vcm_s vcm 10
 
-* bias current with 1 Mohm and 1 pF beside it
-ibias 0 ibias PWL(0 0 {tramp} 10u)
-rbias ibias 0 1meg
-cbias ibias 0 1p
+* bias current
+xibias ibias bench_ibias
 
 * clock and input, shared by both copies
 vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
@@ -142,7 +139,7 @@ rinn inn_s vinn 50
 .control
 save v(vdda) v(vdda_t) v(vddd_t) v(refp_s) v(refn_s) v(vcm_s) v(refp_ts) v(refn_ts) v(vcm_ts)
 save i(vdda_t) i(vddd_t) i(vrefp_t) i(vrefn_t) i(vvcm_t) i(vrefp) i(vrefn) i(vvcm)
-save i(vsense_bias) i(vsense_clock) i(vsense_flash)
+save i(vsense_bias) i(vsense_clock) i(vsense_flash) i(v.xibias.vsense) i(v.xibias_t.vsense)
 save i(vsense_a1) i(vsense_a2) i(vsense_a3) i(vsense_a4) i(vsense_a5) i(vsense_a6)
 save i(vsense_d1) i(vsense_d2) i(vsense_d3) i(vsense_d4) i(vsense_d5) i(vsense_d6)
 save @m.xstage1.xmdac.xota.xm5.msky130_fd_pr__nfet_01v8[id]
@@ -213,6 +210,8 @@ meas tran digital_6 avg i(vsense_d6) from=$from to=$to
 meas tran digital_flash avg i(vsense_flash) from=$from to=$to
 meas tran digital_clock avg i(vsense_clock) from=$from to=$to
 meas tran analog_bias avg i(vsense_bias) from=$from to=$to
+meas tran ibias_a avg i(v.xibias.vsense) from=$from to=$to
+meas tran ibias_total_a avg i(v.xibias_t.vsense) from=$from to=$to
 let pin_refp = v(refp_s)*i(vrefp)
 let pin_refn = v(refn_s)*i(vrefn)
 let pin_vcm = v(vcm_s)*i(vvcm)
@@ -248,13 +247,13 @@ let s6_cmfb_switches_uw = 1e6*supply*analog_6-s6_first_uw-s6_output_uw
 let s6_subadc_uw = 1e6*supply*digital_6
 let flash_uw = 1e6*supply*digital_flash
 let clockgen_uw = 1e6*supply*digital_clock
-let bias_uw = 1e6*supply*(analog_bias+10u)
+let bias_uw = 1e6*supply*(analog_bias+ibias_a)
 let ladder_references_uw = (abs(pin_refp_w)+abs(pin_refn_w)+abs(pin_vcm_w))*1e6
 
 let stages_uw = 1e6*supply*(analog_1+analog_2+analog_3+analog_4+analog_5+analog_6)
 let subadcs_uw = s1_subadc_uw+s2_subadc_uw+s3_subadc_uw+s4_subadc_uw+s5_subadc_uw+s6_subadc_uw
 let blocks_uw = stages_uw+subadcs_uw+flash_uw+clockgen_uw+bias_uw+ladder_references_uw
-let total_uw = (total_analog_w+total_digital_w+abs(total_refp_w)+abs(total_refn_w)+abs(total_vcm_w))*1e6+1e6*supply*10u
+let total_uw = (total_analog_w+total_digital_w+abs(total_refp_w)+abs(total_refn_w)+abs(total_vcm_w))*1e6+1e6*supply*ibias_total_a
 let blocks_against_total_pct = 100*(blocks_uw-total_uw)/total_uw
 
 print s1_first_uw s1_output_uw s1_cmfb_switches_uw s1_subadc_uw
@@ -264,6 +263,9 @@ print s4_first_uw s4_output_uw s4_cmfb_switches_uw s4_subadc_uw
 print s5_first_uw s5_output_uw s5_cmfb_switches_uw s5_subadc_uw
 print s6_first_uw s6_output_uw s6_cmfb_switches_uw s6_subadc_uw
 print flash_uw clockgen_uw bias_uw ladder_references_uw
+let ibias_ua = ibias_a*1e6
+let ibias_total_ua = ibias_total_a*1e6
 print blocks_uw total_uw blocks_against_total_pct
+print ibias_ua ibias_total_ua
 .endc
 .end

@@ -24,6 +24,11 @@ T_END = 298e-9 + (CYCLES - 2) * PERIOD
 AC_SWEEP = "dec 40 100 10g"
 OP_LIMIT_MV = 20.0
 
+# the bench bias current of every deck, and how far the pin's current may stray from 10 uA
+IBIAS_DECK = Path(__file__).resolve().parent.parent / "benches" / "ibias.sp"
+IBIAS_UA = 10.0
+IBIAS_TOLERANCE = 0.01
+
 # The feedback factor is read at a tenth of the main loop's crossover. Below about 1 MHz the input
 # pair's Miller capacitance still moves with the first stage's gain, and near the crossover the
 # switches' resistance starts to show.
@@ -115,7 +120,7 @@ def _stage(stage, static, closure, sweep=False):
         lines.append(f"VDUT{t} vdu{t} 0 DC {{vdd}}")
     else:
         lines.append(f"VDUT{t} vdu{t} 0 PWL(0 0 100n {{vdd}})")
-    lines += [f"IBIAS{t} vdda ibias{t} 10u", f"RIBIAS{t} vdda ibias{t} 1meg", f"CIBIAS{t} vdda ibias{t} 1p",
+    lines += [f"XIBIAS{t} ibias{t} bench_ibias",
               f"XBIAS{t} ibias{t} vbn{t} vbnc{t} vbp{t} vbpc{t} vcmi{t} vdda vssa bias",
               f"RINP{t} vcm inp{t} 50", f"RINN{t} vcm inn{t} 50"]
     for name in ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "selz", "selzb"):
@@ -160,7 +165,7 @@ def _stage(stage, static, closure, sweep=False):
 
 def deck(stages, header, netlist, static, vdd, closures=None, nodeset=None, control="", sweep=False):
     lines = ["Betapipe MDAC loops" + (" static amplification phase" if static else " clocked transient"),
-             f".include {header}", f".include {netlist}", ""]
+             f".include {header}", f".include {netlist}", f".include {IBIAS_DECK}", ""]
     lines += _sources(static, vdd)
     if sweep:
         lines += ["* differential level shift of every stage's DC closure, swept for the swing", "VSWING swing 0 DC 0", ""]
@@ -182,10 +187,10 @@ def tracking_deck(header, netlist, vdd, frequencies, output):
 
     The summing nodes and bottom plates of every run go to the wrdata file output, one row a frequency.
     """
-    lines = ["Betapipe stage-1 tracking phase", f".include {header}", f".include {netlist}", ""]
+    lines = ["Betapipe stage-1 tracking phase", f".include {header}", f".include {netlist}", f".include {IBIAS_DECK}", ""]
     lines += _sources(True, vdd, held="ph1")
     lines += ["* stage 1, tracking", "VDUT1 vdu1 0 DC {vdd}",
-              "IBIAS1 vdda ibias1 10u", "RIBIAS1 vdda ibias1 1meg", "CIBIAS1 vdda ibias1 1p",
+              "XIBIAS1 ibias1 bench_ibias",
               "XBIAS1 ibias1 vbn1 vbnc1 vbp1 vbpc1 vcmi1 vdda vssa bias",
               "VINP inp_s 0 DC 0.8 AC 0.5", "VINN inn_s 0 DC 0.8 AC 0.5 180",
               "RINP inp_s inp1 50", "RINN inn_s inn1 50"]
@@ -457,9 +462,21 @@ def transient_control(stages):
     for stage in stages:
         t = stage.tag
         lines.append(f"meas tran idut{t} avg i(VDUT{t}) from={start:.1f}n to={stop:.1f}n")
+        lines.append(f"meas tran ibias{t} avg i(v.xibias{t}.vsense) from={start:.1f}n to={stop:.1f}n")
     lines += ["meas tran vsup_end find v(vsup) at=" + f"{stop - 0.1:.1f}n",
               "linearize", "set filetype=ascii", "write tran_end.raw"]
     return "\n".join(lines)
+
+
+def bias_current_ua(values, tag):
+    """The current that stage tag's bias pin received in the transient, in uA, held to 10 uA within 1 %."""
+    current = values.get(f"ibias{tag}")
+    if current is None or not math.isfinite(current):
+        raise LoopBenchError(f"the bias current of stage {tag} was not measured")
+    current *= 1e6
+    if abs(current - IBIAS_UA) > IBIAS_TOLERANCE * IBIAS_UA:
+        raise LoopBenchError(f"stage {tag}'s bias pin received {current:.4g} uA, not {IBIAS_UA:g} uA within 1 %")
+    return current
 
 
 def settled_levels(nodes, stage):
@@ -481,12 +498,13 @@ def run(which, folder, header, netlist, vdd, swing=False):
     raw = folder / "tran_end.raw"
     nodes = read_raw_last(raw)
     raw.unlink()
-    power = {}
+    power, bias = {}, {}
     for stage in stages:
         current = values.get(f"idut{stage.tag}")
         if current is None or not math.isfinite(current):
             raise LoopBenchError(f"stage {stage.tag} supply current was not measured")
         power[stage.tag] = -current * vdd * 1e6
+        bias[stage.tag] = bias_current_ua(values, stage.tag)
     settled = {stage.tag: settled_levels(nodes, stage) for stage in stages}
 
     checks = op_check_nodes(tags)
@@ -508,7 +526,8 @@ def run(which, folder, header, netlist, vdd, swing=False):
         figures = dict(loops[t])
         figures.update({"op_error_mv": 1000 * error, "vsum_op_v": now["sump"], "vocm_op_v": now["ocm"],
                         "vcmo_op_v": now["cmo"], "vsum_tran_v": level["sump"], "vocm_tran_v": level["ocm"],
-                        "vcmo_tran_v": level["cmo"], "power_uw": power[t], "ko": stage.ko})
+                        "vcmo_tran_v": level["cmo"], "power_uw": power[t], "ibias_ua": bias[t],
+                        "ko": stage.ko})
         figures["cmfb_pm_deg"] = min(figures["cm_pm_deg"], figures["c1_pm_deg"])
         report[t] = figures
     return report
@@ -524,13 +543,14 @@ def print_figures(which, report):
                   ("sccmfb_pm_deg", f["cm_pm_deg"]), ("c1_pm_deg", f["c1_pm_deg"]),
                   ("cmfb_pm_deg", f["cmfb_pm_deg"]), ("ugf_mhz", f["ugf_hz"] / 1e6),
                   ("sccmfb_ugf_mhz", f["cm_ugf_hz"] / 1e6), ("c1_ugf_mhz", f["c1_ugf_hz"] / 1e6),
-                  ("stage1_power_uw", f["power_uw"]), ("beta", f["beta"])]
+                  ("stage1_power_uw", f["power_uw"]), ("beta", f["beta"]), ("ibias_ua", f["ibias_ua"])]
     else:
         for tag, f in report.items():
             lines += [(f"s{tag}_op_error_mv", f["op_error_mv"]), (f"s{tag}_dc_gain_db", f["dc_gain_db"]),
                       (f"s{tag}_pm_deg", f["pm_deg"]), (f"s{tag}_sccmfb_pm_deg", f["cm_pm_deg"]),
                       (f"s{tag}_c1_pm_deg", f["c1_pm_deg"]), (f"s{tag}_ugf_mhz", f["ugf_hz"] / 1e6),
-                      (f"s{tag}_power_uw", f["power_uw"]), (f"s{tag}_beta", f["beta"])]
+                      (f"s{tag}_power_uw", f["power_uw"]), (f"s{tag}_beta", f["beta"]),
+                      (f"s{tag}_ibias_ua", f["ibias_ua"])]
         lines += [("pm_deg", min(f["pm_deg"] for f in report.values())),
                   ("cmfb_pm_deg", min(f["cmfb_pm_deg"] for f in report.values())),
                   ("op_error_mv", max(f["op_error_mv"] for f in report.values())),

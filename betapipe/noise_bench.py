@@ -290,6 +290,7 @@ def run(folder, header, netlist, vdd, temp_c):
     # settled levels from the clocked transient
     log = loops.run_ngspice(loops.deck(stages, header, netlist, False, vdd,
                                        control=loops.transient_control(stages)), folder, "noise_tran")
+    bias = [loops.bias_current_ua(loops.printed(log), stage.tag) for stage in stages]
     raw = folder / "tran_end.raw"
     nodes = loops.read_raw_last(raw)
     raw.unlink()
@@ -311,6 +312,7 @@ def run(folder, header, netlist, vdd, temp_c):
         now = loops.op_levels(values, t)
         errors.append(max(abs(now[name] - level[name]) for name in now))
     figures["op_error_mv"] = 1000 * max(errors)
+    figures["ibias_ua"] = max(bias, key=lambda current: abs(current - loops.IBIAS_UA))
 
     capacitance = read_capacitance(values, cells)
     wiring = read_wiring(values, cells)
