@@ -17,8 +17,8 @@ set sw_p_l 0.35
 set cm_n_w 0.42
 set cm_p_w 0.84
 
-set tail_w 18
-set tail_l 2
+set tail_w 14
+set tail_l 1
 set in_w 20
 set in_l 0.5
 set ncasc_w 20
@@ -29,14 +29,14 @@ set pcasc_w 80
 set pcasc_l 0.5
 set out_p_w 33
 set out_p_l 0.5
-set out_n_w 40
+set out_n_w 48
 set out_n_l 1
 
 set ra_w 0.35
 set ra_l 1000
 set ra_segment_l 50
 set ca_w 4
-set ca_l 9
+set ca_l 10.5
 set rz_w 0.69
 set rz_l 10
 set cc_w 13.05
@@ -279,7 +279,11 @@ set p_finger 5.0
 set load_fingers [expr {max(1, int(round($unit_p1 / $p_finger)))}]
 set pcasc_fingers [expr {max(1, int(round($unit_pc / $p_finger)))}]
 set out_fingers [expr {max(1, int(round($unit_p2 / $p_finger)))}]
-set n2_finger [expr {max($unit_n2 / 2.0, $tail_w / 4.0)}]
+# Sinks and tail take fingers near the bias block's 4 um reference device, which they mirror
+set n_finger 4.0
+set sink_fingers [expr {max(1, int(round($unit_n2 / $n_finger)))}]
+set tail_fingers [expr {max(1, int(round($tail_w / $n_finger)))}]
+set n2_finger [expr {max($unit_n2 / $sink_fingers, $tail_w / $tail_fingers)}]
 set n1_finger [expr {max($unit_n1 / 2.0, $unit_nc / 2.0, $sum_n_w)}]
 set p1_finger [expr {max($unit_p1 / $load_fingers, $unit_pc / $pcasc_fingers, $sum_p_w / 2.0)}]
 set p2_finger [expr {$unit_p2 / $out_fingers}]
@@ -589,13 +593,13 @@ set n_model sky130_fd_pr__nfet_01v8
 set nlvt_model sky130_fd_pr__nfet_01v8_lvt
 set plvt_model sky130_fd_pr__pfet_01v8_lvt
 set n2 [list \
-    [list XDN2A $n_model 1 [expr {$unit_n2 / 2}] $out_n_l vssa vssa tap] \
-    [list XM8A $n_model 2 $unit_n2 $out_n_l vssa outp cmi] \
-    [list XM9A $n_model 2 $unit_n2 $out_n_l vssa outn cmi] \
-    [list XM5 $n_model 4 $tail_w $tail_l vssa tail vbn] \
-    [list XM9B $n_model 2 $unit_n2 $out_n_l vssa outn cmi] \
-    [list XM8B $n_model 2 $unit_n2 $out_n_l vssa outp cmi] \
-    [list XDN2B $n_model 1 [expr {$unit_n2 / 2}] $out_n_l vssa vssa tap]]
+    [list XDN2A $n_model 1 [expr {$unit_n2 / $sink_fingers}] $out_n_l vssa vssa tap] \
+    [list XM8A $n_model $sink_fingers $unit_n2 $out_n_l vssa outp cmi] \
+    [list XM9A $n_model $sink_fingers $unit_n2 $out_n_l vssa outn cmi] \
+    [list XM5 $n_model $tail_fingers $tail_w $tail_l vssa tail vbn] \
+    [list XM9B $n_model $sink_fingers $unit_n2 $out_n_l vssa outn cmi] \
+    [list XM8B $n_model $sink_fingers $unit_n2 $out_n_l vssa outp cmi] \
+    [list XDN2B $n_model 1 [expr {$unit_n2 / $sink_fingers}] $out_n_l vssa vssa tap]]
 set n1 [list \
     [list XNSP $nlvt_model 1 $sum_n_w $sw_n_l sump vcmi ph1e] \
     [list XDN1A $nlvt_model 1 [expr {$unit_n1 / 2}] $in_l vssa vssa tap] \
