@@ -1,7 +1,9 @@
 * Two-stage Miller OTA with a local common-mode loop on the first stage
 .subckt ota inp inn outp outn cmi c1o c1i x1 x2 vbn vbnc vbp vbpc vdda vssa k=1 ko=1
 
-* tail, 34 uA to 38 uA at k = 1
+* tail, 3.5 units of the bias block's vbn device (4 / 1), about 34 uA at k = 1 and tt
+* Fingers stay near that device's 4 um, so the model bins alike and every stage mirrors the
+* same ratio. Each device below takes the finger count that stage 1's layout draws.
 XM5 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w={14*k} l=1 nf={max(1,floor(4*k+0.5))} ad={4.06*k} as={4.06*k} pd={28*k+0.58} ps={28*k+0.58}
 
 * input pair and its cascodes
@@ -24,16 +26,17 @@ XM4C x2 vbpc y2 vdda sky130_fd_pr__pfet_01v8_lvt w={80*k} l=0.5 nf={max(1,floor(
 * first-stage cm sense
 * The averaging resistors load the first stage, so they are long (about 1 Mohm at k = 1) and
 * drawn as series segments. The bypass capacitors keep the c1 loop's second pole above its
-* crossover.
+* crossover. Their fixed 1.5 um covers the unscaled half of the x1 wiring, which took the c1
+* margin of the k = 0.298 stages to 62 deg at ff_hot without it.
 XRA1 x1 c1o vssa sky130_fd_pr__res_high_po w=0.35 l={1000/k}
 XRA2 x2 c1o vssa sky130_fd_pr__res_high_po w=0.35 l={1000/k}
 XCA1 x1 c1o sky130_fd_pr__cap_mim_m3_1 w=4 l={9*k+1.5}
 XCA2 x2 c1o sky130_fd_pr__cap_mim_m3_1 w=4 l={9*k+1.5}
 
 * output stage, sized by ko from the stage's own load
-* M6 shares M3's gate voltage at half its length, so it carries 7 to 9 times M3's current
-* (about 140 uA per side at k = ko = 1 and tt). The sinks are ten vbn units, and the CMFB
-* holds cmi a few mV above vbn.
+* M6 shares M3's gate voltage at half its length, so it carries 7 to 8 times M3's current
+* (about 129 uA per side at k = ko = 1 and tt). The sinks are twelve vbn units in 4 um fingers,
+* which carry that current with cmi at vbn, so the output common mode sits within a few mV of vcm.
 XM6 outp x1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w={33*ko} l=0.5 nf={max(1,floor(6*ko+0.5))} ad={9.57*ko} as={9.57*ko} pd={66*ko+0.58} ps={66*ko+0.58}
 XM7 outn x2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w={33*ko} l=0.5 nf={max(1,floor(6*ko+0.5))} ad={9.57*ko} as={9.57*ko} pd={66*ko+0.58} ps={66*ko+0.58}
 XM8 outp cmi vssa vssa sky130_fd_pr__nfet_01v8 w={48*ko} l=1 nf={max(1,floor(12*ko+0.5))} ad={13.92*ko} as={13.92*ko} pd={96*ko+0.58} ps={96*ko+0.58}

@@ -323,3 +323,23 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        would lower k_min to 0.272 waits for the matched redesign (doc/notes/cmp-input-load.md).
      - the chain's power at every corner in CI, and the chains of the note; the matched
        devices are still open (signoff/pending).
+   * - RV22
+     - The scaling floor was derived from 12 fF per comparator input, an estimate, while the
+       comparator load bench measures at most 4.89 fF over the corners in the amplification phase.
+     - moderate
+     - The sizing script takes the bench's worst figure and derives k_min = 0.298. Stages 3 to 6
+       moved to it with ko of 0.616, 0.533 and 0.298 for stages 2, 3 to 5 and 6, and every MIM
+       side stays at 2.16 um or more. Stage 6 at ko = 0.298 keeps 70.2 deg at ff_hot and
+       79.9 deg at ss_cold with the nulling resistor unchanged (6/k + 4/ko).
+     - ``make sizing``; stages_pm and stages_cmfb_pm at every corner; input_noise.
+   * - RV23
+     - The tail (18k / 2) mirrored the 4 / 1 bias unit at another length, and the sinks were ten
+       units against 13 units of output current, so the output common mode sat about 10 mV above
+       vcm and moved with both ratios.
+     - minor
+     - Tail and sinks at the unit's length and in fingers near its width (the kit bins by finger
+       width), the sinks at twelve units, and every amplifier device at the finger count of stage
+       1's layout (doc/notes/amp-tail-sinks.md). The error is now the same in every stage and
+       within 5 mV at tt, ss_cold and ff_hot, but -10.7 mV at ss_hot and 15.4 mV at ff_cold,
+       where the unmatched M6 to M3 ratio moves.
+     - cm_error_mv of mdac1_loop and stage_loops at every corner.

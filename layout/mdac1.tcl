@@ -615,8 +615,8 @@ set n1 [list \
     [list XM2CB $nlvt_model 2 $unit_nc $ncasc_l d2 x2 vbnc] \
     [list XM1CB $nlvt_model 2 $unit_nc $ncasc_l d1 x1 vbnc] \
     [list XDN1D $nlvt_model 1 [expr {$unit_nc / 2}] $ncasc_l vssa vssa tap]]
-# Each PMOS takes fingers near 5 um: 4 um for the loads and 5.5 um for the output sources, whose
-# thresholds differ a little with it, so the extracted output stage carries less than the schematic's.
+# Each PMOS takes fingers near 5 um: 4 um for the loads and 5.5 um for the output sources. The model
+# bins by finger width, so cells/ota.sp gives every device these finger counts.
 set p1 [list \
     [list XPSP $plvt_model 2 $sum_p_w $sw_p_l sump vcmi ph1eb] \
     [list XDP1A $plvt_model 1 [expr {$unit_p1 / $load_fingers}] $load_l vdda vdda tap] \

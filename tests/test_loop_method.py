@@ -89,3 +89,28 @@ def test_loop_that_never_crosses_fails():
         loops.crossover(freq, 0.5 / (1 + 1j * freq / 1e6))
     with pytest.raises(loops.LoopBenchError):
         loops.crossover(freq, np.full(freq.shape, 100.0 + 0j))
+
+
+def test_output_common_mode_error_by_hand():
+    # outputs at 0.812 V and 0.798 V about a vcm of 0.8 V put the common mode 5 mV high
+    nodes = {"outp3": 0.812, "outn3": 0.798, "vcm": 0.8}
+    assert loops.cm_error_mv(nodes, "3") == pytest.approx(5.0)
+    assert loops.cm_error_mv({**nodes, "outp3": 0.792}, "3") == pytest.approx(-5.0)
+
+
+def test_output_common_mode_error_needs_every_level():
+    with pytest.raises(loops.LoopBenchError):
+        loops.cm_error_mv({"outp1": 0.8, "outn1": 0.8}, "1")
+    with pytest.raises(loops.LoopBenchError):
+        loops.cm_error_mv({"outp1": float("nan"), "outn1": 0.8, "vcm": 0.8}, "1")
+
+
+def test_worst_common_mode_error_keeps_its_sign():
+    assert loops.worst_cm_error([2.0, -7.5, 4.0]) == -7.5
+    assert loops.worst_cm_error([4.0, -7.5, 2.0][::-1]) == -7.5
+    assert loops.worst_cm_error([-1.0, 3.0]) == 3.0
+    assert loops.worst_cm_error([3.0, -1.0]) == 3.0
+    with pytest.raises(loops.LoopBenchError):
+        loops.worst_cm_error([])
+    with pytest.raises(loops.LoopBenchError):
+        loops.worst_cm_error([1.0, float("nan")])

@@ -80,8 +80,10 @@ The wiring share stays at 30 fF. Stage 1's extraction puts 26 fF to 28 fF of wir
 
 ## Status
 
-The converter still has the 4 / 0.4 pair, and the sizing script still takes 12 fF. The narrower
-pair raises the offset sigma from 13.0 mV to 16.5 mV, which the model's 200-die yield (its
-static DNL is mostly flash comparator offset) has not been run against, and the floor only pays
-once the stages move to it with narrower MIM units. Both wait for the output-stage redesign
-(doc/notes/amp-output-stage-matched.md), so that the stages are re-sized once.
+The converter keeps the 4 / 0.4 pair, and the sizing script takes its worst amplification-phase
+figure, 4.885 fF at ff_hot rounded up to 4.89 fF, from `signoff sim
+signoff/records/power_blocks.toml comparator_load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on
+a4528e7 (2026-12-24, c_amp_max_ff 4.80, 4.65, 4.80, 4.79 and 4.89 fF). It derives k_min = 0.298,
+and the stages follow it: k = 0.298 for stages 3 to 6 and ko of 0.616 (stage 2), 0.533 (stages 3
+to 5) and 0.298 (stage 6). The MDAC's C1/C2 unit is then 3 by 2.16 um and stage 6's CMFB sense
+unit 2 by 2.55 um, both above the kit's 2 um side.
