@@ -39,7 +39,7 @@ A MIM top plate is contacted through a small patch of via3 (a band across each a
 
 ## Results
 
-DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches every device, the nulling resistors at their kit width of 0.69 um included (`signoff run signoff/mdac1.toml`, SIGNOFF PASS, 2026-12-23). The drawn stage covers 20,476 um2. The layout fault in tests/faults/c2_unit_on_c1.patch, one C2 unit typed as C1, is caught by LVS.
+DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches every device, the nulling resistors at their kit width of 0.69 um included (`signoff run signoff/mdac1.toml`, SIGNOFF PASS, 2026-12-24, with the tail at 14 / 1 in four fingers and the sinks at 48 / 1 in twelve, C2/C1 0.094 % at ff_cold). The drawn stage covers 20,436 um2. The layout fault in tests/faults/c2_unit_on_c1.patch, one C2 unit typed as C1, is caught by LVS.
 
 The table compares the extracted stage with its schematic in the loop bench and in the ratio bench of the drawn array (layout/mdac1_ratio.sp), from `signoff sim signoff/mdac1.toml mdac1_loop mdac1_ratio --corner tt,ss_cold,ff_cold`, and with `--schematic` at tt (2026-12-23). The loop bench runs the bias block as a schematic, so it holds no row in this configuration; signoff/betapipe.toml holds it to the locked rows. The ratio bench drives the two copies of the stage differentially with the amplifier off, and beta is the summing-node swing per volt at fb.
 
@@ -53,7 +53,7 @@ The table compares the extracted stage with its schematic in the loop bench and 
 | beta, positive / negative side | 0.427 / 0.427 | 0.396 / 0.396 | 0.405 / 0.405 | 0.377 / 0.378 |
 | C2/C1 against 1, worse side, % | 0.000 | 0.079 | 0.068 | 0.094 |
 
-The summing nodes carry 43.6 fF (sump) and 44.0 fF (sumn) of wiring, which lowers beta by 7 % and the unity-gain frequency by 22 % at tt. The extracted stage draws 11 % less than its schematic at tt. The schematic gives the load M3 and the output source M6 one device each, while the layout draws M3 in 4 um fingers and M6 in 5.5 um fingers, and the models' threshold differs a little with finger width, so M6 carries less of M3's current multiple. Gain, margins and settling were read on the extracted stage, so the sign-off figures include it.
+The summing nodes carry 43.6 fF (sump) and 44.0 fF (sumn) of wiring, which lowers beta by 7 % and the unity-gain frequency by 22 % at tt. The table is from before the tail and sinks were redrawn (doc/notes/amp-tail-sinks.md). The extracted stage then drew 11 % less than its schematic at tt, because the schematic gave the load M3 and the output source M6 one device each while the layout drew M3 in 4 um fingers and M6 in 5.5 um fingers, and the kit bins its models by finger width. cells/ota.sp now gives every amplifier device the finger count that the layout draws, and the two agree in power within 0.2 %: 524.0 uW on the schematic and 524.7 uW extracted at tt (`signoff sim signoff/betapipe.toml mdac1_loop --corner tt`, with and without `--schematic`, on a2a3aae, 2026-12-24). Gain, margins and settling were read on the extracted stage, so the sign-off figures include it.
 
 ## Failures met on the way
 
