@@ -10,7 +10,8 @@ While clk is low the four reset PMOS pull the outputs (outa, outb) and the integ
 |---|---|---|
 | Input pairs M1 to M4, nfet_01v8_lvt | 4 / 0.4 | Low threshold for headroom at a 0.675 V gate at ss_cold, area for offset |
 | Tails M5, M6 | 2 / 0.15 | About 0.5 ns decision at ss_cold with 5 mV overdrive |
-| Latch M7 to M10 | 1 / 0.15 | Small, because their mismatch is divided by the gain of the pairs |
+| Latch NMOS M7, M8 | 2 / 0.3 | Long for matching, because the input pairs divide their mismatch by only 5 at the outer thresholds (cmp-offset-sample.md) |
+| Latch PMOS M9, M10 | 1 / 0.15 | Small, their mismatch barely reaches the input |
 | Reset M11 to M14 | 0.5 / 0.15 | Reset well inside half a 10 ns period |
 
 ## Sub-ADC
@@ -45,29 +46,29 @@ Both testbenches set trtol = 1, because at the default the latch can settle the 
 
 ## Results
 
-Offsets are from `signoff sim signoff/betapipe.toml comparator_offset --corner ss_cold -j 2` (50 mismatch samples, schematic, 8 min 16 s on two threads). A sample takes about 17 s at tt and 19 s at ss_cold.
+Offsets are from `signoff sim signoff/betapipe.toml comparator_offset --corner ss_cold -j 2` (50 mismatch samples, schematic), with the latch NMOS at 2 / 0.3. A sample takes about 17 s at tt and 19 s at ss_cold.
 
 | Threshold | Figure | Sigma at ss_cold (mV) | Worst sample (mV) |
 |---|---|---|---|
-| +0.25 V | offset_mv | 11.7 | -29.5 |
-| +0.125 V | offset_p125_mv | 10.6 | 19.8 |
-| 0 V | offset_0_mv | 10.5 | -27.4 |
-| -0.125 V | offset_m125_mv | 9.4 | 24.3 |
-| -0.25 V | offset_m250_mv | 13.0 | -54.6 |
+| +0.25 V | offset_mv | 10.2 | -21.5 |
+| +0.125 V | offset_p125_mv | 9.0 | 19.9 |
+| 0 V | offset_0_mv | 8.8 | -24.4 |
+| -0.125 V | offset_m125_mv | 8.9 | 25.3 |
+| -0.25 V | offset_m250_mv | 11.2 | -45.6 |
 
-The -0.25 V threshold has the widest spread, most likely because the pair whose gates sit at t2 (0.675 V) has little gm at ss_cold, so its own mismatch and the latch's count for more. Its worst sample leaves 15 mV of the +/-70 mV ramp unused.
+The outer thresholds have the widest spread. At -0.25 V the pair whose gates sit at t2 (0.675 V) has little gm at ss_cold, so the other pair's mismatch reaches the input at 1.5 times its own. The worst sample there is a real offset of lined-up device draws (cmp-offset-sample.md), and it leaves 24 mV of the +/-70 mV ramp unused.
 
-Timing is from `signoff sim signoff/betapipe.toml subadc_timing --corner CORNER --samples 0 -j 2`.
+Timing is from `signoff sim signoff/betapipe.toml subadc_timing --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`, with the latch NMOS at 2 / 0.3.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| decision_ns | 0.34 | 0.50 | 0.49 | 0.23 |
-| select_ns | 0.64 | 0.97 | 0.97 | 0.43 |
-| select_skew_ns | 0.009 | 0.039 | 0.027 | 0.002 |
-| overlap_ns | 0 | 0 | 0 | 0 |
-| power_uw (one sub-ADC, 10 MHz) | 8.5 | 7.2 | 7.6 | 9.3 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| decision_ns | 0.41 | 0.64 | 0.58 | 0.28 | 0.40 |
+| select_ns | 0.71 | 1.10 | 1.07 | 0.48 | 0.71 |
+| select_skew_ns | 0.010 | 0.038 | 0.027 | 0.002 | 0.001 |
+| overlap_ns | 0 | 0 | 0 | 0 | 0 |
+| power_uw (one sub-ADC, 10 MHz) | 8.9 | 7.5 | 7.9 | 9.8 | 7.8 |
 
-The smallest strobe lead plus non-overlap from the clock generator is about 1.7 ns at ff_cold, against 0.43 ns of select time there. Six sub-ADCs take about 51 uW at tt. A lone comparator with 5 fF loads takes 1.5 uW at 10 MHz in a separate run, so the flash adds about 5 uW, well inside the 0.2 mW budget for comparators, decoders and flash.
+The smallest strobe lead plus non-overlap from the clock generator is about 1.7 ns at ff_cold, against 0.48 ns of select time there. Six sub-ADCs take about 53 uW at tt. A lone comparator with 5 fF loads takes 1.5 uW at 10 MHz in a separate run, so the flash adds about 5 uW, well inside the 0.2 mW budget for comparators, decoders and flash.
 
 ## Not yet covered
 
