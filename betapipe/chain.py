@@ -23,6 +23,10 @@ CODES = 256
 FULL_SCALE_PEAK = 0.5
 # start phases of the model's own record, in eighths of a clock period
 MODEL_PHASES = 8
+# sampling delays tried by the code fit, either way of the ph1e instants
+FIT_SPAN = 20e-9
+FIT_STEP = 0.05e-9
+FIT_FINE_STEP = 1e-12
 
 
 def read_waveforms(path):
@@ -88,6 +92,49 @@ def ideal_codes(sampling, instants):
     return np.clip(np.floor(CODES / 2 * (level / FULL_SCALE_PEAK + 1)), 0, CODES - 1).astype(int)
 
 
+def _linear_fit(codes, units):
+    """Gain, offset and rms residual of a least-squares line through (units, codes)."""
+    design = np.column_stack([units, np.ones_like(units)])
+    (gain, offset), *_ = np.linalg.lstsq(design, codes, rcond=None)
+    return gain, offset, float(np.sqrt(np.mean((codes - gain * units - offset) ** 2)))
+
+
+def code_fit(codes, sampling, instants, span=FIT_SPAN):
+    """Fit codes to the source as gain * u(t - delay) + offset, with u the source in LSB of an ideal quantizer.
+
+    An ideal quantizer leaves about 0.289 LSB rms (1/sqrt(12)), so a residual above that is analog
+    loss, whatever the record's quantization luck does to its SNDR.
+    """
+    codes = np.asarray(codes, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if codes.ndim != 1 or codes.shape != instants.shape or codes.size < 8:
+        raise ValueError("the fit needs one code for each sampling instant, and at least 8 of them")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > CODES - 1:
+        raise ValueError(f"the fit needs whole codes from 0 to {CODES - 1}")
+    if codes.min() == codes.max():
+        raise ValueError("the codes are all equal, so no gain or delay can be fitted")
+    time = sampling["time"]
+    if instants.min() - span < time[0] or instants.max() + span > time[-1]:
+        raise ValueError("the source record does not cover the instants over the delays tried")
+
+    def residual(delay):
+        units = CODES / 2 * (source_levels(sampling, instants - delay) / FULL_SCALE_PEAK + 1)
+        if np.ptp(units) == 0:
+            raise ValueError("the source does not move over the record, so no gain or delay can be fitted")
+        return _linear_fit(codes, units)
+
+    # coarse grid, then a fine one about its best point
+    coarse = np.arange(-span, span + FIT_STEP / 2, FIT_STEP)
+    best = coarse[np.argmin([residual(delay)[2] for delay in coarse])]
+    if abs(best) > span - FIT_STEP / 2:
+        raise ValueError(f"the best sampling delay lies at the edge of the {span * 1e9:.0f} ns searched")
+    fine = np.arange(best - FIT_STEP, best + FIT_STEP + FIT_FINE_STEP / 2, FIT_FINE_STEP)
+    fits = [residual(delay) for delay in fine]
+    index = int(np.argmin([fit[2] for fit in fits]))
+    gain, offset, rms = fits[index]
+    return {"delay": float(fine[index]), "gain": float(gain), "offset": float(offset), "residual_lsb": rms}
+
+
 def run_header(folder):
     """Models, options, temperature and vdd of the deck that ran in folder.
 
@@ -148,13 +195,20 @@ def main():
     for name in ("sndr_db", "sfdr_db", "enob", "signal_dbfs"):
         print(f"{name} = {figures[name]:.4f}")
 
-    # the same tone through an ideal quantizer at stage 1's own sampling instants
+    # fit of the codes to the source, and an ideal quantizer where stage 1 really holds it
+    # Stage 1 holds the source a tracking delay before ph1e falls (0.4 ns at tt, 2.5 ns at
+    # ss_cold), and on 64 samples the ideal figure moves by dB with that phase, so the ideal
+    # quantizer takes the instants shifted by the delay that the codes show.
     sampling = read_waveforms(folder / "sampling.txt")
     if missing := [node for node in ("xdut.ph1e", "inp_s", "inn_s") if node not in sampling]:
         raise ValueError(f"sampling.txt lacks {missing}")
     rising = [when for when, kind in replayed_edges(waves, vdd) if kind == "r"]
     instants = sampling_instants(rising[FIRST_SAMPLE:FIRST_SAMPLE + SAMPLES], sampling, vdd)
-    ideal = sine_figures(ideal_codes(sampling, instants), CYCLES)
+    fit = code_fit(codes, sampling, instants)
+    print(f"residual_lsb = {fit['residual_lsb']:.4f}")
+    print(f"codes_gain = {fit['gain']:.5f}")
+    print(f"codes_delay_ns = {fit['delay'] * 1e9:.3f}")
+    ideal = sine_figures(ideal_codes(sampling, instants - fit["delay"]), CYCLES)
     print(f"sndr_ideal_db = {ideal['sndr_db']:.4f}")
 
     # the model, noise off, on the same input at the same instants

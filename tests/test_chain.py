@@ -2,7 +2,9 @@
 import numpy as np
 import pytest
 
-from betapipe.chain import clock_edges, ideal_codes, read_waveforms, replay_lines, run_header, sampling_instants
+from betapipe.chain import (clock_edges, code_fit, ideal_codes, read_waveforms, replay_lines, run_header,
+                            sampling_instants)
+from betapipe.spectrum import sine_figures
 from betapipe.rtl import replay
 
 
@@ -116,3 +118,84 @@ def test_header_without_cells_line_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* run at tt\n.temp 27\nxdut a b c betapipe\n.end\n")
     with pytest.raises(ValueError):
         run_header(tmp_path)
+
+
+def tone_record(amplitude=0.445):
+    """The chain's tone, 29 cycles in 64 samples of 10 MHz, on a 0.1 ns grid."""
+    time = np.arange(0, 7.4e-6, 0.1e-9)
+    level = amplitude * np.sin(2 * np.pi * 29 / 64 * 10e6 * time + 0.3)
+    return {"time": time, "xdut.ph1e": np.zeros_like(time), "inp_s": 0.8 + level / 2, "inn_s": 0.8 - level / 2}
+
+
+TONE_INSTANTS = 651.2e-9 + np.arange(64) * 100e-9
+
+
+def test_fit_finds_an_ideal_quantizers_delay():
+    record = tone_record()
+    codes = ideal_codes(record, TONE_INSTANTS - 2.5e-9)
+    fit = code_fit(codes, record, TONE_INSTANTS)
+    assert fit["delay"] == pytest.approx(2.5e-9, abs=0.05e-9)
+    assert fit["gain"] == pytest.approx(1.0, abs=0.01)
+    assert fit["offset"] == pytest.approx(-0.5, abs=0.1)
+    assert 0.25 < fit["residual_lsb"] < 0.31
+
+    # the ideal reference at the fitted instants is the record itself
+    again = ideal_codes(record, TONE_INSTANTS - fit["delay"])
+    assert np.sum(again != codes) <= 2
+    assert sine_figures(again, 29)["sndr_db"] == pytest.approx(sine_figures(codes, 29)["sndr_db"], abs=0.3)
+
+
+def test_fit_tells_a_late_sample_from_an_early_one():
+    record = tone_record()
+    fit = code_fit(ideal_codes(record, TONE_INSTANTS + 1.0e-9), record, TONE_INSTANTS)
+    assert fit["delay"] == pytest.approx(-1.0e-9, abs=0.05e-9)
+
+
+def test_fit_reads_a_gain_error_and_a_swapped_sign():
+    record = tone_record()
+    level = np.interp(TONE_INSTANTS - 0.4e-9, record["time"], record["inp_s"] - record["inn_s"])
+    units = 128 * (level / 0.5 + 1)
+    fit = code_fit(np.floor(0.9 * (units - 128) + 128), record, TONE_INSTANTS)
+    assert fit["gain"] == pytest.approx(0.9, abs=0.005)
+    assert fit["delay"] == pytest.approx(0.4e-9, abs=0.05e-9)
+    assert 0.25 < fit["residual_lsb"] < 0.31
+    swapped = code_fit(255 - np.floor(units), record, TONE_INSTANTS)
+    assert swapped["gain"] == pytest.approx(-1.0, abs=0.01)
+    assert swapped["delay"] == pytest.approx(0.4e-9, abs=0.05e-9)
+
+
+def test_fit_residual_sees_analog_loss():
+    # 1 LSB rms of noise ahead of the quantizer leaves about sqrt(1 + 1/12) = 1.04 LSB
+    record = tone_record()
+    level = np.interp(TONE_INSTANTS, record["time"], record["inp_s"] - record["inn_s"])
+    noise = np.random.default_rng(7).normal(0, 1, TONE_INSTANTS.size)
+    codes = np.clip(np.floor(128 * (level / 0.5 + 1) + noise), 0, 255)
+    assert 0.85 < code_fit(codes, record, TONE_INSTANTS)["residual_lsb"] < 1.25
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "range", "fraction", "constant", "uncovered"])
+def test_fit_of_a_garbled_record_fails(garble):
+    record = tone_record()
+    instants = TONE_INSTANTS
+    codes = ideal_codes(record, instants).astype(float)
+    if garble == "nan":
+        codes[10] = np.nan
+    elif garble == "short":
+        codes = codes[:-1]
+    elif garble == "range":
+        codes[3] = 256
+    elif garble == "fraction":
+        codes[3] += 0.5
+    elif garble == "constant":
+        codes[:] = 128
+    else:
+        instants = instants + 7e-6
+    with pytest.raises(ValueError):
+        code_fit(codes, record, instants)
+
+
+def test_fit_of_a_still_source_fails():
+    record = tone_record(amplitude=0.0)
+    codes = np.arange(64) % 256
+    with pytest.raises(ValueError):
+        code_fit(codes, record, TONE_INSTANTS)

@@ -158,14 +158,28 @@ tone's phase moves within a sample, so the model's SNDR over eight start phases 
 | Model SNDR over eight start phases | 48.6 to 50.4 | 47.5 to 50.7 | 48.4 to 51.1 | 49.0 to 49.7 | 48.0 to 50.5 |
 | Ideal 8-bit quantizer at the ph1e instants | 48.63 | 50.90 | 50.90 | 48.19 | 48.65 |
 
-The ideal quantizer's row is taken at the instants at which ph1e fell, not at those at which stage
-1 really samples, which lag them by the sampling delay (3.0 ns at ss_cold). On a 64-sample record
-an ideal quantizer moves from 47.9 dB to 50.9 dB with the sampling phase, so the 2.0 dB between
-the chain and that row at ss_cold and ss_hot is the record's phase, not a loss in the circuit. A
-fit of delay, gain and offset to the ss_cold codes of a KLU chain run (2026-12-23, before the
-wiring estimates of stages 2 to 6) put the delay at 2.51 ns and left a residual of 0.289 LSB rms,
-an ideal quantizer's, and an ideal quantizer at those fitted instants gave 49.11 dB against the
-chain's 48.88 dB.
+The ideal quantizer's row above is from a post that took the source at the instants at which ph1e
+fell, not at those at which stage 1 really samples, which lag them by the sampling delay (3.0 ns at
+ss_cold). On a 64-sample record an ideal quantizer moves from 47.9 dB to 50.9 dB with the sampling
+phase, so the 2.0 dB between the chain and that row at ss_cold and ss_hot is the record's phase, not
+a loss in the circuit. A fit of delay, gain and offset to the ss_cold codes of a KLU chain run
+(2026-12-23, before the wiring estimates of stages 2 to 6) put the delay at 2.51 ns and left a
+residual of 0.289 LSB rms, an ideal quantizer's, and an ideal quantizer at those fitted instants
+gave 49.11 dB against the chain's 48.88 dB.
+
+The post now makes that fit itself. It fits the output codes to the source in LSB as gain times
+the source at the ph1e instants less a delay, plus an offset, and takes sndr_ideal_db at the
+fitted instants. Beside SNDR it prints the fit's figures:
+
+| Figure | Meaning |
+|---|---|
+| residual_lsb | rms of the codes less the fit. An ideal quantizer leaves 0.289 LSB, and more is analog loss |
+| codes_gain | fitted gain, about 1 (a negative gain is an inverted output, which SNDR can't see) |
+| codes_delay_ns | how long before ph1e's fall stage 1 holds the source, searched over +/-20 ns |
+
+The residual sees loss that the 64-sample SNDR can't tell from the record's luck. For example, 1 LSB
+rms of noise ahead of an ideal quantizer leaves about 1.04 LSB. The chain has not been run with
+this post yet.
 
 ![Output codes and spectrum at tt](img/chain_spectrum_tt.png)
 
