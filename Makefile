@@ -34,8 +34,12 @@ test: build unit signoff
 convert: $(GDS)
 	signoff sim signoff/betapipe.toml chain --corner tt
 
-sizing:
+# The noise part of the derivation runs the noise bench on the extracted stage 1, as sign-off does.
+sizing: build/extracted/mdac1.spice
 	$(PYTHON) -m betapipe.sizing
+
+build/extracted/mdac1.spice: $(GDS)
+	signoff extract signoff/mdac1.toml mdac1
 
 # Outside CI: each block's shortest bench once at every crossing; doc/crossings.md records the runs
 CROSSINGS := ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot,ff_highrc_hot_lowv

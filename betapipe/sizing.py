@@ -24,16 +24,14 @@ INPUT_PARASITIC = 0.15
 # stage 1's Miller capacitor, fF; stage i's is CC_FF * k^CC_EXPONENT (cells/ota.sp)
 CC_FF = 350.0
 CC_EXPONENT = 0.75
-GAMMA = 2 / 3
 
 # the specification's noise limit and range of alpha
 NOISE_LIMIT = 0.6e-3
-NOISE_TEMP = 85.0
 ALPHA_RANGE = (0.5, 1.0)
-# The amplification term counts only the OTA's input pair and loads. The switches, the CMFB and the
-# output stage, which it leaves out, add more than that in the noise bench, so stages 2 to 6 may
-# take only a quarter of the remaining variance.
-NOISE_MARGIN = 4.0
+# The stage figures are the noise bench's own, every device counted. Stages 2 to 6 still take only
+# half of the variance that stage 1 leaves, because the bench is an estimate from .noise and kT/C
+# without the comparators and flash, and a later stage moved to another k is scaled, not simulated.
+NOISE_MARGIN = 2.0
 # the floor: comparators and wiring at a third of the next stage's C1 + C2
 FLOOR_SHARE = 1 / 3
 
@@ -56,6 +54,31 @@ def stage_scales(alpha, k_min, digits=3):
     return [round(k, digits) for k in scales] if digits is not None else scales
 
 
+def own_input_variance(sampled, amplified):
+    """A stage's noise at its own input, V^2: sampled, plus amplification over its gain of 2 squared."""
+    return sampled + amplified / 4
+
+
+def measured_later_variance(per_stage, written, scales):
+    """Variance of stages 2 on at the converter's input, V^2, from measured stages moved to new scales.
+
+    per_stage lists (sampled at the stage input, amplification at its output) of stages 1 to 6 at
+    the scales written. Sampled noise goes as 1/k with C1 and C2, and amplification noise as
+    1/k^CC_EXPONENT with the Miller capacitor, so each part is moved from its written k to the new
+    one before stage i is divided by 4^(i-1).
+    """
+    if not (len(per_stage) == len(written) == len(scales) == STAGES):
+        raise SizingError(f"noise, written scales and scales must cover all {STAGES} stages")
+    total = 0.0
+    for index in range(1, STAGES):
+        sampled, amplified = per_stage[index]
+        if not all(math.isfinite(value) and value > 0 for value in (sampled, amplified, written[index], scales[index])):
+            raise SizingError(f"stage {index + 1} has a noise or scale that is not a positive number")
+        ratio = written[index] / scales[index]
+        total += own_input_variance(sampled * ratio, amplified * ratio ** CC_EXPONENT) / 4 ** index
+    return total
+
+
 def later_stage_variance(stage1_variance, scales):
     """Variance of stages 2 on at the converter's input, V^2.
 
@@ -66,10 +89,13 @@ def later_stage_variance(stage1_variance, scales):
     return sum(stage1_variance / (k * 4 ** index) for index, k in enumerate(scales) if index > 0)
 
 
-def solve_alpha(stage1_variance, k_min, limit=NOISE_LIMIT, margin=NOISE_MARGIN, bounds=ALPHA_RANGE):
+def solve_alpha(stage1_variance, k_min, limit=NOISE_LIMIT, margin=NOISE_MARGIN, bounds=ALPHA_RANGE,
+                later_variance=None):
     """Smallest alpha within bounds whose stages 2 to 6 fit in the remainder of the limit over margin.
 
-    Returns (alpha, allowed variance of stages 2 to 6, their variance at that alpha).
+    later_variance gives stages 2 to 6 at the converter's input for a list of scales; by default
+    they are stage 1 scaled (later_stage_variance). Returns (alpha, allowed variance of stages 2
+    to 6, their variance at that alpha).
     """
     if not (math.isfinite(stage1_variance) and stage1_variance > 0):
         raise SizingError(f"stage-1 noise variance {stage1_variance!r} is not a positive number")
@@ -80,7 +106,10 @@ def solve_alpha(stage1_variance, k_min, limit=NOISE_LIMIT, margin=NOISE_MARGIN, 
         raise SizingError("stage 1 alone uses the whole noise limit")
 
     def later(alpha):
-        return later_stage_variance(stage1_variance, stage_scales(alpha, k_min, digits=None))
+        scales = stage_scales(alpha, k_min, digits=None)
+        if later_variance is not None:
+            return later_variance(scales)
+        return later_stage_variance(stage1_variance, scales)
 
     low, high = bounds
     if later(high) > allowed:
@@ -248,28 +277,46 @@ def mim_ff(w, l):
     return MIM_AREA_FF * w * l + MIM_PERIMETER_FF * 2 * (w + l)
 
 
-# stage-1 noise at 85 C
+# stage noise from the noise bench
 
-def stage1_beta():
-    return C1_FF / (2 * C1_FF + INPUT_PARASITIC * C1_FF)
-
-
-def ota_output_noise(gm_pair, gm_load, temp_c):
-    """Closed-loop OTA output variance, V^2 differential: 2 kT gamma (1 + gm3/gm1) / (beta Cc)."""
-    kt = BOLTZMANN * (temp_c + 273.15)
-    return 2 * kt * GAMMA * (1 + gm_load / gm_pair) / (stage1_beta() * CC_FF * 1e-15)
+# ff_cold's process, supply and passives at the noise row's 85 C, the row's worst corner in CI
+NOISE_CORNER = ("ff", 85, 1.98, "low")
+EXTRACTED_STAGE1 = ROOT / "build/extracted/mdac1.spice"
+NOISE_CELLS = ["mdac", "ota", "sccmfb", "bias"]
 
 
-def sampled_noise(temp_c):
-    """kT/C of stage 1, V^2 differential, with C1 + C2 sampling each side."""
-    return 2 * BOLTZMANN * (temp_c + 273.15) / (2 * C1_FF * 1e-15)
+def stage_variances(figures):
+    """(sampled, amplification) variance of stages 1 to 6, V^2, from the noise bench's figures in uV."""
+    per_stage = []
+    for number in range(1, STAGES + 1):
+        pair = []
+        for kind in ("sampled", "amplified"):
+            value = figures.get(f"s{number}_{kind}_uv")
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise SizingError(f"the noise bench gave no s{number}_{kind}_uv")
+            pair.append((value * 1e-6) ** 2)
+        per_stage.append(tuple(pair))
+    return per_stage
 
 
-def stage1_variance(gm_pair, gm_load, temp_c):
-    """Stage-1 noise at the converter's input: sampled, plus amplification over 4."""
-    if not all(math.isfinite(g) and g > 0 for g in (gm_pair, gm_load)):
-        raise SizingError("the pair and load transconductances must be positive numbers")
-    return sampled_noise(temp_c) + ota_output_noise(gm_pair, gm_load, temp_c) / 4
+def bench_noise(folder):
+    """The noise bench at NOISE_CORNER on the stages as written, stage 1 extracted as in sign-off."""
+    from betapipe import loops, noise_bench
+
+    if not EXTRACTED_STAGE1.exists():
+        raise SizingError(f"{EXTRACTED_STAGE1} is missing; signoff extract signoff/mdac1.toml mdac1 writes it")
+    process, temp, vdd, rescap = NOISE_CORNER
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(corner_header(process, temp, vdd, rescap))
+    cells = [EXTRACTED_STAGE1.read_text()] + [(ROOT / f"cells/{cell}.sp").read_text() for cell in NOISE_CELLS]
+    netlist.write_text("\n".join(cells))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    try:
+        figures = noise_bench.run(folder, header, netlist, vdd, temp)
+    except (noise_bench.NoiseBenchError, loops.LoopBenchError) as fault:
+        raise SizingError(f"noise bench: {fault}") from None
+    return stage_variances(figures), figures
 
 
 # device tables from the kit
@@ -481,7 +528,7 @@ def swing_spread(signal, ron, swing=SWING):
 
 # operating points, from the loop bench's own decks
 
-OP_CORNERS = {"tt": ("tt", 27, 1.8, "nom"), "ss_hot": ("ss", 85, 1.62, "high")}
+OP_CORNERS = {"tt": ("tt", 27, 1.8, "nom")}
 OP_CELLS = ["mdac1", "mdac", "ota", "sccmfb", "bias"]
 
 
@@ -565,34 +612,45 @@ def operating_point(scales, kos, corner, folder, numbers=None):
     return read_operating_point(op, supply, tags), vdd
 
 
-def print_derivation(op_hot):
-    """Noise rule at 85 C from the stage-1 operating point, then alpha, k_min and the stage scales."""
-    stage = op_hot["1"]
-    gm_pair, gm_load = stage["pair_gm"], stage["load_gm"]
-    sampled = sampled_noise(NOISE_TEMP)
-    amplified = ota_output_noise(gm_pair, gm_load, NOISE_TEMP)
-    first = stage1_variance(gm_pair, gm_load, NOISE_TEMP)
+def print_derivation(per_stage, written, figures):
+    """Noise rule from the noise bench's stages at 85 C, then alpha, k_min and the stage scales."""
+    first = own_input_variance(*per_stage[0])
+    total = first + measured_later_variance(per_stage, written, written)
+    if abs(math.sqrt(total) - figures["input_noise_mv"] * 1e-3) > 1e-3 * math.sqrt(total):
+        raise SizingError(f"the stages add up to {math.sqrt(total) * 1e3:.4f} mV, the bench prints "
+                          f"{figures['input_noise_mv']:.4f} mV")
     k_min = floor_scale()
-    alpha, allowed, later = solve_alpha(first, k_min)
+
+    def later(scales):
+        return measured_later_variance(per_stage, written, scales)
+
+    alpha, allowed, spent = solve_alpha(first, k_min, later_variance=later)
     scales = stage_scales(alpha, k_min)
 
-    print("alpha derivation, stage-1 operating point at ss, 1.62 V, 85 C")
-    print(f"  pair gm = {gm_pair * 1e6:.0f} uS, load gm = {gm_load * 1e6:.0f} uS at {stage['tail'] * 1e6:.1f} uA of tail, "
-          f"beta = {stage1_beta():.3f}, Cc = {CC_FF:.0f} fF, crossover = "
-          f"{stage1_beta() * gm_pair / (2 * math.pi * CC_FF * 1e-15) / 1e6:.0f} MHz")
-    print(f"  stage 1 sampled, kT/C on C1 + C2 = {2 * C1_FF:.0f} fF per side    {math.sqrt(sampled) * 1e6:6.0f} uV")
-    print(f"  stage 1 amplification at its output, gamma {GAMMA:.2f}       {math.sqrt(amplified) * 1e6:6.0f} uV")
+    process, temp, vdd, rescap = NOISE_CORNER
+    print(f"alpha derivation, noise bench at {process}, {vdd:g} V, {temp} C, passives {rescap}, stage 1 extracted")
+    print("  stage  k      sampled_uv  amplified_uv  own_input_uv  at_input_uv")
+    for index, ((sampled, amplified), k) in enumerate(zip(per_stage, written)):
+        own = own_input_variance(sampled, amplified)
+        print(f"  {index + 1:5d}  {k:.3f}  {math.sqrt(sampled) * 1e6:10.0f}  {math.sqrt(amplified) * 1e6:12.0f}  "
+              f"{math.sqrt(own) * 1e6:12.0f}  {math.sqrt(own / 4 ** index) * 1e6:11.0f}")
+    if written[2] != written[1]:
+        # the scaling rule checked on two stages that the bench simulates
+        ratio = written[1] / written[2]
+        moved = own_input_variance(per_stage[1][0] * ratio, per_stage[1][1] * ratio ** CC_EXPONENT)
+        print(f"  stage 2 moved to k = {written[2]:.3f} by the rule below: {math.sqrt(moved) * 1e6:.0f} uV at its input, "
+              f"stage 3 in the bench {math.sqrt(own_input_variance(*per_stage[2])) * 1e6:.0f} uV")
     print(f"  stage 1 at the input, sampled + amplification / 4     {math.sqrt(first) * 1e6:6.0f} uV")
     print(f"  remainder of the {NOISE_LIMIT * 1e3:.1f} mV limit                            "
           f"{math.sqrt(NOISE_LIMIT ** 2 - first) * 1e6:6.0f} uV")
     print(f"  allowed to stages 2 to 6, remainder variance / {NOISE_MARGIN:g}        {math.sqrt(allowed) * 1e6:6.0f} uV")
-    print(f"  stage i: stage 1 / (k_i 4^(i-1)), k_i = max(alpha^(i-1), k_min)")
-    at_floor = later_stage_variance(first, [1.0] + [k_min] * (STAGES - 1))
+    print(f"  stage i at k: sampled x k_bench / k, amplification x (k_bench / k)^{CC_EXPONENT:g}, over 4^(i-1)")
+    at_floor = later([1.0] + [k_min] * (STAGES - 1))
     if at_floor <= allowed:
         print(f"  stages 2 to 6 fit even with every one at k_min ({math.sqrt(at_floor) * 1e6:.0f} uV), "
               f"so noise sets no lower bound and alpha takes the specification's {ALPHA_RANGE[0]}")
-    print(f"  stages 2 to 6 at alpha = {alpha:.3f}                          {math.sqrt(later) * 1e6:6.0f} uV")
-    print(f"  total estimate                                        {math.sqrt(first + later) * 1e6:6.0f} uV")
+    print(f"  stages 2 to 6 at alpha = {alpha:.3f}                          {math.sqrt(spent) * 1e6:6.0f} uV")
+    print(f"  total estimate                                        {math.sqrt(first + spent) * 1e6:6.0f} uV")
     print(f"k_min: two comparators of {COMPARATOR_INPUT_FF:g} fF and {WIRING_FF:g} fF of wiring per side reach "
           f"{FLOOR_SHARE:.3g} of C1 + C2 = {2 * C1_FF:g} k fF at k = {k_min:.3f}")
     print(f"alpha = {alpha:.3f}")
@@ -718,8 +776,8 @@ def main(argv):
     try:
         written = written_stages()
         written_scales = [k for k, _ in written]
-        op_hot, _ = operating_point(written_scales, [ko for _, ko in written], "ss_hot", folder / "op_ss_hot", [1])
-        scales = print_derivation(op_hot)
+        per_stage, figures = bench_noise(folder / "noise")
+        scales = print_derivation(per_stage, written_scales, figures)
         kos = output_scales(scales)
         op_typical, vdd = operating_point(scales, kos, "tt", folder / "op_tt")
         print_stages(scales, kos, op_typical, vdd)

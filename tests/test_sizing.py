@@ -52,15 +52,85 @@ def test_alpha_refuses_a_garbled_noise(variance):
         sizing.solve_alpha(variance, 0.405)
 
 
-def test_stage_1_noise_by_hand():
-    # kT/C on 400 fF per side at 85 C, 2 kT / 400 fF = 157 uV; OTA 2 kT gamma (1 + 0.5) / (beta Cc) over 4
-    kt = 1.380649e-23 * 358.15
-    sampled = 2 * kt / 400e-15
-    ota = 2 * kt * (2 / 3) * 1.5 / (200 / 430 * 350e-15)
-    assert sizing.stage1_variance(400e-6, 200e-6, 85) == pytest.approx(sampled + ota / 4, rel=1e-9)
-    assert math.sqrt(sampled) == pytest.approx(157e-6, rel=0.01)
+def bench_figures(sampled_uv, amplified_uv):
+    figures = {}
+    for number, (sampled, amplified) in enumerate(zip(sampled_uv, amplified_uv), start=1):
+        figures[f"s{number}_sampled_uv"], figures[f"s{number}_amplified_uv"] = sampled, amplified
+    return figures
+
+
+def test_stage_variances_read_from_the_bench():
+    per_stage = sizing.stage_variances(bench_figures([180, 90, 100, 100, 100, 110], [574, 300, 330, 330, 330, 200]))
+    assert per_stage[0] == pytest.approx(((180e-6) ** 2, (574e-6) ** 2))
+    assert per_stage[5] == pytest.approx(((110e-6) ** 2, (200e-6) ** 2))
+    # stage 1 at its input: 180 uV sampled and 574 uV / 2 amplified
+    assert sizing.own_input_variance(*per_stage[0]) == pytest.approx((180e-6) ** 2 + (287e-6) ** 2)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "zero", "negative"])
+def test_garbled_bench_figures_fail(garble):
+    figures = bench_figures([180] * 6, [500] * 6)
+    if garble == "missing":
+        del figures["s4_amplified_uv"]
+    else:
+        figures["s4_amplified_uv"] = {"nan": float("nan"), "zero": 0.0, "negative": -300.0}[garble]
     with pytest.raises(sizing.SizingError):
-        sizing.stage1_variance(-400e-6, 200e-6, 85)
+        sizing.stage_variances(figures)
+
+
+def test_measured_stages_add_up_as_the_bench_does():
+    # At the written scales each stage i is (sampled + amplified / 4) / 4^(i-1), as noise.input_referred
+    from betapipe.noise import input_referred
+
+    per_stage = [((180e-6) ** 2, (574e-6) ** 2), ((120e-6) ** 2, (330e-6) ** 2), ((130e-6) ** 2, (360e-6) ** 2),
+                 ((130e-6) ** 2, (360e-6) ** 2), ((130e-6) ** 2, (360e-6) ** 2), ((130e-6) ** 2, (250e-6) ** 2)]
+    written = [1, 0.5, 0.405, 0.405, 0.405, 0.405]
+    later = sizing.measured_later_variance(per_stage, written, written)
+    assert sizing.own_input_variance(*per_stage[0]) + later == pytest.approx(input_referred(per_stage) ** 2)
+    # stage 2 alone: 120^2 + 330^2 / 4 over 4
+    one = [per_stage[0], per_stage[1]] + [(1e-30, 1e-30)] * 4
+    assert sizing.measured_later_variance(one, written, written) == pytest.approx(((120e-6) ** 2 + (330e-6) ** 2 / 4) / 4,
+                                                                                 rel=1e-9)
+
+
+def test_moved_stage_follows_its_capacitors():
+    # Stage 2 measured at k = 0.5 and moved to 0.25: sampled noise doubles with C1 and C2, and
+    # amplification noise grows by 2^0.75 with the Miller capacitor.
+    tiny = (1e-30, 1e-30)
+    per_stage = [tiny, (1e-8, 4e-8)] + [tiny] * 4
+    written = [1, 0.5, 0.405, 0.405, 0.405, 0.405]
+    moved = [1, 0.25, 0.405, 0.405, 0.405, 0.405]
+    assert sizing.measured_later_variance(per_stage, written, moved) == pytest.approx((2e-8 + 2 ** 0.75 * 1e-8) / 4,
+                                                                                     rel=1e-6)
+    # a larger stage is quieter, never louder
+    larger = [1, 1.0, 0.405, 0.405, 0.405, 0.405]
+    assert sizing.measured_later_variance(per_stage, written, larger) < sizing.measured_later_variance(per_stage, written,
+                                                                                                       written)
+    with pytest.raises(sizing.SizingError):
+        sizing.measured_later_variance(per_stage[:5], written[:5], moved[:5])
+    with pytest.raises(sizing.SizingError):
+        sizing.measured_later_variance(per_stage, written, [1, 0.0, 0.405, 0.405, 0.405, 0.405])
+
+
+def test_alpha_from_measured_stages():
+    # Stage 1 at 339 uV at its input and stages 2 to 6 at 272 uV with alpha = 0.5 leave 495 uV of
+    # the 0.6 mV, of which half the variance (350 uV) is allowed, so alpha stays 0.5. Twice as
+    # much later-stage noise no longer fits at 0.5, and alpha must rise.
+    first = (339e-6) ** 2
+    written = [1, 0.5, 0.405, 0.405, 0.405, 0.405]
+    base = [(1e-30, 1e-30)] + [(4 ** index * (272e-6) ** 2 / 5, 1e-30) for index in range(1, 6)]
+
+    def later(per_stage):
+        return lambda scales: sizing.measured_later_variance(per_stage, written, scales)
+
+    alpha, allowed, spent = sizing.solve_alpha(first, 0.405, later_variance=later(base))
+    assert alpha == 0.5
+    assert math.sqrt(allowed) == pytest.approx(math.sqrt((0.36e-6 - first) / 2), rel=1e-9)
+    assert math.sqrt(spent) == pytest.approx(272e-6, rel=0.01)
+    louder = [(sampled * 2, amplified) for sampled, amplified in base]
+    alpha, allowed, spent = sizing.solve_alpha(first, 0.01, later_variance=later(louder))
+    assert alpha > 0.5
+    assert spent == pytest.approx(allowed, rel=1e-6)
 
 
 def test_floor_stage_output_scale_by_hand():
@@ -125,15 +195,6 @@ def test_mim_units_hold_their_capacitance_and_the_minimum():
     for number in range(1, 7):
         for _, w, l in sizing.mim_units(scales[number - 1], kos[number - 1]):
             assert min(w, l) >= sizing.MIM_MIN_SIDE
-
-
-def test_stage_1_beta_and_ota_noise_by_hand():
-    # beta = 200 / (400 + 30); 2 kT gamma (1 + 0.5) / (beta Cc) at 85 C, gamma 2/3, Cc 350 fF
-    assert sizing.stage1_beta() == pytest.approx(200 / 430)
-    kt = 1.380649e-23 * 358.15
-    expected = 2 * kt * (2 / 3) * 1.5 / (200 / 430 * 350e-15)
-    assert sizing.ota_output_noise(400e-6, 200e-6, 85) == pytest.approx(expected, rel=1e-9)
-    assert expected ** 0.5 == pytest.approx(246e-6, rel=0.01)
 
 
 def test_tracking_error_by_hand():

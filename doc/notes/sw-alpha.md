@@ -4,21 +4,37 @@ Stage i is built at k = alpha^(i-1), floored at k_min, and its output stage at k
 
 ## Alpha from the noise budget
 
-The script first runs the loop bench's settled transient and static .op on stage 1 at ss, 1.62 V, 85 C with the passives high, and reads the pair and load gm from it. Stage 1's noise at the converter's input is then its kT/C on C1 + C2 of one side plus a quarter of the OTA's closed-loop output noise, 2 kT gamma (1 + gm3/gm1) / (beta Cc). A stage at scale k has 1/k of that noise at its own input, and stage i is divided by 4^(i-1) on the way to the input, so stages 2 to 6 together carry the stage-1 variance times the sum of 1/(k_i 4^(i-1)).
+The script runs the noise bench's own code (betapipe/noise_bench.py) at ff, 1.98 V, 85 C with the
+passives low, which is ff_cold's corner at the noise row's temperature and the row's worst corner
+in CI. Stage 1 is the extracted netlist, as in sign-off (`make sizing` writes it with `signoff
+extract signoff/mdac1.toml mdac1`), and stages 2 to 6 are at the k and ko of the top level. Every
+device of the stages is counted: input pair, loads and cascodes, output stage, switches, CMFB and
+bias.
 
-That amplification term counts only the input pair and the loads. The noise bench, which also sees the switches, the CMFB and the output stage, finds stage 1 at 290 uV at ss_hot and 326 uV at ff_hot against the script's 199 uV. Stages 2 to 6 may therefore take only a quarter of the variance that stage 1 leaves under 0.6 mV. The smallest alpha that fits, within the specification's 0.5 to 1, is the result.
+The first script counted only the input pair and the loads, as 2 kT gamma (1 + gm3/gm1) / (beta
+Cc) at the ss_hot operating point. It gave 242 uV of stage-1 amplification noise at the output where
+the bench gives 574 uV, and 198 uV of stage 1 at the input against 339 uV. It made up for that with
+a margin of 4 on the later stages' share, which the bench's own figures then did not meet (273 uV
+against an allowed 247 uV). The derivation now starts from the bench's figures and keeps a margin of
+2, for what the bench leaves out (comparators, flash) and for stages moved to a k that it did not
+simulate.
 
-| Step | Value |
+A stage moved from the k that the bench simulated to another k keeps its figures scaled. The
+sampled noise goes as 1/k with C1 and C2 and the amplification noise as 1/k^0.75 with the Miller
+capacitor. On the bench's own stages the rule moves stage 2 (k = 0.5) to 504 uV at k = 0.405,
+where the bench gives stage 3 503 uV.
+
+| Step, ff, 1.98 V, 85 C | Value |
 |---|---|
-| pair gm, load gm, tail current (ss, 85 C) | 323 uS, 152 uS, 35.5 uA |
-| stage 1 sampled, 400 fF per side | 157 uV |
-| stage 1 amplification, at its output | 244 uV |
-| stage 1 at the input | 199 uV |
-| remainder of 0.6 mV, and a quarter of its variance | 566 uV, 283 uV |
-| stages 2 to 6 with every stage at k_min | 180 uV |
-| stages 2 to 6 at alpha = 0.5 | 167 uV |
+| stage 1 sampled, at its input | 180 uV |
+| stage 1 amplification, at its output | 574 uV |
+| stage 1 at the input | 339 uV |
+| remainder of 0.6 mV, and half its variance | 495 uV, 350 uV |
+| stages 2 to 6 with every stage at k_min | 291 uV |
+| stages 2 to 6 at alpha = 0.5 | 273 uV |
+| total, the same as the bench's input_noise_mv | 435 uV |
 
-Even with every later stage at the floor the rest fits, so noise sets no lower bound and alpha takes the specification's lower limit, 0.5. The room that the old estimate showed (0.41 mV worst of 0.6 mV) is spent on power, not on noise.
+Even with every later stage at the floor the rest fits, so noise sets no lower bound and alpha takes the specification's lower limit, 0.5.
 
 ## The floor
 
