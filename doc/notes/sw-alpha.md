@@ -15,24 +15,29 @@ The first script counted only the input pair and the loads, as 2 kT gamma (1 + g
 Cc) at the ss_hot operating point. It gave 242 uV of stage-1 amplification noise at the output where
 the bench gives 574 uV, and 198 uV of stage 1 at the input against 339 uV. It made up for that with
 a margin of 4 on the later stages' share, which the bench's own figures then did not meet (273 uV
-against an allowed 247 uV). The derivation now starts from the bench's figures and keeps a margin of
+against an allowed 247 uV, before the bias input was fed 10 uA). The derivation now starts from the bench's figures and keeps a margin of
 2, for what the bench leaves out (comparators, flash) and for stages moved to a k that it did not
 simulate.
 
 A stage moved from the k that the bench simulated to another k keeps its figures scaled. The
 sampled noise goes as 1/k with C1 and C2 and the amplification noise as 1/k^0.75 with the Miller
-capacitor. On the bench's own stages the rule moves stage 2 (k = 0.5) to 504 uV at k = 0.405,
-where the bench gives stage 3 503 uV.
+capacitor. On the bench's own stages the rule moves stage 2 (k = 0.5) to 501 uV at k = 0.405,
+where the bench gives stage 3 500 uV.
 
 | Step, ff, 1.98 V, 85 C | Value |
 |---|---|
 | stage 1 sampled, at its input | 180 uV |
-| stage 1 amplification, at its output | 574 uV |
-| stage 1 at the input | 339 uV |
-| remainder of 0.6 mV, and half its variance | 495 uV, 350 uV |
-| stages 2 to 6 with every stage at k_min | 291 uV |
-| stages 2 to 6 at alpha = 0.5 | 273 uV |
-| total, the same as the bench's input_noise_mv | 435 uV |
+| stage 1 amplification, at its output | 569 uV |
+| stage 1 at the input | 337 uV |
+| remainder of 0.6 mV, and half its variance | 497 uV, 351 uV |
+| stages 2 to 6 with every stage at k_min | 289 uV |
+| stages 2 to 6 at alpha = 0.5 | 271 uV |
+| total | 432 uV |
+
+These are from `make sizing` on commit f6776f1 (2026-12-24), which ended with 0 unmet in 1 min
+37 s. On the same commit `signoff sim signoff/betapipe.toml noise --corner ff_cold` gave
+s1_sampled_uv = 180.47, s1_amplified_uv = 568.45, stage1_input_uv = 336.7 and input_noise_mv =
+0.4322 with the bias pin at 9.993 uA, so the script and the bench agree within 0.3 %.
 
 Even with every later stage at the floor the rest fits, so noise sets no lower bound and alpha takes the specification's lower limit, 0.5.
 
