@@ -108,7 +108,8 @@ runs that give the model its parameters at that corner, and prints model_gap_db 
 SNDR.
 
 `make sizing` prints the sizing script's derivation of alpha and k_min and its tables, and exits
-non-zero while one of its own checks is unmet. `make layout` draws stage 1 into
+non-zero while one of its own checks is unmet. It takes its noise figures from the noise bench on
+the extracted stage 1 at ff, 85 C, and runs in about 2 minutes. `make layout` draws stage 1 into
 build/gds/mdac1.gds and `make layout-plot` draws doc/img/mdac1_layout.png from it. Longer runs stay
 outside CI, and their results are recorded with their runs:
 

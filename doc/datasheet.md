@@ -7,8 +7,8 @@ comparator may be off by up to a quarter of the reference (125 mV) without a cod
 
 We scale the stages. Stage i is built at k = 0.5^(i-1), floored at k_min = 0.405, and input pair
 width, C1 and C2 and first-stage current follow k, and the Miller capacitor follows k^0.75. The sizing script
-(`make sizing`) derives both: the stage-1 noise at 85 C leaves room for stages 2 to 6 even with all
-of them at the floor, so noise sets no lower bound and alpha takes the specification's 0.5, and
+(`make sizing`) derives both: the noise bench's stage figures at ff, 85 C leave room for stages 2
+to 6 even with all of them at the floor, so noise sets no lower bound and alpha takes the specification's 0.5, and
 k_min is where two comparators of 12 fF and 30 fF of wiring reach a third of the sampling
 capacitance. A later stage therefore crosses over at k^0.25 of stage 1's frequency (0.84 of it at
 k = 0.5, 0.80 at 0.405), since it needs less settling accuracy by the gain of the stages before
