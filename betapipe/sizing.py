@@ -13,7 +13,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = 6
-BOLTZMANN = 1.380649e-23
 
 # stage-1 capacitors per side, fF
 C1_FF = 200.0
