@@ -87,7 +87,9 @@ non-overlap is about 1.7 ns (ff_cold), so the select time stays well covered.
 
 ## Runs
 
-All runs were on the schematic on 2026-12-24, on a commit that branched from a4528e7.
+All runs were on the schematic on 2026-12-24. The two signoff runs below were taken on commit
+7df94ab and gave the same figures to the printed digit as on the commit before the bench bias
+input was merged, which these decks do not use. The sample-23 runs were made before that merge.
 
 | Figure | Command |
 |---|---|
