@@ -16,7 +16,7 @@
 * also shows when this copy no longer follows the top level.
 
 * whole converter
-xtotal vinp vinn vrefp_t vrefn_t vcm_t ibias_t clk
+xtotal vinp_t vinn_t vrefp_t vrefn_t vcm_t ibias_t clk_t
 + t1_1 t1_0 t2_1 t2_0 t3_1 t3_0 t4_1 t4_0 t5_1 t5_0 t6_1 t6_0 tf_1 tf_0 vdda_t 0 vddd_t 0 betapipe
 ct11 t1_1 0 5f
 ct10 t1_0 0 5f
@@ -128,13 +128,21 @@ rvcm vcm_s vcm 10
 * bias current
 xibias ibias bench_ibias
 
-* clock and input, shared by both copies
+* clock and input, the same for both copies
+* Each copy has sources of its own. On shared nodes the two copies' latches regenerate in one
+* Newton system at the same instants, and 250 ns of the run took 16 times the Newton iterations.
 vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_s clk 50
 binp inp_s 0 V = 0.8*min(time/{tramp}, 1) + {peak}*sin(2*3.14159265358979*{fin}*time + 0.3)
 rinp inp_s vinp 50
 binn inn_s 0 V = 0.8*min(time/{tramp}, 1) - {peak}*sin(2*3.14159265358979*{fin}*time + 0.3)
 rinn inn_s vinn 50
+vclk_t clk_s_t 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk_t clk_s_t clk_t 50
+binp_t inp_s_t 0 V = 0.8*min(time/{tramp}, 1) + {peak}*sin(2*3.14159265358979*{fin}*time + 0.3)
+rinp_t inp_s_t vinp_t 50
+binn_t inn_s_t 0 V = 0.8*min(time/{tramp}, 1) - {peak}*sin(2*3.14159265358979*{fin}*time + 0.3)
+rinn_t inn_s_t vinn_t 50
 
 .control
 save v(vdda) v(vdda_t) v(vddd_t) v(refp_s) v(refn_s) v(vcm_s) v(refp_ts) v(refn_ts) v(vcm_ts)
