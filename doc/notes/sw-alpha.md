@@ -4,21 +4,42 @@ Stage i is built at k = alpha^(i-1), floored at k_min, and its output stage at k
 
 ## Alpha from the noise budget
 
-The script first runs the loop bench's settled transient and static .op on stage 1 at ss, 1.62 V, 85 C with the passives high, and reads the pair and load gm from it. Stage 1's noise at the converter's input is then its kT/C on C1 + C2 of one side plus a quarter of the OTA's closed-loop output noise, 2 kT gamma (1 + gm3/gm1) / (beta Cc). A stage at scale k has 1/k of that noise at its own input, and stage i is divided by 4^(i-1) on the way to the input, so stages 2 to 6 together carry the stage-1 variance times the sum of 1/(k_i 4^(i-1)).
+The script runs the noise bench's own code (betapipe/noise_bench.py) at ff, 1.98 V, 85 C with the
+passives low, which is ff_cold's corner at the noise row's temperature and the row's worst corner
+in CI. Stage 1 is the extracted netlist, as in sign-off (`make sizing` writes it with `signoff
+extract signoff/mdac1.toml mdac1`), and stages 2 to 6 are at the k and ko of the top level. Every
+device of the stages is counted: input pair, loads and cascodes, output stage, switches, CMFB and
+bias.
 
-That amplification term counts only the input pair and the loads. The noise bench, which also sees the switches, the CMFB and the output stage, finds stage 1 at 290 uV at ss_hot and 326 uV at ff_hot against the script's 199 uV. Stages 2 to 6 may therefore take only a quarter of the variance that stage 1 leaves under 0.6 mV. The smallest alpha that fits, within the specification's 0.5 to 1, is the result.
+The first script counted only the input pair and the loads, as 2 kT gamma (1 + gm3/gm1) / (beta
+Cc) at the ss_hot operating point. It gave 242 uV of stage-1 amplification noise at the output where
+the bench gives 574 uV, and 198 uV of stage 1 at the input against 339 uV. It made up for that with
+a margin of 4 on the later stages' share, which the bench's own figures then did not meet (273 uV
+against an allowed 247 uV, before the bias input was fed 10 uA). The derivation now starts from the bench's figures and keeps a margin of
+2, for what the bench leaves out (comparators, flash) and for stages moved to a k that it did not
+simulate.
 
-| Step | Value |
+A stage moved from the k that the bench simulated to another k keeps its figures scaled. The
+sampled noise goes as 1/k with C1 and C2 and the amplification noise as 1/k^0.75 with the Miller
+capacitor. On the bench's own stages the rule moves stage 2 (k = 0.5) to 501 uV at k = 0.405,
+where the bench gives stage 3 500 uV.
+
+| Step, ff, 1.98 V, 85 C | Value |
 |---|---|
-| pair gm, load gm, tail current (ss, 85 C) | 323 uS, 152 uS, 35.5 uA |
-| stage 1 sampled, 400 fF per side | 157 uV |
-| stage 1 amplification, at its output | 244 uV |
-| stage 1 at the input | 199 uV |
-| remainder of 0.6 mV, and a quarter of its variance | 566 uV, 283 uV |
-| stages 2 to 6 with every stage at k_min | 180 uV |
-| stages 2 to 6 at alpha = 0.5 | 167 uV |
+| stage 1 sampled, at its input | 180 uV |
+| stage 1 amplification, at its output | 569 uV |
+| stage 1 at the input | 337 uV |
+| remainder of 0.6 mV, and half its variance | 497 uV, 351 uV |
+| stages 2 to 6 with every stage at k_min | 289 uV |
+| stages 2 to 6 at alpha = 0.5 | 271 uV |
+| total | 432 uV |
 
-Even with every later stage at the floor the rest fits, so noise sets no lower bound and alpha takes the specification's lower limit, 0.5. The room that the old estimate showed (0.41 mV worst of 0.6 mV) is spent on power, not on noise.
+These are from `make sizing` on commit f6776f1 (2026-12-24), which ended with 0 unmet in 1 min
+37 s. On the same commit `signoff sim signoff/betapipe.toml noise --corner ff_cold` gave
+s1_sampled_uv = 180.47, s1_amplified_uv = 568.45, stage1_input_uv = 336.7 and input_noise_mv =
+0.4322 with the bias pin at 9.993 uA, so the script and the bench agree within 0.3 %.
+
+Even with every later stage at the floor the rest fits, so noise sets no lower bound and alpha takes the specification's lower limit, 0.5.
 
 ## The floor
 
