@@ -1,5 +1,6 @@
 * Stage-1 residue settling in steady state and start-up: full-scale input steps, stage 2 as load
 .include $ROOT/top/betapipe.sp
+.include $ROOT/benches/ibias.sp
 
 .param tclk=100n
 .param tramp=100n
@@ -33,10 +34,8 @@ rrefn refn_s vrefn 10
 vvcm vcm_s 0 PWL(0 0 {tramp} 0.8)
 rvcm vcm_s vcm 10
 
-* bias current with 1 Mohm and 1 pF beside it
-ibias 0 ibias PWL(0 0 {tramp} 10u)
-rbias ibias 0 1meg
-cbias ibias 0 1p
+* bias current
+xibias ibias bench_ibias
 
 * clock through 50 ohm, 0.5 ns edges
 * The clock stops low after pulse number held, and vclkhold takes it high again at that instant
@@ -58,7 +57,7 @@ vinnhold inn_h 0 PWL(0 0 {held*tclk+2n} 0 {held*tclk+3n} {-0.49*even})
 rinn inn_s vinn 50
 
 .save v(r1p) v(r1n) v(vcmi) v(ph2e) v(ph2eb)
-.save v(ph2) v(ph2b)
+.save v(ph2) v(ph2b) i(v.xibias.vsense)
 
 .control
 * samples read, full-scale residues of opposite sign
@@ -92,6 +91,11 @@ let toward = deriv(residue)*fast_first/abs(fast_first)
 meas tran slew_toward max toward from=$&slew_from to=$&t_first
 let slew_v_per_us = slew_toward/1e6
 print t_amp_ns slew_v_per_us
+
+* bias current delivered
+meas tran ibias_a avg i(v.xibias.vsense) from=300n to=$&stop
+let ibias_ua = ibias_a*1e6
+print ibias_ua
 
 * start-up, from the output common mode and vcmi at the end of every amplification phase
 * Each is compared with its value at the second sample. startup_ns is the end of the first

@@ -6,12 +6,14 @@ import pytest
 
 from betapipe import blocks
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "mdac1_step.sp"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "mdac1_step.sp"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 # The clock's 22nd and 23rd amplification phases end with ph2e crossing ph2eb at 2200.25 ns and
-# 2300.25 ns, and a 500 ns stretch moves those crossings to 2700.25 ns and 2800.25 ns. The
+# 2300.25 ns, and a stretch of 500 ns (set here in place of the bench's own) moves those crossings
+# to 2700.25 ns and 2800.25 ns. The
 # residue below rises at 50 V/us inside the 22nd phase and holds its value at each crossing.
 RESIDUE = ("0 0 2.1u -0.47 2.151u -0.47 2.17u 0.48 2.21u 0.48 2.26u -0.47 2.31u -0.47 "
            "2.6u {settled_first} 2.72u {settled_first} 2.75u {settled_second} 3u {settled_second}")
@@ -31,6 +33,7 @@ def bench_parts():
     control = text[text.index("\n.control"):text.index("\n.endc") + len("\n.endc")]
     kept = [line for line in text.splitlines()
             if re.match(r"(?i)^(\.param|\.csparam|\.save|vclk|vclkhold|rclk)\b", line)]
+    kept = [re.sub(r"(?i)^\.param hold=.*", ".param hold=500n", line) for line in kept]
     return "\n".join(kept) + control
 
 
@@ -38,6 +41,9 @@ def known_deck(settled_first=0.4805, settled_second=-0.4712, cm=EARLY_CM, vcmi=L
     residue = RESIDUE.format(settled_first=settled_first, settled_second=settled_second)
     circuit = f"""* known waveforms for the step bench
 .param vdd=1.8
+.include {ROOT / "benches" / "ibias.sp"}
+xibias ibias bench_ibias
+vpin ibias 0 0.77
 rload clk 0 1meg
 bph2 ph2 0 v=v(clk)
 bph2b ph2b 0 v=1.8-v(clk)
@@ -62,6 +68,7 @@ def run(tmp_path, name, **kwargs):
 
 def test_residue_error_against_the_stretched_phase(tmp_path):
     values = run(tmp_path, "known")
+    assert values["ibias_ua"] == pytest.approx(10 - 0.77 / 100e6 * 1e6, abs=1e-4)
     assert values["t_amp_ns"] == pytest.approx(50.0, abs=0.1)
     assert values["slew_v_per_us"] == pytest.approx(50.0, rel=0.02)
     assert values["residue_first_mv"] == pytest.approx(480.5, abs=0.01)
