@@ -12,11 +12,11 @@ XMN5 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 
 * vcmi, a pair replica at the pair's current density over a tail replica
 * XMRT has its gate on vcmi, so it sits in triode a little above the tail's saturation voltage
-* and follows it over the corners without a long poly resistor. XMP2 gives 20 uA so that vcmi
-* comes up quickly at start-up.
-XMP2 vcmi vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMR1 vcmi vcmi sr1 vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMRT sr1 vcmi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=4 ad=2.09 as=2.09 pd=14.98 ps=14.98
+* and follows it over the corners without a long poly resistor. XMRT carries the 10 uA of XMP2
+* and the 10 uA of the vbnc branch, and its width sets vcmi (about 30 mV per um at tt).
+XMP2 vcmi vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR1 vcmi vcmi sr1 vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMRT sr1 vcmi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vbnc, a cascode replica over a pair replica
 * XMRA, in triode with its gate on vbnc, stands for the pair's drain-source voltage. Its branch

@@ -6,11 +6,9 @@
 XCSP outp cmo sky130_fd_pr__cap_mim_m3_1 w=2 l={(40*ko-0.76)/4.38}
 XCSN outn cmo sky130_fd_pr__cap_mim_m3_1 w=2 l={(40*ko-0.76)/4.38}
 
-* refresh caps, 80 fF at ko = 1, charged to vcm - vbn in ph1
-* Twice the sense caps, so each cycle removes two thirds of the sense error and the output
-* common mode settles within a few cycles of start-up.
-XCRP rtp rbp sky130_fd_pr__cap_mim_m3_1 w=2 l={(80*ko-0.76)/4.38}
-XCRN rtn rbn sky130_fd_pr__cap_mim_m3_1 w=2 l={(80*ko-0.76)/4.38}
+* refresh caps, 40 fF at ko = 1, charged to vcm - vbn in ph1
+XCRP rtp rbp sky130_fd_pr__cap_mim_m3_1 w=2 l={(40*ko-0.76)/4.38}
+XCRN rtn rbn sky130_fd_pr__cap_mim_m3_1 w=2 l={(40*ko-0.76)/4.38}
 
 * ph1 refresh
 XN1 rtp ph1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

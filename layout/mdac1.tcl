@@ -43,7 +43,7 @@ set cc_w 13.05
 set cc_l 13.11
 set cs_w 2
 set cs_l 8.96
-set cr_l 18.09
+set cr_l 8.96
 
 # Track pitch of every channel
 set track_pitch 0.7

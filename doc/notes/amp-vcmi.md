@@ -2,16 +2,16 @@
 
 vcmi is the level that the summing nodes take in the sampling phase, and so the OTA's input common mode. It is set as low as the input pair and its tail allow at ss_cold, because the summing-node transmission gate needs overdrive on its nfet half at 1.62 V and -40 C, and that overdrive grows as vcmi falls.
 
-The bias block makes vcmi from a stack of two replicas fed by a 20 uA mirror (XMP2):
+The bias block makes vcmi from a stack of two replicas fed by a 10 uA mirror (XMP2):
 
 | Device | Replica of | Size | Operation |
 |---|---|---|---|
-| XMR1 | input pair M1, M2 | nfet_01v8_lvt 24 / 0.5, diode | the pair's current density, so its gate-source voltage is the pair's, body effect included |
-| XMRT | tail M5 | nfet_01v8_lvt 7.2 / 4, gate on vcmi | triode, holds sr1 a little above the tail's saturation voltage |
+| XMR1 | input pair M1, M2 | nfet_01v8_lvt 12 / 0.5, diode | the pair's current density, so its gate-source voltage is the pair's, body effect included |
+| XMRT | tail M5 | nfet_01v8_lvt 5 / 4, gate on vcmi | triode, holds sr1 a little above the tail's saturation voltage |
 
 vcmi is then the pair's gate-source voltage plus the tail replica's drop. XMRT's drop rises at fast and hot corners, where the tail's saturation voltage rises as well, so the tail's margin stays between 70 mV and 120 mV. XMRT also carries the 10 uA of the vbnc branch (see Load cascode headroom and the cascode bias replicas), and it was sized with that current in it. The earlier replica put a 107-square res_high_po under the pair replica. It gave about 0.35 V of tail headroom, which put vcmi near 1.07 V at ss_cold. Its resistance also made vcmi slow to charge its 1.6 pF of decoupling, and in the step bench at ss_hot vcmi was still 0.2 V short of its final level when the first measured residue was taken.
 
-The first version of this replica (10 uA, XMR1 at 12 / 0.5, XMRT at 2.8 / 4, 1.6 pF) gave the same levels within 11 mV. The present one runs at 20 uA with 0.8 pF, for start-up (see Residue error of the step bench and start-up).
+The first version of this replica (10 uA, XMR1 at 12 / 0.5, XMRT at 2.8 / 4, 1.6 pF) gave the same levels within 11 mV. It then ran at 20 uA for start-up, and is back at 10 uA with 0.8 pF, since the output common mode and not vcmi sets the start-up time (see Stage-1 residue in steady state and start-up). The table below is from the 20 uA replica; at 10 uA vcmi moved by -3 mV to +7 mV.
 
 ## Results
 
