@@ -269,7 +269,7 @@ def _need(values, names, what):
 def run_step(folder, header, netlist):
     values = _deck(folder, "step", header, netlist, STEP_DECK)
     return _need(values, ("t_amp_ns", "slew_v_per_us", "offset_mv", "settle_error_mv", "residue_first_mv",
-                          "residue_second_mv"), "the step deck")
+                          "residue_second_mv", "startup_ns"), "the step deck")
 
 
 def run_comparator(folder, header, netlist, seed=None):
@@ -423,7 +423,8 @@ def raw_figures(loop_report, step, nominal, sigmas, noise, capacitors, mim, trac
         for name in ("dc_gain_db", "ugf_hz", "pm_deg", "beta", "swing_up_v", "swing_down_v", "swing_gain0_db",
                      "op_error_mv"):
             raw[f"loop_s{tag}_{name}"] = figures[name]
-    for name in ("t_amp_ns", "slew_v_per_us", "offset_mv", "settle_error_mv", "residue_first_mv", "residue_second_mv"):
+    for name in ("t_amp_ns", "slew_v_per_us", "offset_mv", "settle_error_mv", "residue_first_mv", "residue_second_mv",
+                 "startup_ns"):
         raw[f"step_{name}"] = step[name]
     for name in (*TAPS, *(entry[0] for entry in THRESHOLDS.values())):
         raw[f"comparator_{name}"] = nominal[name]
