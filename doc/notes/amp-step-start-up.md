@@ -38,3 +38,5 @@ The vbnc failure was found after the first replica: at ss_cold vbnc was still 1.
 The "before" figures are the sign-off run's, which did not run ff_hot. At ss_cold the output common mode is still 0.2 V high at the first sample, and that is most of the 0.86 mV. In the scratch run at ss_cold the settled fast-clock residue lies within 0.14 mV of the slow run.
 
 `signoff sim signoff/betapipe.toml noise --corner ss_hot` gives 0.417 mV of input-referred noise (stage 1 alone 330 uV), against 0.363 mV before and the specification's 0.6 mV.
+
+The bench has since moved to steady state, and the refresh caps and the vcmi replica were set again from it (see Stage-1 residue in steady state and start-up).
