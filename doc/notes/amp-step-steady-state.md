@@ -28,7 +28,7 @@ Residue error and start-up, `signoff sim signoff/betapipe.toml mdac1_step --corn
 | ss_cold | 0.223 | 0.096 | 700 | 1000 | 200 | 71.8 | 74.5 |
 | ss_hot | | 0.207 | | 900 | 300 | | 65.6 |
 | ff_cold | | 0.083 | | 1100 | 200 | | 95.2 |
-| ff_hot | | FF_HOT_ERR | | FF_HOT_SU | FF_HOT_VC | | FF_HOT_SLEW |
+| ff_hot | | 0.120 | | 1100 | 200 | | 83.9 |
 
 The design before the change was run at tt and ss_cold only. With refresh caps equal to the sense caps and the 20 uA replica, the bench gave 0.118 mV and 0.102 mV at tt and ss_cold, with startup_ns at 1000.
 
