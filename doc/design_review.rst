@@ -323,6 +323,24 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        would lower k_min to 0.272 waits for the matched redesign (doc/notes/cmp-input-load.md).
      - the chain's power at every corner in CI, and the chains of the note; the matched
        devices are still open (signoff/pending).
+   * - RV20
+     - The benches fed the bias pin two ways: the loop and noise benches 10 uA and 1 Mohm from
+       vdda (11.0 uA delivered at tt), the chain, step and power benches 10 uA with 1 Mohm to
+       ground (9.2 uA), so gain, margins and noise were read 19 % hotter than SNDR and power.
+     - serious
+     - One bench source, benches/ibias.sp (10 uA with 100 Mohm and 1 pF, 9.993 uA delivered at
+       tt), used by every deck, the loop and noise scripts and the block runs. Every bench prints
+       ibias_ua, and the loop bench fails beyond 1 % of 10 uA.
+     - ibias_ua in every bench; tests/test_bias_input.py finds any second definition.
+   * - RV21
+     - The settling row read the residue 3.5 clock periods after the supply ramp, inside
+       start-up, against a slow-clock reference that had the same start-up.
+     - moderate
+     - mdac1_step reads samples 22 and 23 against the same samples with their amplification
+       phase stretched by 200 ns, and prints startup_ns. From those figures the CMFB refresh
+       capacitor went from twice to once the sense capacitor and the vcmi replica from 20 uA to
+       10 uA (doc/notes/amp-step-steady-state.md).
+     - residue_settling at every corner; startup_ns; tests/test_step_bench.py.
    * - RV22
      - The scaling floor was derived from 12 fF per comparator input, an estimate, while the
        comparator load bench measures at most 4.89 fF over the corners in the amplification phase.
@@ -343,3 +361,27 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        within 5 mV at tt, ss_cold and ff_hot, but -10.7 mV at ss_hot and 15.4 mV at ff_cold,
        where the unmatched M6 to M3 ratio moves.
      - cm_error_mv of mdac1_loop and stage_loops at every corner.
+   * - RV24
+     - Mismatch sample 23 of the -0.25 V flash comparator read -54.6 mV at ss_cold, five sigma of
+       the other 49.
+     - minor
+     - The offset is real (both ramp directions agree within 0.7 mV). Its input pair devices
+       drew 3.4 sigma on the steepest path, and the latch NMOS at 1 / 0.15 added 20 mV sigma of
+       their own. The latch NMOS are now 2 / 0.3 (doc/notes/cmp-offset-sample.md).
+     - comparator_offset rows at ss_cold; subadc_timing at every corner.
+   * - RV25
+     - The sizing script's noise estimate was 40 % below the noise bench it stands for.
+     - minor
+     - The script takes the noise bench's own stage figures on the extracted stage 1 at ff,
+       85 C, and derives alpha from them (doc/notes/sw-alpha.md). Its noise margin went from 4,
+       which stood for the devices the old estimate left out, to 2, for the comparators and the
+       stages at a k that the bench did not simulate.
+     - ``make sizing`` beside the noise bench at ff_cold (within 0.3 %).
+   * - RV26
+     - sndr_ideal_db was taken at ph1e's falls while stage 1 holds the source a tracking delay
+       earlier, so on 64 samples it read quantization luck.
+     - moderate
+     - The chain's post fits its codes with gain, offset and sampling delay, takes the ideal
+       quantizer at the fitted instants and prints residual_lsb (0.289 LSB for an ideal
+       quantizer).
+     - chain at every corner; tests/test_chain.py.
