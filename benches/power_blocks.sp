@@ -45,24 +45,24 @@ xibias_t ibias_t bench_ibias
 
 * the same converter in blocks
 xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd_clock 0 clockgen
-xbias ibias vbn vbnc vbp vbpc vcmi vdda_bias 0 bias
+xbias ibias vbn vbnc vbp vbpc vbo vcmi vdda_bias 0 bias
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xcrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 xstage1 vinp vinn r1p r1n vrefp vrefn vcm vcmi tap5 tap3 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbn vbnc vbp vbpc b1_1 b1_0 vdda_s1 0 vddd_s1 0 stage1
++ vbn vbnc vbp vbpc vbo b1_1 b1_0 vdda_s1 0 vddd_s1 0 stage1
 xstage2 r1p r1n r2p r2n vrefp vrefn vcm vcmi tap5 tap3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b2_1 b2_0 vdda_s2 0 vddd_s2 0 stage k=0.5 ko=0.616
++ vbn vbnc vbp vbpc vbo b2_1 b2_0 vdda_s2 0 vddd_s2 0 stage k=0.5 ko=0.617
 xstage3 r2p r2n r3p r3n vrefp vrefn vcm vcmi tap5 tap3 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbn vbnc vbp vbpc b3_1 b3_0 vdda_s3 0 vddd_s3 0 stage k=0.298 ko=0.533
++ vbn vbnc vbp vbpc vbo b3_1 b3_0 vdda_s3 0 vddd_s3 0 stage k=0.299 ko=0.534
 xstage4 r3p r3n r4p r4n vrefp vrefn vcm vcmi tap5 tap3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b4_1 b4_0 vdda_s4 0 vddd_s4 0 stage k=0.298 ko=0.533
++ vbn vbnc vbp vbpc vbo b4_1 b4_0 vdda_s4 0 vddd_s4 0 stage k=0.299 ko=0.534
 xstage5 r4p r4n r5p r5n vrefp vrefn vcm vcmi tap5 tap3 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbn vbnc vbp vbpc b5_1 b5_0 vdda_s5 0 vddd_s5 0 stage k=0.298 ko=0.533
++ vbn vbnc vbp vbpc vbo b5_1 b5_0 vdda_s5 0 vddd_s5 0 stage k=0.299 ko=0.534
 xstage6 r5p r5n r6p r6n vrefp vrefn vcm vcmi tap5 tap3 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbn vbnc vbp vbpc b6_1 b6_0 vdda_s6 0 vddd_s6 0 stage k=0.298 ko=0.298
++ vbn vbnc vbp vbpc vbo b6_1 b6_0 vdda_s6 0 vddd_s6 0 stage k=0.299 ko=0.299
 xflash r6p r6n tap6 tap4 tap2 ph1eb bf_1 bf_0 vddd_flash 0 flash2
 
 * wire loads of the top level

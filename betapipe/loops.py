@@ -121,14 +121,14 @@ def _stage(stage, static, closure, sweep=False):
     else:
         lines.append(f"VDUT{t} vdu{t} 0 PWL(0 0 100n {{vdd}})")
     lines += [f"XIBIAS{t} ibias{t} bench_ibias",
-              f"XBIAS{t} ibias{t} vbn{t} vbnc{t} vbp{t} vbpc{t} vcmi{t} vdda vssa bias",
+              f"XBIAS{t} ibias{t} vbn{t} vbnc{t} vbp{t} vbpc{t} vbo{t} vcmi{t} vdda vssa bias",
               f"RINP{t} vcm inp{t} 50", f"RINN{t} vcm inn{t} 50"]
     for name in ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "selz", "selzb"):
         lines.append(f"R{name.upper()}{t} {name}_s {name}{t} 50")
     lines += [f"RSELP{t} vssa selp{t} 50", f"RSELN{t} vssa seln{t} 50",
               f"RSELPB{t} vsup selpb{t} 50", f"RSELNB{t} vsup selnb{t} 50"]
     ports = ("inp inn outp outn fbp fbn cmo cmi c1o c1i sump sumn vcmi refp refn vcm selp selpb selz selzb "
-             "seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vdu vssa").split()
+             "seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vbo vdu vssa").split()
     shared = {"refp", "refn", "vcm", "vssa"}
     nodes = " ".join(port if port in shared else f"{port}{t}" for port in ports)
     params = "" if stage.cell == "mdac1" else f" k={stage.k} ko={stage.ko:.4f}"
@@ -191,7 +191,7 @@ def tracking_deck(header, netlist, vdd, frequencies, output):
     lines += _sources(True, vdd, held="ph1")
     lines += ["* stage 1, tracking", "VDUT1 vdu1 0 DC {vdd}",
               "XIBIAS1 ibias1 bench_ibias",
-              "XBIAS1 ibias1 vbn1 vbnc1 vbp1 vbpc1 vcmi1 vdda vssa bias",
+              "XBIAS1 ibias1 vbn1 vbnc1 vbp1 vbpc1 vbo1 vcmi1 vdda vssa bias",
               "VINP inp_s 0 DC 0.8 AC 0.5", "VINN inn_s 0 DC 0.8 AC 0.5 180",
               "RINP inp_s inp1 50", "RINN inn_s inn1 50"]
     for name in ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "selz", "selzb"):
@@ -199,12 +199,12 @@ def tracking_deck(header, netlist, vdd, frequencies, output):
     lines += ["RSELP1 vssa selp1 50", "RSELN1 vssa seln1 50", "RSELPB1 vsup selpb1 50", "RSELNB1 vsup selnb1 50",
               "XDUT1 inp1 inn1 outp1 outn1 outp1 outn1 cm1 cm1 c11 c11 sump1 sumn1 vcmi1 refp refn vcm "
               "selp1 selpb1 selz1 selzb1 seln1 selnb1 ph11 ph1b1 ph1e1 ph1eb1 ph21 ph2b1 "
-              "vbn1 vbnc1 vbp1 vbpc1 vdu1 vssa mdac1", ""]
+              "vbn1 vbnc1 vbp1 vbpc1 vbo1 vdu1 vssa mdac1", ""]
 
     # The sense caps leave cmo open at DC while ph2 is low, so a steep behavioural loop through
     # 100 Mohm holds the output common mode at vcm. It is far too slow to reach the tracking network.
     lines += ["* output common mode, closed at DC only",
-              "BCM1 cmq1 0 V = v(vbn1) + 100*((v(outp1)+v(outn1))/2 - v(vcm))", "RCM1 cmq1 cm1 100meg", ""]
+              "BCM1 cmq1 0 V = v(vbo1) + 100*((v(outp1)+v(outn1))/2 - v(vcm))", "RCM1 cmq1 cm1 100meg", ""]
 
     nodes = " ".join(f"v({node}1)" if node.startswith("sum") else f"v(xdut1.{node})" for node in TRACKING_NODES)
     control = ["op", "print v(sump1) v(sumn1) v(outp1) v(outn1) v(vcmi1) v(vcm)"]

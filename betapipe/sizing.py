@@ -41,11 +41,11 @@ class SizingError(RuntimeError):
 # alpha and the floor
 
 # One comparator input in its driver's amplification phase, when the residue settles: the worst
-# c_amp_max_ff of benches/comparator_load.sp over the five corners, 4.885 fF at ff_hot, from
+# c_amp_max_ff of benches/comparator_load.sp over the five corners, 4.934 fF at ss_hot, from
 # signoff sim signoff/records/power_blocks.toml comparator_load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
-# on a4528e7 (2026-12-24), rounded up. The comparator is then in reset and shows about a third of
+# on 8b11300 (2026-12-24), rounded up. The comparator is then in reset and shows about a third of
 # its full gate capacitance.
-COMPARATOR_INPUT_FF = 4.89
+COMPARATOR_INPUT_FF = 4.94
 
 
 def floor_scale():

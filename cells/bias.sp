@@ -1,5 +1,5 @@
 * Bias voltages and OTA input common mode from the 10 uA reference
-.subckt bias ibias vbn vbnc vbp vbpc vcmi vdda vssa
+.subckt bias ibias vbn vbnc vbp vbpc vbo vcmi vdda vssa
 
 * input diode and pmos reference
 XMN0 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,10 +32,29 @@ XMRB sb vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10
 XMR3 vbpc vbpc sb vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMN4 vbpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* vbo, the output sinks' gate level, from a replica of the output stage
+* M6 (l = 0.5) and M3 (l = 1) share a gate, so M6's current per unit of M3's moves with the corner,
+* and sinks biased from vbn left the output common mode 10 to 15 mV off vcm at ss_hot and ff_cold.
+* The CMFB refers its sinks to vbo instead. Each device below copies fingers of the OTA at their
+* own bias: one tail finger, the two pair fingers it feeds at vcmi, two M3 fingers under two M3C
+* fingers at vbpc, one M6 finger at their gate, and the two sink fingers that take its current.
+XMO1 to vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XMO2 vro vcmi to vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO3 vro vbpc po vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMO4 po vro vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO5 dro vro vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
+
+* One sink finger has its drain at dro and the other is the diode, about 150 mV lower through XRO,
+* so the pair sits near the output common mode as the sinks do and M6's copy near its own drain voltage.
+XMO6 dro vbo vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO7 vbo vbo vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRO dro vbo vssa sky130_fd_pr__res_high_po w=0.35 l=7
+
 * decoupling, vcmi takes the summing-node charge every phase
 XCD1 vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCD3 vbnc vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD4 vbpc vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD5 vbn vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCD7 vbo vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD6 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends bias

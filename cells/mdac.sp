@@ -1,5 +1,5 @@
 * Flip-around 1.5-bit MDAC with bottom-plate sampling
-.subckt mdac inp inn outp outn fbp fbn cmo cmi c1o c1i sump sumn vcmi refp refn vcm selp selpb selz selzb seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vdda vssa k=1 ko=1
+.subckt mdac inp inn outp outn fbp fbn cmo cmi c1o c1i sump sumn vcmi refp refn vcm selp selpb selz selzb seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vbo vdda vssa k=1 ko=1
 
 * C1 and C2, four 50 fF units each per side at k = 1
 * The units are 3 um wide so that they stay above the kit's 2 um MIM minimum down to k = 0.3.
@@ -64,7 +64,7 @@ XPDNN b2n selnb refp vdda sky130_fd_pr__pfet_01v8_lvt w={12*k} l=0.35 ad={0.29*1
 * amplifier and its cm loop
 * The OTA inputs are crossed because outp follows the OTA's inp.
 XOTA sumn sump outp outn cmi c1o c1i x1 x2 vbn vbnc vbp vbpc vdda vssa ota k={k} ko={ko}
-XCMFB outp outn cmo vcm ph1 ph1b ph2 ph2b vbn vbnc vbp vbpc vdda vssa sccmfb k={k} ko={ko}
+XCMFB outp outn cmo vcm ph1 ph1b ph2 ph2b vbo vdda vssa sccmfb k={k} ko={ko}
 
 * estimated wiring, from stage 1's extraction at k = ko = 1
 * Half of each node's wiring is taken as fixed (tracks between the array, the switch row and the

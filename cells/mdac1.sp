@@ -1,5 +1,5 @@
 * Stage-1 MDAC at k = 1, the drawn block, with a common-centroid C1/C2 array
-.subckt mdac1 inp inn outp outn fbp fbn cmo cmi c1o c1i sump sumn vcmi refp refn vcm selp selpb selz selzb seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vdda vssa
+.subckt mdac1 inp inn outp outn fbp fbn cmo cmi c1o c1i sump sumn vcmi refp refn vcm selp selpb selz selzb seln selnb ph1 ph1b ph1e ph1eb ph2 ph2b vbn vbnc vbp vbpc vbo vdda vssa
 
 * unit array, rows 1 to 4 and columns 1 to 4 inside a ring of dummies
 * A is C1 and B is C2 of the positive side, C and D those of the negative side.
@@ -89,5 +89,5 @@ XPDNN b2n selnb refp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.4
 * amplifier and its cm loop
 * The OTA inputs are crossed because outp follows the OTA's inp.
 XOTA sumn sump outp outn cmi c1o c1i x1 x2 vbn vbnc vbp vbpc vdda vssa ota k=1 ko=1
-XCMFB outp outn cmo vcm ph1 ph1b ph2 ph2b vbn vbnc vbp vbpc vdda vssa sccmfb k=1 ko=1
+XCMFB outp outn cmo vcm ph1 ph1b ph2 ph2b vbo vdda vssa sccmfb k=1 ko=1
 .ends mdac1

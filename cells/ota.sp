@@ -35,8 +35,9 @@ XCA2 x2 c1o sky130_fd_pr__cap_mim_m3_1 w=4 l={9*k+1.5}
 
 * output stage, sized by ko from the stage's own load
 * M6 shares M3's gate voltage at half its length, so it carries 7 to 8 times M3's current
-* (about 129 uA per side at k = ko = 1 and tt). The sinks are twelve vbn units in 4 um fingers,
-* which carry that current with cmi at vbn, so the output common mode sits within a few mV of vcm.
+* (about 129 uA per side at k = ko = 1 and tt). The sinks are twelve vbn units in 4 um fingers.
+* The CMFB refers them to vbo, the gate level at which the bias block's copy of this output stage
+* carries M6's current, so the output common mode sits within a few mV of vcm at every corner.
 XM6 outp x1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w={33*ko} l=0.5 nf={max(1,floor(6*ko+0.5))} ad={9.57*ko} as={9.57*ko} pd={66*ko+0.58} ps={66*ko+0.58}
 XM7 outn x2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w={33*ko} l=0.5 nf={max(1,floor(6*ko+0.5))} ad={9.57*ko} as={9.57*ko} pd={66*ko+0.58} ps={66*ko+0.58}
 XM8 outp cmi vssa vssa sky130_fd_pr__nfet_01v8 w={48*ko} l=1 nf={max(1,floor(12*ko+0.5))} ad={13.92*ko} as={13.92*ko} pd={96*ko+0.58} ps={96*ko+0.58}

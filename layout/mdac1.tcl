@@ -322,7 +322,7 @@ set ra_top [expr {$ntap_p2 + 0.8 + 2 * $track_pitch + 0.6}]
 set ys0 [expr {$ra_top + 1.3}]
 set n_gate_nets {ph1 ph2 selp selz seln}
 set p_gate_nets {ph1b ph2b selpb selzb selnb}
-set channel_nets {cmo outn vbn rbn rtn rbp rtp outp vcm refp b1n fbn inn b2n refn b2p fbp inp b1p}
+set channel_nets {cmo outn vbo rbn rtn rbp rtp outp vcm refp b1n fbn inn b2n refn b2p fbp inp b1p}
 # Switch fingers are at most sw_finger tall, so a wide gate grows along the row.
 set sw_finger 6.0
 proc fingers {w} { return [expr {max(1, int(ceil($w / $::sw_finger - 1e-9)))}] }
@@ -411,12 +411,12 @@ set switches {
     F1N sw   b1n  fbn  ph2  ph2b  1
     I1N in   b1n  inn  ph1  ph1b  1
     1   cm   rtp  vcm  ph1  ph1b  0
-    3   cm   rbp  vbn  ph1  ph1b  0
+    3   cm   rbp  vbo  ph1  ph1b  0
     5   cm   rtp  outp ph2  ph2b  0
     7   cm   rbp  cmo  ph2  ph2b  0
     8   cm   rbn  cmo  ph2  ph2b  1
     6   cm   rtn  outn ph2  ph2b  1
-    4   cm   rbn  vbn  ph1  ph1b  1
+    4   cm   rbn  vbo  ph1  ph1b  1
     2   cm   rtn  vcm  ph1  ph1b  1
 }
 set x $xs0
@@ -699,7 +699,6 @@ proc riser {x keys} {
 }
 riser [expr {$riser_x - 2.4}] {nl/tail nh/tail}
 riser [expr {$riser_x - 1.6}] {nl/outp ph/outp sw/outp}
-riser [expr {$riser_x - 0.8}] {ng2/vbn sw/vbn}
 riser $riser_x {nl/outn ph/outn sw/outn}
 riser [expr {$ota_right + 0.8}] {nh/x1 pl/x1 pg2/x1}
 riser [expr {$ota_right + 2.4}] {nh/x2 pl/x2 pg2/x2}
@@ -708,7 +707,7 @@ foreach group {pl np nh} {
     drop4 $group/sumn $sumn_x $sum_exit
 }
 riser [expr {$riser_x - 3.2}] {nh/vcmi pl/vcmi}
-foreach net {cmi vbnc c1i vbpc ph1e ph1eb} group {ng2 np np np np np} {
+foreach net {cmi vbn vbnc c1i vbpc ph1e ph1eb} group {ng2 ng2 np np np np np} {
     pin $net m2 [lindex [lsort -real [dict get $reach $group/$net]] 0] [dict get $tracks $group/$net]
 }
 
@@ -799,7 +798,7 @@ pin vdda m3 $vdda_spine [expr {$layout_top - 1.0}]
 pin vssa m3 $vssa_spine [expr {$layout_top - 1.0}]
 pin sump m4 $sump_x $sum_exit
 pin sumn m4 $sumn_x $sum_exit
-foreach {net key} {outp sw/outp outn sw/outn vbn sw/vbn cmo sw/cmo c1o pg2/c1o vcmi pl/vcmi} {
+foreach {net key} {outp sw/outp outn sw/outn vbo sw/vbo cmo sw/cmo c1o pg2/c1o vcmi pl/vcmi} {
     pin $net m2 [lindex [lsort -real [dict get $reach $key]] end] [dict get $tracks $key]
 }
 draw_tracks

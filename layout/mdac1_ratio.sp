@@ -6,9 +6,9 @@
 * beta is copy a's summing-node swing, the feedback factor with the input devices off.
 
 xa inp_a inn_a outp_a outn_a fbp_a fbn_a cmo_a cmi_a c1o_a c1i_a sump_a sumn_a vcmi refp refn vcm
-+ 0 vdda vdda 0 0 vdda 0 vdda 0 vdda vdda 0 vbn_a vbnc_a vbp_a vbpc_a vdda 0 mdac1
++ 0 vdda vdda 0 0 vdda 0 vdda 0 vdda vdda 0 vbn_a vbnc_a vbp_a vbpc_a vbo_a vdda 0 mdac1
 xb inp_b inn_b outp_b outn_b fbp_b fbn_b cmo_b cmi_b c1o_b c1i_b sump_b sumn_b vcmi refp refn vcm
-+ 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda vbn_b vbnc_b vbp_b vbpc_b vdda 0 mdac1
++ 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda vbn_b vbnc_b vbp_b vbpc_b vbo_b vdda 0 mdac1
 
 vdda vdda 0 {vdd}
 
@@ -39,6 +39,7 @@ rvcmi vcmi_s vcmi 10
 * amplifiers and their common-mode loops held off; floating nodes get a DC path only
 rvbn_a vbn_a 0 1k
 rvbnc_a vbnc_a 0 1k
+rvbo_a vbo_a 0 1k
 rcmi_a cmi_a 0 1k
 rvbp_a vbp_a vdda 1k
 rvbpc_a vbpc_a vdda 1k
@@ -51,6 +52,7 @@ routn_a outn_a vcm_s 1g
 rcmo_a cmo_a vcm_s 1g
 rvbn_b vbn_b 0 1k
 rvbnc_b vbnc_b 0 1k
+rvbo_b vbo_b 0 1k
 rcmi_b cmi_b 0 1k
 rvbp_b vbp_b vdda 1k
 rvbpc_b vbpc_b vdda 1k

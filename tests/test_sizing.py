@@ -6,14 +6,14 @@ from betapipe import loops, sizing
 
 
 def test_floor_where_comparators_and_wiring_reach_a_third():
-    # two comparators of 4.89 fF and 30 fF of wiring are 39.78 fF, a third of 400 fF x 0.298
-    assert sizing.floor_scale() == pytest.approx(3 * 39.78 / 400)
-    assert sizing.stage_scales(0.5, sizing.floor_scale())[2:] == pytest.approx([0.298] * 4)
+    # two comparators of 4.94 fF and 30 fF of wiring are 39.88 fF, a third of 400 fF x 0.299
+    assert sizing.floor_scale() == pytest.approx(3 * 39.88 / 400)
+    assert sizing.stage_scales(0.5, sizing.floor_scale())[2:] == pytest.approx([0.299] * 4)
 
 
 def test_comparator_load_is_the_measured_worst():
     # c_amp_max_ff of the comparator load bench at ff_hot, not the 12 fF of the full gate
-    assert sizing.COMPARATOR_INPUT_FF == pytest.approx(4.89)
+    assert sizing.COMPARATOR_INPUT_FF == pytest.approx(4.94)
 
 
 def test_scale_factors_follow_alpha_to_the_floor():
@@ -140,16 +140,16 @@ def test_alpha_from_measured_stages():
 
 
 def test_floor_stage_output_scale_by_hand():
-    # Stage 4 drives stage 5 at k = 0.405 (162 fF), two comparators and the route (39.78 fF), stage 5's
+    # Stage 4 drives stage 5 at k = 0.405 (162 fF), two comparators and the route (39.88 fF), stage 5's
     # bottom plates (22 + 28 fF x 1.405) and its own C1 = 81 fF in series with C2 plus 15 % input
     # parasitic (93.15 fF), and the fixed 31 fF of its output wiring. The fixed 29 fF on x1 adds
-    # 29 (1 + C_L / Cc) with Cc = 350 x 0.405^0.75 fF. Stage 1 drives 200 + 39.78 + 50 x 1.5 fF, 200 fF
+    # 29 (1 + C_L / Cc) with Cc = 350 x 0.405^0.75 fF. Stage 1 drives 200 + 39.88 + 50 x 1.5 fF, 200 fF
     # in series with 230 fF and 31 fF, with Cc = 350 fF. Stage 4 crosses over at 0.405^0.25 of
     # stage 1's frequency, so its ko is 0.405^0.25 times the ratio of the loads.
     scales = sizing.stage_scales(0.5, 0.405)
     kos = sizing.output_scales(scales)
-    floor = 162 + 39.78 + 50 * 1.405 + 81 * 93.15 / 174.15 + 31
-    first = 200 + 39.78 + 50 * 1.5 + 200 * 230 / 430 + 31
+    floor = 162 + 39.88 + 50 * 1.405 + 81 * 93.15 / 174.15 + 31
+    first = 200 + 39.88 + 50 * 1.5 + 200 * 230 / 430 + 31
     cc = 350 * 0.405 ** 0.75
     expected = 0.405 ** 0.25 * (floor + 29 * (1 + floor / cc)) / (first + 29 * (1 + first / 350))
     assert kos[3] == pytest.approx(expected, abs=1e-3)
@@ -176,7 +176,7 @@ def test_wiring_estimates_read_from_the_stage_cell():
     assert wiring["sump"] == (22.0, "k") and wiring["outp"] == (31.0, "ko")
     # half fixed and half scaled, so stage 1's 44 fF summing node gives 30.8 fF at k = 0.4
     assert sizing.wiring_ff("sump", 0.4, 1.0) == pytest.approx(30.8)
-    assert sizing.next_load_ff(1, [1, 0.5, 0.405, 0.405, 0.405, 0.405]) == pytest.approx((200, 39.78 + 75))
+    assert sizing.next_load_ff(1, [1, 0.5, 0.405, 0.405, 0.405, 0.405]) == pytest.approx((200, 39.88 + 75))
 
 
 def test_unreadable_wiring_estimate_fails(tmp_path):
@@ -190,7 +190,7 @@ def test_unreadable_wiring_estimate_fails(tmp_path):
 
 
 def test_last_stage_drives_three_comparators():
-    assert sizing.next_load_ff(6, sizing.stage_scales(0.5, 0.405)) == pytest.approx((0.0, 3 * 4.89 + 30))
+    assert sizing.next_load_ff(6, sizing.stage_scales(0.5, 0.405)) == pytest.approx((0.0, 3 * 4.94 + 30))
 
 
 def test_mim_units_hold_their_capacitance_and_the_minimum():
