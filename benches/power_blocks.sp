@@ -81,6 +81,7 @@ cwvbn vbn 0 100f
 cwvbnc vbnc 0 100f
 cwvbp vbp 0 100f
 cwvbpc vbpc 0 100f
+cwvbo vbo 0 100f
 
 * code loads
 cl11 b1_1 0 5f

@@ -86,4 +86,5 @@ cwvbn vbn vssa 100f
 cwvbnc vbnc vssa 100f
 cwvbp vbp vssa 100f
 cwvbpc vbpc vssa 100f
+cwvbo vbo vssa 100f
 .ends betapipe
