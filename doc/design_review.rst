@@ -343,12 +343,12 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
      - residue_settling at every corner; startup_ns; tests/test_step_bench.py.
    * - RV22
      - The scaling floor was derived from 12 fF per comparator input, an estimate, while the
-       comparator load bench measures at most 4.89 fF over the corners in the amplification phase.
+       comparator load bench measures at most 4.934 fF over the corners in the amplification phase.
      - moderate
-     - The sizing script takes the bench's worst figure and derives k_min = 0.298. Stages 3 to 6
-       moved to it with ko of 0.616, 0.533 and 0.298 for stages 2, 3 to 5 and 6, and every MIM
-       side stays at 2.16 um or more. Stage 6 at ko = 0.298 keeps 70.2 deg at ff_hot and
-       79.9 deg at ss_cold with the nulling resistor unchanged (6/k + 4/ko).
+     - The sizing script takes the bench's worst figure (4.94 fF, rounded up) and derives
+       k_min = 0.299. Stages 3 to 6 moved to it with ko of 0.617, 0.534 and 0.299 for stages 2,
+       3 to 5 and 6, and every MIM side stays at 2.16 um or more. Stage 6 keeps 71.1 deg at
+       ff_hot and 79.5 deg at ss_cold with the nulling resistor unchanged (6/k + 4/ko).
      - ``make sizing``; stages_pm and stages_cmfb_pm at every corner; input_noise.
    * - RV23
      - The tail (18k / 2) mirrored the 4 / 1 bias unit at another length, and the sinks were ten
@@ -357,9 +357,10 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
      - minor
      - Tail and sinks at the unit's length and in fingers near its width (the kit bins by finger
        width), the sinks at twelve units, and every amplifier device at the finger count of stage
-       1's layout (doc/notes/amp-tail-sinks.md). The error is now the same in every stage and
-       within 5 mV at tt, ss_cold and ff_hot, but -10.7 mV at ss_hot and 15.4 mV at ff_cold,
-       where the unmatched M6 to M3 ratio moves.
+       1's layout. That left -10.7 mV at ss_hot and 15.4 mV at ff_cold, where the unmatched M6
+       to M3 ratio moves, so the CMFB now refers the sinks to vbo, the gate level at which a copy
+       of the output stage in the bias block carries M6's current (doc/notes/amp-tail-sinks.md).
+       Every stage is within -2.5 to 4.2 mV of vcm at every corner, for 57 uW.
      - cm_error_mv of mdac1_loop and stage_loops at every corner.
    * - RV24
      - Mismatch sample 23 of the -0.25 V flash comparator read -54.6 mV at ss_cold, five sigma of

@@ -4,7 +4,7 @@ Betapipe is an 8-bit, 10 MS/s pipelined ADC hard IP for SKY130. It runs from 1.8
 1.98 V, -40 C to 85 C) and converts a 1.0 Vpp differential input about a 0.8 V common mode against
 references of 1.05 V and 0.55 V. Six 1.5-bit stages and a 2-bit flash make the codes, and the
 correction logic adds them with their one-bit overlap. The stages are scaled: stage i is built at
-k = 0.5^(i-1), floored at 0.298 where two comparators and the wiring reach a third of its sampling
+k = 0.5^(i-1), floored at 0.299 where two comparators and the wiring reach a third of its sampling
 capacitance, so input pair, sampling capacitors and first-stage current shrink with k along the
 pipeline, the Miller capacitor with k^0.75, and each output stage is sized by ko for the load it
 really drives and the crossover its stage needs. Stage 1 is
@@ -20,7 +20,7 @@ drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted n
  vinp,vinn  +------+--+   +--------+  |  +--------+    |  +--------+
  ---------->| stage 1 |-->| stage 2|--+->| ...    |--->| stage 6|--> flash2
             | mdac1   |   | mdac   |     | k      |    | k      |      |
-            | subadc  |   | k 0.5  |     | 0.298  |    | 0.298  |      |
+            | subadc  |   | k 0.5  |     | 0.299  |    | 0.299  |      |
             +----+----+   +---+----+     +---+----+    +---+----+      |
                  b1           b2             b3..b5        b6          bf
                  +------------+---------------+------------+-----------+

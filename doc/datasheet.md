@@ -5,13 +5,13 @@ six 1.5-bit stages each resolve one effective bit and pass on twice their residu
 ends the chain. The correction logic adds the stage codes with their one-bit overlap, so a
 comparator may be off by up to a quarter of the reference (125 mV) without a code error.
 
-We scale the stages. Stage i is built at k = 0.5^(i-1), floored at k_min = 0.298, and input pair
+We scale the stages. Stage i is built at k = 0.5^(i-1), floored at k_min = 0.299, and input pair
 width, C1 and C2 and first-stage current follow k, and the Miller capacitor follows k^0.75. The sizing script
 (`make sizing`) derives both: the noise bench's stage figures at ff, 85 C leave room for stages 2
 to 6 even with all of them at the floor, so noise sets no lower bound and alpha takes the specification's 0.5, and
-k_min is where two comparators of 4.89 fF and 30 fF of wiring reach a third of the sampling
+k_min is where two comparators of 4.94 fF and 30 fF of wiring reach a third of the sampling
 capacitance. A later stage therefore crosses over at k^0.25 of stage 1's frequency (0.84 of it at
-k = 0.5, 0.74 at 0.298), since it needs less settling accuracy by the gain of the stages before
+k = 0.5, 0.74 at 0.299), since it needs less settling accuracy by the gain of the stages before
 it; with the Miller capacitor at sqrt(k) the later stages' settling cost 0.8 dB of SNDR at ss_cold
 (doc/notes/amp-output-stage-matched.md). The output stage of each OTA follows its own factor ko,
 set from the load that the stage really drives (the next stage's capacitors and bottom plates, its
@@ -21,11 +21,11 @@ ko = k^0.25 C_load(i) / C_load(1), held at k or above.
 | Stage | k | ko | C1 = C2 per side, nominal | Sampling capacitance per side, tt | Summing-node wiring per side | Sampled noise at 85 C, at its input |
 |---|---|---|---|---|---|---|
 | 1 | 1 | 1 | 200 fF | 400 fF | 44 fF, extracted | 166 uV |
-| 2 | 0.5 | 0.616 | 100 fF | 196 fF | 33 fF, estimated | 243 uV |
-| 3 | 0.298 | 0.533 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
-| 4 | 0.298 | 0.533 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
-| 5 | 0.298 | 0.533 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
-| 6 | 0.298 | 0.298 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
+| 2 | 0.5 | 0.617 | 100 fF | 196 fF | 33 fF, estimated | 243 uV |
+| 3 | 0.299 | 0.534 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
+| 4 | 0.299 | 0.534 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
+| 5 | 0.299 | 0.534 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
+| 6 | 0.299 | 0.299 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
 
 The sampling capacitance, wiring and sampled noise are those of the noise bench at tt and 85 C
 (`signoff sim signoff/betapipe.toml noise --corner tt` on a2a3aae, 2026-12-24), stage 1 from its extraction and stages 2 to 6 with the wiring that cells/mdac.sp estimates

@@ -17,6 +17,6 @@ Loop gains come from Middlebrook's voltage and current injections at the fb, cm 
 | stage1_power_uw | stage-1 OTA and CMFB supply power over the last period of the transient |
 | sN_* | the same per stage in stage_loops |
 
-Each stage of stage_loops drives its next stage's C1 and C2 at the next k (returned to that stage's vcmi), two comparator inputs of 4.89 fF each (the comparator load bench's worst figure in the amplification phase) and 30 fF of wiring per output. Stage 6 drives three comparator inputs and the wiring.
+Each stage of stage_loops drives its next stage's C1 and C2 at the next k (returned to that stage's vcmi), two comparator inputs of 4.94 fF each (the comparator load bench's worst figure in the amplification phase) and 30 fF of wiring per output. Stage 6 drives three comparator inputs and the wiring.
 
 tests/test_loop_method.py runs the same probe routine on tests/cases/loop_known.sp, three loops of ideal transconductors with known return ratios, and checks crossover and margin against the hand formula.

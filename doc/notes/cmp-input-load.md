@@ -87,3 +87,8 @@ a4528e7 (2026-12-24, c_amp_max_ff 4.80, 4.65, 4.80, 4.79 and 4.89 fF). It derive
 and the stages follow it: k = 0.298 for stages 3 to 6 and ko of 0.616 (stage 2), 0.533 (stages 3
 to 5) and 0.298 (stage 6). The MDAC's C1/C2 unit is then 3 by 2.16 um and stage 6's CMFB sense
 unit 2 by 2.55 um, both above the kit's 2 um side.
+
+The latch NMOS went from 1 / 0.15 to 2 / 0.3 after that (doc/notes/cmp-offset-sample.md), and the
+same command on 8b11300 (2026-12-24) gives c_amp_max_ff 4.80, 4.75, 4.93, 4.83 and 4.90 fF at tt,
+ss_cold, ss_hot, ff_cold and ff_hot. The worst, 4.934 fF at ss_hot, is rounded up to 4.94 fF, so
+k_min = 0.299 and the stages are at k = 0.299 with ko of 0.617, 0.534 and 0.299.

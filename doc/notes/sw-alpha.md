@@ -43,7 +43,7 @@ Even with every later stage at the floor the rest fits, so noise sets no lower b
 
 ## The floor
 
-The floor is where the next stage's two comparator inputs (4.89 fF each, measured by benches/comparator_load.sp, doc/notes/cmp-input-load.md) and the estimated output wiring (30 fF) reach a third of that stage's C1 + C2, 400 k fF per side. That gives k_min = 3 x 39.78 / 400 = 0.298, so stages 3 to 6 all sit at the floor. It was 0.405 while the script took an estimate of 12 fF, and the table below is from that time.
+The floor is where the next stage's two comparator inputs (4.94 fF each, measured by benches/comparator_load.sp, doc/notes/cmp-input-load.md) and the estimated output wiring (30 fF) reach a third of that stage's C1 + C2, 400 k fF per side. That gives k_min = 3 x 39.88 / 400 = 0.299, so stages 3 to 6 all sit at the floor. It was 0.405 while the script took an estimate of 12 fF, and the table below is from that time.
 
 | Stage | k | ko | C1, fF | Cc, fF | Load, fF | Tail, uA | Output branch, uA | Supply, uA |
 |---|---|---|---|---|---|---|---|---|
