@@ -276,7 +276,7 @@ def mim_units(k, ko):
             ("sccmfb Cs", 2.0, (40 * ko - 0.76) / 4.38),
             ("sccmfb Cr", 2.0, (80 * ko - 0.76) / 4.38),
             ("ota CA (CMFB sense)", 4.0, 9 * k + 1.5),
-            ("ota Cc", 13.05, 350 * k ** 0.75 / 2 / 13.2 - 0.15)]
+            ("ota Cc", 13.05, cc_ff(k) / 2 / 13.2 - 0.15)]
 
 
 def mim_ff(w, l):

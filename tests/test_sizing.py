@@ -3,6 +3,7 @@ import math
 import pytest
 
 from betapipe import loops, sizing
+from betapipe.netlist import evaluate, read_subcircuits, split_parameters
 
 
 def test_floor_where_comparators_and_wiring_reach_a_third():
@@ -168,6 +169,22 @@ def test_miller_capacitor_follows_k_to_three_quarters():
     assert sizing.cc_ff(0.405) == pytest.approx(350 * 0.405 ** 0.75)
     _, w, l = sizing.mim_units(0.405, 0.405)[-1]
     assert sizing.mim_ff(w, l) == pytest.approx(sizing.cc_ff(0.405), rel=0.01)
+
+
+@pytest.mark.parametrize("k", [1.0, 0.5, 0.298])
+def test_miller_capacitor_of_the_cell_matches_the_constants(k):
+    # XCC1 as cells/ota.sp draws it, against mim_units and CC_FF k^CC_EXPONENT
+    _, _, lines = read_subcircuits([sizing.ROOT / "cells/ota.sp"])["ota"]
+    words = next(line.split() for line in lines if line.split()[0].upper() == "XCC1")
+    _, pairs = split_parameters(words[1:])
+    scope = {"k": k, "ko": k}
+    drawn = (evaluate(pairs["w"], scope), evaluate(pairs["l"], scope))
+
+    name, w, l = sizing.mim_units(k, k)[-1]
+    assert name == "ota Cc"
+    assert drawn == pytest.approx((w, l), rel=1e-9)
+    # the unit's fit is within 1.5 % of its target down to the floor
+    assert sizing.mim_ff(*drawn) == pytest.approx(sizing.CC_FF * k ** sizing.CC_EXPONENT, rel=0.015)
 
 
 def test_wiring_estimates_read_from_the_stage_cell():
