@@ -26,7 +26,7 @@ The flash copy runs at +0.125 V because at zero residue its middle comparator si
 
 ## Input pairs
 
-Each comparator input is the gate of one input device, so the load scales with that device's area. We tried the pairs at 2.5 / 0.4 against the design's 4 / 0.4. The offset from threshold mismatch grows as one over the square root of the area, and the worst threshold (-0.25 V, 13.05 mV at ss_cold) was expected at 16.5 mV, under the 20 mV that we keep as our own target against the 25 mV limit. The tails, the latch and the reset devices are unchanged, so the clock lines carry the same gates.
+Each comparator input is the gate of one input device, so the load scales with that device's area. We tried the pairs at 2.5 / 0.4 against the design's 4 / 0.4. The offset from threshold mismatch grows as one over the square root of the area. The worst threshold, -0.25 V, then read 13.05 mV at ss_cold and was expected at 16.5 mV with the smaller pair, under the 20 mV that we keep as our own target against the 25 mV limit. The trial left the tails, the latch and the reset devices as they were, so the clock lines carry the same gates. The 13.05 mV was the figure before the latch devices were enlarged (see "The latch" in the note "An outlying offset sample at the -0.25 V threshold"). Since that change the -0.25 V threshold reads 11.19 mV.
 
 ## Results
 
@@ -47,7 +47,7 @@ Capacitance and kickback are from `signoff sim signoff/records/power_blocks.toml
 
 The kickback falls with the device width at every corner. With 3.1 fF per comparator input, the worst amplification-phase figure of the narrower pair rounded up, the sizing script gives k_min = (2 x 3.1 + 30) / (400 / 3) = 0.272 against 0.405. The design's own 4 / 0.4 pair measures 4.9 fF, well under the 12 fF that the script still takes.
 
-Offsets are from `signoff sim signoff/betapipe.toml comparator_offset --corner ss_cold -j 2` (50 mismatch samples, schematic).
+Offsets are from `signoff sim signoff/betapipe.toml comparator_offset --corner ss_cold -j 2` (50 mismatch samples, schematic), from before the latch devices were enlarged.
 
 | Threshold | Figure | Sigma, 4 / 0.4 (mV) | Sigma, 2.5 / 0.4 (mV) | Worst sample, 2.5 / 0.4 (mV) |
 |---|---|---|---|---|
