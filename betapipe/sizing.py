@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -328,7 +329,7 @@ def bench_noise(folder):
 # device tables from the kit
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CACHE = Path("build/sizing")
+CACHE = ROOT / "build/sizing"
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
 # process, supply and temperatures of each kit run: tt, then the extremes of the corners
 PROCESSES = {"tt": (1.8, [27]), "ss": (1.62, [-40, 85]), "ff": (1.98, [-40])}
@@ -778,8 +779,10 @@ def compare_written(scales, kos):
 
 
 def main(argv):
-    folder = Path("/tmp") / f"sizing_{os.getpid()}"
+    # Decks and logs stay beside the cache, since a failure names them. Each run empties its folder first.
+    folder = CACHE / "run"
     try:
+        shutil.rmtree(folder, ignore_errors=True)
         written = written_stages()
         written_scales = [k for k, _ in written]
         per_stage, figures = bench_noise(folder / "noise")
