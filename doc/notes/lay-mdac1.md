@@ -55,6 +55,8 @@ The table compares the extracted stage with its schematic in the loop bench and 
 
 The summing nodes carry 43.6 fF (sump) and 44.0 fF (sumn) of wiring, which lowers beta by 7 % and the unity-gain frequency by 22 % at tt. The table is from before the tail and sinks were redrawn (doc/notes/amp-tail-sinks.md). The extracted stage then drew 11 % less than its schematic at tt, because the schematic gave the load M3 and the output source M6 one device each while the layout drew M3 in 4 um fingers and M6 in 5.5 um fingers, and the kit bins its models by finger width. cells/ota.sp now gives every amplifier device the finger count that the layout draws, and the two agree in power within 0.2 %: 524.0 uW on the schematic and 524.7 uW extracted at tt (`signoff sim signoff/betapipe.toml mdac1_loop --corner tt`, with and without `--schematic`, on a2a3aae, 2026-12-24). Gain, margins and settling were read on the extracted stage, so the sign-off figures include it.
 
+The switches of cells/mdac1.sp were still written as one finger each, while the layout draws them in fingers of at most 6 um: six for the PMOS of the input gates, two for the other PMOS and the summing-node PMOS, and two separate one-finger devices for each 12 um input NMOS. They now carry those finger counts and the diffusion of their drawn strips, so their area and perimeter equal the extraction's. On the schematic at tt the stage-1 loop bench moved little: power from 524.51 uW to 524.55 uW, phase margin from 80.06 deg to 80.29 deg, unity-gain frequency from 70.93 MHz to 71.07 MHz, and the DC gain stayed at 72.26 dB (`signoff sim signoff/betapipe.toml mdac1_loop --corner tt --schematic` on 8b11300 and on 0569293, 2026-12-24). The extracted stage draws 525.09 uW in the same bench on 0569293, 0.1 % above its schematic. The CMFB switches are drawn as one finger each, as cells/sccmfb.sp writes them. LVS still matches, and the extracted netlist does not change, since the layout does not.
+
 ## Failures met on the way
 
 - **Contacts painted alone.** The first switch rows had 1608 Magic DRC errors, almost all via and metal enclosures. A Magic contact type covers only the cut and its minimum surround, so the script paints metal pads around every contact. Stacked via2 and via3 also broke the met3 minimum area (0.24 um2), which a 0.5 um met3 pad fixes.
