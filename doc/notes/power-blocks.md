@@ -8,38 +8,32 @@ The deck holds two copies of the converter on one stimulus. The first is the top
 
 The blocks must sum to the total within 1 %. The two copies only agree while the deck's blocks follow the top level, so a change of a stage's k or ko, or a new block in top/betapipe.sp, shows up there until the deck is updated too.
 
-The split reads device currents, which an extracted block renumbers, so every block including stage 1 runs on its schematic (`--schematic`). The extracted stage 1 draws about 11 % less than its schematic, and the chain counts vrefn with its sign, so this total is above the chain's power row.
+The split reads device currents, which an extracted block renumbers, so every block including stage 1 runs on its schematic (`--schematic`). The extracted stage 1 draws within 0.2 % of its schematic since its devices carry the layout's fingers, so this total is close to the chain's power row, which takes stage 1 extracted.
 
 ## Results at tt
 
-From `make power-blocks` (`signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1`), 2026-12-23, with the comparator input pairs at 2.5 / 0.4 um (tried and not taken, notes/cmp-input-load.md) and the stages at k of 0.5 and 0.405 with the earlier ko of 0.747, 0.718 and 0.303, before stages 2 to 6 carried their own estimated wiring. A run of the design with the wiring ran out of 70 minutes beside a whole CI run. The run took 32 minutes beside other simulations. Figures are in uW.
+From `make power-blocks` (`signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1`) on 5cc2ef4, 2026-12-24, with the output sinks referred to vbo and the stages at k = 0.299. The run took 17 minutes (15:46 to 16:04 UTC), one thread, beside a whole CI run on the other cores. Figures are in uW.
 
 | Stage | OTA first stage | OTA output stage | CMFB and switches | Sub-ADC | Stage total | Share |
 |---|---|---|---|---|---|---|
-| 1 | 56.0 | 468.7 | 0.0 | 5.6 | 530.3 | 22.2 % |
-| 2 | 27.7 | 342.9 | 0.0 | 5.6 | 376.2 | 15.8 % |
-| 3 | 22.4 | 325.5 | -0.1 | 5.2 | 353.0 | 14.8 % |
-| 4 | 22.4 | 324.2 | 0.1 | 5.3 | 352.0 | 14.7 % |
-| 5 | 22.3 | 324.7 | 0.0 | 5.3 | 352.3 | 14.8 % |
-| 6 | 22.4 | 137.4 | 0.0 | 5.3 | 165.1 | 6.9 % |
+| 1 | 62.1 | 475.4 | -0.1 | 6.5 | 543.9 | 25.0 % |
+| 2 | 30.9 | 287.6 | -0.1 | 6.5 | 325.0 | 14.9 % |
+| 3 | 18.7 | 263.1 | -0.1 | 6.1 | 287.8 | 13.2 % |
+| 4 | 18.4 | 250.0 | 0.2 | 6.2 | 274.9 | 12.6 % |
+| 5 | 18.4 | 250.5 | -0.1 | 6.3 | 275.1 | 12.6 % |
+| 6 | 18.6 | 140.6 | -0.1 | 6.3 | 165.4 | 7.6 % |
 
 | Block | Power | Share |
 |---|---|---|
-| flash | 3.1 | 0.1 % |
-| clock generator | 89.6 | 3.8 % |
-| bias, with the 10 uA input | 121.0 | 5.1 % |
-| ladder and references (vrefp 28.7, vrefn 15.1, vcm 0.1) | 43.8 | 1.8 % |
-| sum of the blocks | 2386.4 | |
-| total of the whole converter | 2386.4 | |
+| flash | 4.8 | 0.2 % |
+| clock generator | 88.1 | 4.0 % |
+| bias, with the 10 uA input | 165.9 | 7.6 % |
+| ladder and references (vrefp 28.7, vrefn 15.2, vcm 0.2) | 44.1 | 2.0 % |
+| sum of the blocks | 2175.1 | |
+| total of the whole converter | 2175.1 | |
 
-The blocks meet the total to 1e-5 %. The OTA output stages take 81 % of the converter (1.92 mW) and the first stages 7 %. The CMFB and the switches draw nothing of their own from vdda, because the charge they move comes from vcm, vbn, the references and the clock lines, and is counted there.
+The blocks meet the total to 2e-5 %. The OTA output stages take 77 % of the converter (1.67 mW) and the first stages 8 % (0.17 mW). The bias block draws 166 uW, of which about 57 uW is the copy of the output stage that gives vbo (doc/notes/amp-tail-sinks.md). The CMFB and the switches draw nothing of their own from vdda, because the charge they move comes from vcm, vbo, the references and the clock lines, and is counted there. Stage 3 drives a stage at its own k, like stages 4 and 5, but its output stage draws 5 % more; it was not looked into.
 
-## Runs that did not finish
+## The run that did not finish
 
-`make power-blocks` on a clean clone of commit 1b8a886 (2026-12-24, from 03:11 UTC) stopped when
-ngspice had not finished after the bench's 120 minutes (rc 2 after 7,202 s). For its first 37
-minutes it shared the 8 cores with a whole CI run and `make crossings`, and from then on it ran
-alone, one thread, with 1 h 42 min of CPU at the stop. Its earlier run of 32 minutes was made on a
-design with smaller output stages and no wiring estimates on stages 2 to 6; why the deck now takes
-more than three times as long was not found, so the minutes were not changed, and the breakdown
-above is still that of the earlier design.
+`make power-blocks` on a clean clone of 1b8a886 (2026-12-24) ran out of the bench's 120 minutes. Its two converter copies shared the clock and input nodes, so the latches of both copies regenerated in one Newton system at the same instants, and 250 ns of the run took 85,787 Newton iterations against 5,297 with a source for each copy. Each copy now has sources of its own, and the run takes 7.5 minutes alone (449 s at tt on 5baa24f) and 17 minutes beside CI.
