@@ -22,13 +22,13 @@ ko = k^0.25 C_load(i) / C_load(1), held at k or above.
 |---|---|---|---|---|---|---|
 | 1 | 1 | 1 | 200 fF | 400 fF | 44 fF, extracted | 166 uV |
 | 2 | 0.5 | 0.617 | 100 fF | 196 fF | 33 fF, estimated | 243 uV |
-| 3 | 0.299 | 0.534 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
-| 4 | 0.299 | 0.534 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
-| 5 | 0.299 | 0.534 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
-| 6 | 0.299 | 0.299 | 60 fF | 116 fF | 29 fF, estimated | 326 uV |
+| 3 | 0.299 | 0.534 | 60 fF | 117 fF | 29 fF, estimated | 325 uV |
+| 4 | 0.299 | 0.534 | 60 fF | 117 fF | 29 fF, estimated | 325 uV |
+| 5 | 0.299 | 0.534 | 60 fF | 117 fF | 29 fF, estimated | 325 uV |
+| 6 | 0.299 | 0.299 | 60 fF | 117 fF | 29 fF, estimated | 325 uV |
 
 The sampling capacitance, wiring and sampled noise are those of the noise bench at tt and 85 C
-(`signoff sim signoff/betapipe.toml noise --corner tt` on a2a3aae, 2026-12-24), stage 1 from its extraction and stages 2 to 6 with the wiring that cells/mdac.sp estimates
+(the noise bench at tt of run ci), stage 1 from its extraction and stages 2 to 6 with the wiring that cells/mdac.sp estimates
 from it (half fixed and half following k). The kit's MIM model has no fringe
 term, so stages 2 to 6 come out about 2 % below nominal, which moves no ratio. Every stage's sampled
 noise counts its summing-node wiring: the switch leaves kT (Cs + Cp) of charge on each summing node,
@@ -69,10 +69,11 @@ rising edge, and d holds the sample taken at rising edge k from rising edge k+4 
 | Interval | Value at tt | Range over corners | Run |
 |---|---|---|---|
 | Sample instant | ph1e falling, about 1 ns after clk rises | | clockgen_timing |
-| Sampling delay of stage 1's tracking network at 4.53 MHz | 0.43 ns | 0.19 ns (ff_cold) to 3.03 ns (ss_cold) | ci, chain's block runs |
-| Non-overlap of ph1 and ph2 | 1.63 ns | 1.12 ns (ff_cold) to 2.48 ns (ss_hot) | ci, clockgen_timing |
-| Early phase ahead of its phase | 0.85 ns | 0.59 ns (ff_cold) to 1.30 ns (ss_cold) | ci, clockgen_timing |
-| Strobe to DAC select | 0.64 ns | 0.43 ns (ff_cold) to 0.97 ns (ss_hot) | ci, subadc_timing |
+| Sampling delay of stage 1's tracking network at 4.53 MHz | 0.42 ns | 0.19 ns (ff_cold) to 2.84 ns (ss_cold) | ci, chain's block runs |
+| Non-overlap of ph1 and ph2 | 1.63 ns | 1.11 ns (ff_cold) to 2.47 ns (ss_hot) | ci, clockgen_timing |
+| Early phase ahead of its phase | 0.84 ns | 0.59 ns (ff_cold) to 1.30 ns (ss_cold) | ci, clockgen_timing |
+| Strobe to DAC select | 0.71 ns | 0.48 ns (ff_cold) to 1.10 ns (ss_cold) | ci, subadc_timing |
+| Start-up, stage 1's output common mode within 20 mV of its settled value | 1.0 us | 1.0 to 1.1 us | ci, mdac1_step |
 | Latency | 4 rising edges of clk | | logic |
 
 The sample taken at rising edge k of clk appears on d, with valid high, from rising edge k+4 on.
@@ -150,26 +151,9 @@ which stage 1's ph1e fell, earlier by the sampling delay that a tracking-phase r
 stage 1 gives at that corner. A 64-sample record of an 8-bit quantizer moves by a few dB as the
 tone's phase moves within a sample, so the model's SNDR over eight start phases is printed beside it.
 
-| Figure, dB | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Chain SNDR | 49.34 | 48.88 | 48.91 | 48.94 | 48.98 |
-| Model SNDR on the same input | 48.88 | 49.03 | 49.34 | 48.97 | 48.60 |
-| Gap (the row at tt, at most 1.5) | 0.46 | 0.15 | 0.43 | 0.03 | 0.38 |
-| Model SNDR over eight start phases | 48.6 to 50.4 | 47.5 to 50.7 | 48.4 to 51.1 | 49.0 to 49.7 | 48.0 to 50.5 |
-| Ideal 8-bit quantizer at the ph1e instants | 48.63 | 50.90 | 50.90 | 48.19 | 48.65 |
-
-The ideal quantizer's row above is from a post that took the source at the instants at which ph1e
-fell, not at those at which stage 1 really samples, which lag them by the sampling delay (3.0 ns at
-ss_cold). On a 64-sample record an ideal quantizer moves from 47.9 dB to 50.9 dB with the sampling
-phase, so the 2.0 dB between the chain and that row at ss_cold and ss_hot is the record's phase, not
-a loss in the circuit. A fit of delay, gain and offset to the ss_cold codes of a KLU chain run
-(2026-12-23, before the wiring estimates of stages 2 to 6) put the delay at 2.51 ns and left a
-residual of 0.289 LSB rms, an ideal quantizer's, and an ideal quantizer at those fitted instants
-gave 49.11 dB against the chain's 48.88 dB.
-
-The post now makes that fit itself. It fits the output codes to the source in LSB as gain times
-the source at the ph1e instants less a delay, plus an offset, and takes sndr_ideal_db at the
-fitted instants. Beside SNDR it prints the fit's figures:
+The post fits the output codes to the source in LSB as gain times the source at the ph1e instants
+less a delay, plus an offset, and takes the ideal quantizer at the fitted instants. Beside SNDR it
+prints the fit's figures:
 
 | Figure | Meaning |
 |---|---|
@@ -177,9 +161,26 @@ fitted instants. Beside SNDR it prints the fit's figures:
 | codes_gain | fitted gain, about 1 (a negative gain is an inverted output, which SNDR can't see) |
 | codes_delay_ns | how long before ph1e's fall stage 1 holds the source, searched over +/-20 ns |
 
-The residual sees loss that the 64-sample SNDR can't tell from the record's luck. For example, 1 LSB
-rms of noise ahead of an ideal quantizer leaves about 1.04 LSB. The chain has not been run with
-this post yet.
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Chain SNDR, dB | 49.00 | 48.64 | 48.92 | 48.53 | 49.09 |
+| Chain SFDR, dB | 57.80 | 58.02 | 55.17 | 56.56 | 55.92 |
+| Residual of the codes after the fit, LSB rms | 0.287 | 0.297 | 0.289 | 0.302 | 0.284 |
+| Fitted sampling delay, ns | 0.44 | 2.67 | 1.42 | 0.21 | 0.53 |
+| Ideal 8-bit quantizer at the fitted instants, dB | 49.90 | 49.45 | 48.54 | 48.24 | 49.51 |
+| Model SNDR on the same input, dB | 48.88 | 48.59 | 49.10 | 48.97 | 48.60 |
+| Gap between model and chain (the row at tt, at most 1.5), dB | 0.12 | 0.04 | 0.19 | 0.45 | 0.49 |
+| Model SNDR over eight start phases, dB | 48.5 to 50.5 | 48.4 to 50.0 | 48.1 to 50.7 | 48.8 to 49.9 | 48.1 to 50.4 |
+
+The residual is within 5 % of an ideal quantizer's 0.289 LSB at every corner, so the chain loses
+nothing that 64 samples can show, and the SNDR's spread over the corners is the record's luck: on a
+64-sample record an ideal quantizer moves by 2 dB with the sampling phase (48.24 to 49.90 dB above).
+The fitted delay is the tracking network's lag, which the model's block runs measure separately
+(0.42 ns at tt and 2.84 ns at ss_cold). At ff_cold one code of the 64 reads one below the fit's
+value (sample 1, 0.74 LSB off), which gives the 0.302 LSB and costs 0.44 dB against the run before
+the sink bias changed; the other 63 codes and every code at the other corners are the same as in
+that run. Sample 1 is the first of the record, about 0.65 us after the supplies start to rise, inside stage
+1's start-up of about 1 us, and whether start-up is the cause was not separated.
 
 ![Output codes and spectrum at tt](img/chain_spectrum_tt.png)
 
@@ -196,10 +197,10 @@ through a code-density ramp of 20 samples to a code with noise on.
 | Figure, 200 dies | ss_cold | ss_hot | Limit |
 |---|---|---|---|
 | Dies with no missing code and DNL within 0.5 LSB | 100 % | 100 % | at least 99 % |
-| Worst DNL, noise on, LSB | 0.449 | 0.448 | |
-| Worst DNL, the same dies with noise off, LSB | 0.251 | 0.251 | |
-| Worst INL, the same dies with noise off, LSB | 0.234 | 0.279 | |
-| Comparator offset sigma drawn, worst of ten samples' thresholds, mV | 11.7 | 13.0 | |
+| Worst DNL, noise on, LSB | 0.398 | 0.448 | |
+| Worst DNL, the same dies with noise off, LSB | 0.250 | 0.251 | |
+| Worst INL, the same dies with noise off, LSB | 0.238 | 0.243 | |
+| Comparator offset sigma drawn, worst of ten samples' thresholds, mV | 11.0 | 11.3 | |
 
 With 20 samples to a code each code's count moves in steps of 0.05 LSB, and with the noise on the
 counts scatter by about one sample at each code edge, so most of the gap between the two worst
@@ -238,42 +239,41 @@ records are quantization-limited too.
 ### Power
 
 The chain's power, every supply and reference pin (each reference as the magnitude of its mean V
-times I), at 10 MS/s, from run ci:
+times I) and the 10 uA bias input at vdda, at 10 MS/s, from run ci:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Power, mW | 2.294 | 1.976 | 1.870 | 2.902 | 1.985 |
-| Before the later stages' Miller capacitor followed k^0.75 (CI on 8352b0d), mW | 2.612 | 2.258 | 2.128 | 3.310 | 2.254 |
+| Power, mW | 2.190 | 1.865 | 1.746 | 2.819 | 1.927 |
+| With the sinks biased from vbn (CI on 8b11300), mW | 2.132 | 1.824 | 1.704 | 2.734 | 1.877 |
 
-ff_cold, the only corner at 1.98 V, draws the most. How much of its excess is the supply and how
-much the output stages' current ratio was not separated. The chain's power under mismatch (`make chain_mc`)
-was not run on this release; its last run, on an earlier design, is in doc/crossings.md. At the
-block level, 20 mismatch samples of the stage-1 loop bench at tt on the schematic give a sigma of
-5.8 % of stage 1's power (doc/notes/amp-output-stage-matched.md).
+The copy of the output stage that biases the sinks (doc/notes/amp-tail-sinks.md) costs 57 uW at tt
+and holds every stage's output common mode within 5 mV of vcm at every corner, where the sinks at
+vbn left it 15 mV off at ff_cold. ff_cold, the only corner at 1.98 V, draws the most.
+
+The chain's power under mismatch comes from `make chain_mc` (doc/crossings.md). At the block level,
+20 mismatch samples of the stage-1 loop bench at tt on the schematic gave a sigma of 5.8 % of stage
+1's power on an earlier design (doc/notes/amp-output-stage-matched.md).
 
 Figures of merit at tt, from the chain's SNDR and power of run ci (`python3 -m betapipe.datasheet`):
-Walden 0.96 pJ per conversion step, Schreier 142.7 dB.
+Walden 0.95 pJ per conversion step, Schreier 142.6 dB.
 
 The breakdown by block comes from `make power-blocks` (doc/notes/power-blocks.md), which runs every
 block on the schematic from its own supply and splits each OTA by its tail and output-sink currents.
-Its only complete run so far (2026-12-23) was made on a design that differs from this release in
-two ways: the comparator input pairs at 2.5 / 0.4 um (tried and not taken, doc/notes/cmp-input-load.md)
-and the stages' output stages at the earlier ko (0.747, 0.718 and 0.303), with the Miller
-capacitor following k. It has not been run to its end on this release (ko 0.71, 0.669 and 0.405,
-the Miller capacitor at k^0.75): a run on 1b8a886 ran out of its 120 minutes (doc/notes/power-blocks.md). Its total was 2.39 mW on the schematic, against 2.30 mW for the
-extracted chain of that time.
+Its run on 5cc2ef4 (2026-12-24) is of this release's circuits and gives 2.175 mW in all, against
+2.190 mW for the chain with stage 1 extracted.
 
 | Block, tt, uW | OTA first stage | OTA output stage | Sub-ADC |
 |---|---|---|---|
-| Stage 1 | 56.0 | 468.7 | 5.6 |
-| Stage 2 | 27.7 | 342.9 | 5.6 |
-| Stages 3, 4 and 5, each | 22.4 | 325 | 5.3 |
-| Stage 6 | 22.4 | 137.4 | 5.3 |
+| Stage 1 | 62.1 | 475.4 | 6.5 |
+| Stage 2 | 30.9 | 287.6 | 6.5 |
+| Stage 3 | 18.7 | 263.1 | 6.1 |
+| Stages 4 and 5, each | 18.4 | 250 | 6.2 |
+| Stage 6 | 18.6 | 140.6 | 6.3 |
 
-The flash took 3.1 uW, the clock generator 89.6 uW, the bias with its 10 uA input 121.0 uW, and the
-ladder with the references 43.8 uW. The CMFB and the switches draw nothing of their own from vdda,
-since the charge that they move comes from vcm, vbn, the references and the clock lines. The OTA
-output stages took 81 % of the converter, which is where the next power step has to come from.
+The flash takes 4.8 uW, the clock generator 88.1 uW, the bias with its 10 uA input 165.9 uW, and the
+ladder with the references 44.1 uW. The CMFB and the switches draw nothing of their own from vdda,
+since the charge that they move comes from vcm, vbo, the references and the clock lines. The OTA
+output stages take 77 % of the converter, which is where the next power step has to come from.
 
 ![Stage 1 as drawn](img/mdac1_layout.png)
 
@@ -286,17 +286,16 @@ bypass capacitors to its right.
 
 - Only stage 1 (mdac1) is drawn. Every other block is simulated from its schematic with the
   estimated wire loads of top/betapipe.sp.
-- Power at tt is 2.29 mW (2.61 mW before stages 2 to 6 took the Miller capacitor at k^0.75 and
-  the smaller output stages that go with it). The OTAs' output stages still take most of it, and
-  their current is still set by M6 at l = 0.5 against the load M3 at l = 1, so it moves with
-  threshold roll-off and mismatch. Three matched output stages were tried and none kept the
-  margins (doc/notes/amp-output-stage-matched.md): at l = 1 stage 1 lost its main-loop margin or,
-  with a larger Cc, its settling; with the loads at l = 0.5 its extracted settling, its gain at
-  ff_hot and its spread under mismatch all got worse. The specification's limit is 6 mW and its
-  stretch 3.5 mW.
-- The extracted stage 1 draws 11 % less than its schematic at tt, because its load and output-source
-  fingers differ in width (doc/notes/lay-mdac1.md). The figures above are the extracted ones.
-- At ss_cold stage 1's tracking network lags the source by 3.0 ns at 4.53 MHz, against 0.43 ns at
+- Power at tt is 2.19 mW. The OTAs' output stages take most of it, and their current is still set
+  by M6 at l = 0.5 against the load M3 at l = 1, so it moves with threshold roll-off and mismatch.
+  Three matched output stages were tried and none kept the margins
+  (doc/notes/amp-output-stage-matched.md): at l = 1 stage 1 lost its main-loop margin or, with a
+  larger Cc, its settling; with the loads at l = 0.5 its extracted settling, its gain at ff_hot and
+  its spread under mismatch all got worse. The specification's limit is 6 mW and its stretch 3.5 mW.
+- Stages 2 to 6 are simulated from their schematic, whose fingered devices carry the drain and
+  source area of a single finger, more than the layout would draw (signoff/pending).
+- The first samples after the supplies come up fall inside stage 1's start-up of about 1 us.
+- At ss_cold stage 1's tracking network lags the source by 2.8 ns at 4.53 MHz, against 0.42 ns at
   tt, because the summing-node gate has little overdrive at 1.62 V and -40 C. It costs no SNDR on
   the chain's record, since a pure delay moves no code, but it is a phase shift of about 5 degrees
   at that frequency.
