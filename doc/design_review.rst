@@ -384,5 +384,6 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
      - moderate
      - The chain's post fits its codes with gain, offset and sampling delay, takes the ideal
        quantizer at the fitted instants and prints residual_lsb (0.289 LSB for an ideal
-       quantizer).
+       quantizer). In CI on 973bf60 the residual is 0.284 to 0.302 LSB over the five corners,
+       where ff_cold's 0.302 LSB is one code of the record's first sample.
      - chain at every corner; tests/test_chain.py.

@@ -31,17 +31,18 @@ drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted n
 ## Results
 
 The table below is spec/table.md of the sign-off run in CI (`bash .ci/run` on a clean clone of
-commit 1b8a886, 2026-12-24, 37 minutes (2,197 s) on 8 cores with an empty HOME, with `make
-crossings` and `make power-blocks` running beside it), with the C2/C1 row of signoff/mdac1.toml
-added at its end. Both configurations gave SIGNOFF PASS. signoff/mdac1.toml: DRC clean in both
-decks, LVS matched, its layout fault caught. signoff/betapipe.toml: every row met and its three
-faults caught (a halved Miller capacitor, an unscaled C2 unit that the model's Monte Carlo must
-catch, and an early stage-3 code in the logic). signoff/pending holds no signoff item, and one
-part not yet built: the output stages set by matched devices (design review RV19). Three matched
-output stages were tried and none kept the margins (doc/notes/amp-output-stage-matched.md); the
-power came down instead by the Miller capacitor of stages 2 to 6, which now follows k^0.75, from
-2.61 mW to 2.29 mW at tt, with the chain's SNDR the same at tt, ss_hot and ff_hot, 0.04 dB lower
-at ss_cold (one code of one sample) and 0.41 dB higher at ff_cold.
+commit 973bf60, 2026-12-24, 45 minutes (2,730 s) on 8 cores with an empty HOME, 285 CPU-minutes),
+with the C2/C1 row of signoff/mdac1.toml added at its end. For its last 7 minutes, in the planted
+faults, the eight chains of `make chain_mc` ran beside it. Both configurations gave SIGNOFF PASS.
+signoff/mdac1.toml: DRC clean in both decks, LVS matched, its layout fault caught.
+signoff/betapipe.toml: every row met and its three faults caught (a halved Miller capacitor, an
+unscaled C2 unit that the model's Monte Carlo must catch, and an early stage-3 code in the logic).
+signoff/pending holds no signoff item. It lists the output stages set by matched devices (design
+review RV19), CI's fit on 2 cores, and two finds on finger geometry. Power is 2.19 mW at tt, of
+which 57 uW is the copy of the output stage that biases the output sinks and holds every stage's
+output common mode within 5 mV of vcm. Beside SNDR the chain's post prints the rms residual of its
+codes after a fit of gain, offset and sampling delay: 0.284 to 0.302 LSB over the five corners,
+against 0.289 LSB for an ideal 8-bit quantizer (doc/datasheet.md).
 
 Stage 1 (mdac1) is drawn, and every row whose bench uses it (the chain, the stage-1 loop, step and
 noise benches, and the block runs that give the model its parameters) simulates its extracted
@@ -52,38 +53,38 @@ and the logic rows from the RTL in Icarus and the routed netlist of the stock fl
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| SNDR, transistor chain, typical | at least 44 | 49.344 | dB | tt | 49.344 | 49.344 | met on the schematic | stage 1 extracted |
-| SNDR, transistor chain, every corner | at least 41 | 48.884 | dB | ss_cold | 48.884 | 49.344 | met on the schematic | stage 1 extracted |
-| stage-1 opamp DC gain | at least 60 | 67.346 | dB | ff_hot | 67.346 | 73.953 | met on the schematic | stage 1 extracted |
-| stage-1 main loop phase margin | at least 60 | 66.088 | deg | ff_hot | 66.088 | 82.038 | met on the schematic | stage 1 extracted |
-| stage-1 CMFB loop phase margin | at least 60 | 85.453 | deg | ff_hot | 85.453 | 91.962 | met on the schematic | stage 1 extracted |
-| worst main loop phase margin, stages 2 to 6 | at least 60 | 70.378 | deg | ff_hot | 70.378 | 81.084 | met on the schematic | schematic |
-| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 72.254 | deg | ff_hot | 72.254 | 78.195 | met on the schematic | schematic |
-| stage-1 residue error at the end of the amplification phase | at most 2 | 0.7585 | mV | ss_cold | 0.1468 | 0.7585 | met on the schematic | stage 1 extracted |
-| comparator offset sigma | at most 25 | 11.721 | mV | ss_cold, sigma of 50 samples | 11.721 | 11.721 | met on the schematic | schematic |
-| input-referred thermal noise, rms, estimate | at most 0.6 | 0.43489 | mV | ff_cold temp=85 | 0.38795 | 0.43489 | met on the schematic | stage 1 extracted |
-| power at 10 MS/s | at most 6 | 2.2944 | mW | tt | 2.2944 | 2.2944 | met on the schematic | stage 1 extracted |
-| power at 10 MS/s, stretch | at most 3.5 | 2.2944 | mW | tt | 2.2944 | 2.2944 | met on the schematic (stretch) | stage 1 extracted |
+| SNDR, transistor chain, typical | at least 44 | 49 | dB | tt | 49 | 49 | met on the schematic | stage 1 extracted |
+| SNDR, transistor chain, every corner | at least 41 | 48.526 | dB | ff_cold | 48.526 | 49.088 | met on the schematic | stage 1 extracted |
+| stage-1 opamp DC gain | at least 60 | 67.245 | dB | ff_hot | 67.245 | 73.488 | met on the schematic | stage 1 extracted |
+| stage-1 main loop phase margin | at least 60 | 66.55 | deg | ff_hot | 66.55 | 80.933 | met on the schematic | stage 1 extracted |
+| stage-1 CMFB loop phase margin | at least 60 | 86.025 | deg | ff_hot | 86.025 | 92.805 | met on the schematic | stage 1 extracted |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | 69.012 | deg | ff_hot | 69.012 | 77.502 | met on the schematic | schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | 73.49 | deg | ff_cold | 73.49 | 77.579 | met on the schematic | schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | 0.1963 | mV | ss_hot | 0.0772 | 0.1963 | met on the schematic | stage 1 extracted |
+| comparator offset sigma | at most 25 | 10.169 | mV | ss_cold, sigma of 50 samples | 10.169 | 10.169 | met on the schematic | schematic |
+| input-referred thermal noise, rms, estimate | at most 0.6 | 0.45006 | mV | ff_cold temp=85 | 0.39719 | 0.45006 | met on the schematic | stage 1 extracted |
+| power at 10 MS/s | at most 6 | 2.19 | mW | tt | 2.19 | 2.19 | met on the schematic | stage 1 extracted |
+| power at 10 MS/s, stretch | at most 3.5 | 2.19 | mW | tt | 2.19 | 2.19 | met on the schematic (stretch) | stage 1 extracted |
 | model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 | 100 | % | ss_cold | 100 | 100 | met on the schematic | model, from block runs with stage 1 extracted |
-| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | 0.4594 | dB | tt | 0.4594 | 0.4594 | met on the schematic | model and chain, stage 1 extracted |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | 0.1153 | dB | tt | 0.1153 | 0.1153 | met on the schematic | model and chain, stage 1 extracted |
 | self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | 42.916 | ns | tt | 42.916 | 42.916 | met | routed logic |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met | routed logic |
 | routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
-| non-overlap between ph1 and ph2, least | at least 1 | 1.1152 | ns | ff_cold | 1.1152 | 2.4542 | met on the schematic | schematic |
-| non-overlap between ph1 and ph2, greatest | at most 3 | 2.4781 | ns | ss_hot | 1.1252 | 2.4781 | met on the schematic | schematic |
-| early phase ahead of its phase, least | at least 0.5 | 0.58795 | ns | ff_cold | 0.58795 | 1.2959 | met on the schematic | schematic |
-| early phase ahead of its phase, greatest | at most 1.5 | 1.3007 | ns | ss_cold | 0.59191 | 1.3007 | met on the schematic | schematic |
-| stage-1 loop bench, operating point against the settled transient | at most 20 | 12.746 | mV | ff_cold | 3.8603 | 12.746 | met on the schematic | stage 1 extracted |
-| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 6.6821 | mV | ss_hot | 0.66235 | 6.6821 | met on the schematic | schematic |
-| comparator offset sigma at the +0.125 V threshold | at most 25 | 10.584 | mV | ss_cold, sigma of 50 samples | 10.584 | 10.584 | met on the schematic | schematic |
-| comparator offset sigma at the -0.125 V threshold | at most 25 | 9.3827 | mV | ss_cold, sigma of 50 samples | 9.3827 | 9.3827 | met on the schematic | schematic |
-| comparator offset sigma at the 0 V flash threshold | at most 25 | 10.457 | mV | ss_cold, sigma of 50 samples | 10.457 | 10.457 | met on the schematic | schematic |
-| comparator offset sigma at the -0.25 V flash threshold | at most 25 | 13.052 | mV | ss_cold, sigma of 50 samples | 13.052 | 13.052 | met on the schematic | schematic |
-| strobe to DAC select, sub-ADC | at most 3 | 0.97013 | ns | ss_hot | 0.42825 | 0.97013 | met on the schematic | schematic |
+| non-overlap between ph1 and ph2, least | at least 1 | 1.1126 | ns | ff_cold | 1.1126 | 2.4484 | met on the schematic | schematic |
+| non-overlap between ph1 and ph2, greatest | at most 3 | 2.4726 | ns | ss_hot | 1.1226 | 2.4726 | met on the schematic | schematic |
+| early phase ahead of its phase, least | at least 0.5 | 0.58671 | ns | ff_cold | 0.58671 | 1.2946 | met on the schematic | schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | 1.2994 | ns | ss_cold | 0.5909 | 1.2994 | met on the schematic | schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | 14.075 | mV | ff_cold | 3.2334 | 14.075 | met on the schematic | stage 1 extracted |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | 6.5175 | mV | ss_hot | 0.46571 | 6.5175 | met on the schematic | schematic |
+| comparator offset sigma at the +0.125 V threshold | at most 25 | 9.0475 | mV | ss_cold, sigma of 50 samples | 9.0475 | 9.0475 | met on the schematic | schematic |
+| comparator offset sigma at the -0.125 V threshold | at most 25 | 8.8683 | mV | ss_cold, sigma of 50 samples | 8.8683 | 8.8683 | met on the schematic | schematic |
+| comparator offset sigma at the 0 V flash threshold | at most 25 | 8.8449 | mV | ss_cold, sigma of 50 samples | 8.8449 | 8.8449 | met on the schematic | schematic |
+| comparator offset sigma at the -0.25 V flash threshold | at most 25 | 11.193 | mV | ss_cold, sigma of 50 samples | 11.193 | 11.193 | met on the schematic | schematic |
+| strobe to DAC select, sub-ADC | at most 3 | 1.1017 | ns | ss_cold | 0.47774 | 1.1017 | met on the schematic | schematic |
 | overlap of any two DAC selects | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic | schematic |
-| C2/C1 of the drawn array against 1, worse side | at most 0.2 | 0.094078 | % | ff_cold | 0.067802 | 0.094078 | met | stage 1 extracted |
+| C2/C1 of the drawn array against 1, worse side | at most 0.2 | 0.094146 | % | ff_cold | 0.06781 | 0.094146 | met | stage 1 extracted |
 
 The datasheet (doc/datasheet.md) gives every row at every corner, and the model's linearity and
 long spectra.
@@ -98,12 +99,11 @@ make test        # known-answer tests, then signoff run on every configuration, 
 ```
 
 `make convert` draws stage 1 if its layout is missing or older than the layout script, runs the
-chain bench at tt alone and ends with status 0 when its rows are met. On 2026-12-23 on a fresh clone
-of commit 0deaaba with an empty HOME it took 51 min 53 s and ended with status 0, with SNDR
-49.34 dB, power 2.61 mW and the model 0.46 dB from the chain, while CI ran beside it on the same 8
-cores. That run was made before stages 2 to 6 took the Miller capacitor at k^0.75, and `make
-convert` was not timed again since; CI's tt chain of 1b8a886 gives the same SNDR at 2.29 mW.
-The chain's post converts the same input with the real-number model, after the block
+chain bench at tt alone and ends with status 0 when its rows are met. It was last timed as a make target
+on 2026-12-23 (51 min 53 s on a fresh clone of 0deaaba beside a CI run), on an earlier design. The
+same bench at tt in CI on 973bf60 took 29 min 25 s with its post (17 min 0 s in ngspice), with the
+other four corners beside it, and gave SNDR 49.00 dB, power 2.19 mW and the model 0.12 dB from the
+chain. The chain's post converts the same input with the real-number model, after the block
 runs that give the model its parameters at that corner, and prints model_gap_db beside the chain's
 SNDR.
 

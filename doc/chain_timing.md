@@ -114,7 +114,7 @@ out after 45, so our load was heavier than CI's and the rule has some margin.
 | chain | ss_cold, KLU, with its post | 59 min 23 s, of which the post's slow swing sweep took about 17 min (notes/model-klu-swing.md) and ngspice 33 min 6 s | 100 |
 | chain | tt, KLU, with its post | 41 min 32 s, of which 30 min 46 s in ngspice | |
 | model_mc | ss_cold, estimate | 7 min 36 s in CI on d677aa7, so about 14 min here | 35 |
-| mdac1_step | tt | 9 min 2 s, not timed at the slow corners, so its minutes stay at signoff's default of 30 | 30 |
+| mdac1_step | ff_cold, in CI on 973bf60 | 8 min 2 s (CI on 973bf60, above) | 20 |
 | noise | tt (85 C) | 2 min 19 s | 10 |
 | flow | once | 3 min 2 s | 10 |
 | stage_loops | tt | 1 min 19 s | 5 |
@@ -169,30 +169,40 @@ about 40 minutes (01:33 to 02:13 UTC); its spec group closed after 2,081 s. CI o
 1,850 s. The chain's minutes stay at 125, which holds the slowest of these with more than the rule's
 margin.
 
+## CI on 973bf60
+
+CI on a clean clone of 973bf60 (2026-12-24, 8 cores, empty HOME, KLU) ran alone until its planted
+faults, and beside the eight chains of `make chain_mc` for its last 7 minutes. It took 45 minutes
+(2,730 s), and its spec group closed after 2,151 s. Times are from the run folders' file times.
+
+| Corner | ngspice, chain | With the post | mdac1_step |
+|---|---|---|---|
+| tt | 17 min 0 s | 29 min 25 s | 7 min 20 s |
+| ss_cold | 20 min 47 s | 31 min 9 s | 7 min 4 s |
+| ss_hot | 17 min 23 s | 29 min 21 s | 7 min 14 s |
+| ff_cold | 19 min 27 s | 30 min 56 s | 8 min 2 s |
+| ff_hot | 17 min 19 s | 28 min 36 s | 7 min 13 s |
+
+The step bench took 263 to 300 s in CI on 8b11300 and now takes up to 482 s, with the sink bias
+copy in the bias block and the stage-1 switches in fingers; which of the two costs the time was not
+separated. At 15 minutes it ran out in a CI run of 5cc2ef4 that shared the 8 cores with a second CI
+run of the same commit, started by mistake, and with `make power-blocks`, about three times CI's own
+load. Its minutes went to 20, twice the 482 s plus a tenth, rounded up.
+
 ## CPU time of the sign-off
 
-CPU time is the measure of what CI needs on fewer cores. From the runs above (user time, KLU, on
-this loaded machine) and the number of runs that CI makes of each bench:
+CI on 973bf60 was run under `/usr/bin/time -v`: 17,005 s of user time and 108 s of system time over
+every process of `.ci/run`, 285 CPU-minutes, or 6.3 cores on average over its 45 minutes. Part of
+its planted-fault phase shared the cores with `make chain_mc`, so the figure is a little high.
 
-| Bench | Runs in CI | CPU each | Total |
-|---|---|---|---|
-| chain, with its post | 5 corners | 47 min (tt, measured; the other corners taken as tt) | 236 min |
-| model_mc | 2 corners, and 2 more for its planted fault | about 20 min (estimate, three processes for 7 min 36 s in CI) | 80 min |
-| mdac1_step | 5 | 9.0 min | 45 min |
-| comparator_offset | 50 samples at ss_cold | 41 s (tt sample) | 34 min |
-| stage_loops | 5, and 5 more for its planted fault | 78 s | 13 min |
-| noise | 5 | 136 s | 11 min |
-| clockgen_timing, subadc_timing, mdac1_loop | 5 each | 53 s, 11 s, 35 s | 8 min |
-| flow, logic | once, logic twice | 242 s, 3 s | 4 min |
-| signoff/mdac1.toml, pytest | | not measured, a few minutes (estimate) | 5 min |
-| Sum | | | about 440 min |
+On 2 cores of this speed that is at least 143 minutes, so CI does not fit its 120 minutes on a
+2-core machine, and a machine twice as slow would need about 285 minutes. The five chains' ngspice runs alone
+take about 92 CPU-minutes of it (17 to 21 minutes each, one thread), and each chain's post then runs
+three block processes for 10 to 12 minutes. Fitting 2 cores would need fewer chain corners in CI
+or a cheaper latch setting (the trtol = 1.5 result above).
 
-On 2 cores of this speed that is at least 220 minutes, so CI does not fit its 120 minutes on a
-2-core machine. The figure is inflated because every process here shared its core with another
-thread (CI's own run on d677aa7 used at most 31 minutes on 8 cores, or 248 core-minutes, with
-Sparse), but even the chain alone, five runs of 31 to 33 minutes of ngspice, needs about 80 minutes
-of 2 cores, and twice that on a machine twice as slow. Fitting 2 cores would need fewer chain
-corners in CI or a cheaper latch setting (the trtol = 1.5 result above).
+The estimate that stood here before, about 440 CPU-minutes, was summed from benches timed one by one
+on a loaded machine, with every process sharing its core with another thread.
 
 ## Earlier records
 

@@ -73,7 +73,7 @@ rising edge, and d holds the sample taken at rising edge k from rising edge k+4 
 | Non-overlap of ph1 and ph2 | 1.63 ns | 1.11 ns (ff_cold) to 2.47 ns (ss_hot) | ci, clockgen_timing |
 | Early phase ahead of its phase | 0.84 ns | 0.59 ns (ff_cold) to 1.30 ns (ss_cold) | ci, clockgen_timing |
 | Strobe to DAC select | 0.71 ns | 0.48 ns (ff_cold) to 1.10 ns (ss_cold) | ci, subadc_timing |
-| Start-up, stage 1's output common mode within 20 mV of its settled value | 1.0 us | 1.0 to 1.1 us | ci, mdac1_step |
+| Start-up, stage 1's output common mode and vcmi within 20 mV of their settled values | 1.1 us | 1.0 us (ss_hot) to 1.1 us | ci, mdac1_step |
 | Latency | 4 rising edges of clk | | logic |
 
 The sample taken at rising edge k of clk appears on d, with valid high, from rising edge k+4 on.
@@ -82,15 +82,14 @@ valid is low from reset until the first sample whose codes were all captured aft
 
 ## Performance
 
-Every figure in this section comes from the sign-off run in CI on a clean clone of commit 1b8a886
-(2026-12-24, run "ci", 37 minutes (2,197 s) on 8 cores with an empty HOME, with `make crossings`
-and `make power-blocks` running beside it), whose summary table the README gives, unless it names
-another run. Stage 1 is simulated from its extracted layout wherever a bench uses it (the chain,
-the stage-1 loop, step and noise benches, and the model's block runs), and every other block from
-its schematic with the kit's models and estimated wire loads. The model rows come from the
-real-number model (doc/model.md) with parameters from block runs made in the same run at the same
-corner. Both configurations gave SIGNOFF PASS, and the four planted faults (one in a circuit, one
-that moves the model's yield, one in the layout and one in the logic) were all caught.
+Every figure in this section comes from the sign-off run in CI on a clean clone of commit 973bf60
+(2026-12-24, run "ci", 45 minutes (2,730 s) on 8 cores with an empty HOME), whose summary table the
+README gives, unless it names another run. Stage 1 is simulated from its extracted layout wherever a
+bench uses it (the chain, the stage-1 loop, step and noise benches, and the model's block runs), and
+every other block from its schematic with the kit's models and estimated wire loads. The model rows
+come from the real-number model (doc/model.md) with parameters from block runs made in the same run
+at the same corner. Both configurations gave SIGNOFF PASS, and the four planted faults (one in a
+circuit, one that moves the model's yield, one in the layout and one in the logic) were all caught.
 
 The table is printed by `python3 -m betapipe.datasheet build/signoff/betapipe/spec/values.csv` from
 that run's values. A blank cell is a corner at which the specification does not state the row. The
@@ -99,36 +98,36 @@ on, stand under tt.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| SNDR, transistor chain, typical | at least 44 | dB | 49.34 |  |  |  |  | stage 1 extracted |
-| SNDR, transistor chain, every corner | at least 41 | dB | 49.34 | 48.88 | 48.91 | 48.94 | 48.98 | stage 1 extracted |
-| stage-1 opamp DC gain | at least 60 | dB | 72.92 | 73.95 | 72.09 | 73.64 | 67.35 | stage 1 extracted |
-| stage-1 main loop phase margin | at least 60 | deg | 74.76 | 82.04 | 76.07 | 75.27 | 66.09 | stage 1 extracted |
-| stage-1 CMFB loop phase margin | at least 60 | deg | 90.36 | 90.78 | 91.96 | 87.44 | 85.45 | stage 1 extracted |
-| worst main loop phase margin, stages 2 to 6 | at least 60 | deg | 77.21 | 81.08 | 77.05 | 78.43 | 70.38 | schematic |
-| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | deg | 76.34 | 78.19 | 77.66 | 74.15 | 72.25 | schematic |
-| stage-1 residue error at the end of the amplification phase | at most 2 | mV | 0.1468 | 0.7585 | 0.5213 | 0.2902 | 0.2073 | stage 1 extracted |
-| comparator offset sigma | at most 25 | mV |  | 11.72 |  |  |  | schematic |
-| input-referred thermal noise, rms, estimate | at most 0.6 | mV | 0.4069 | 0.3879 | 0.3879 | 0.4349 | 0.4322 | stage 1 extracted |
-| power at 10 MS/s | at most 6 | mW | 2.294 |  |  |  |  | stage 1 extracted |
-| power at 10 MS/s, stretch | at most 3.5 (stretch) | mW | 2.294 |  |  |  |  | stage 1 extracted |
+| SNDR, transistor chain, typical | at least 44 | dB | 49 |  |  |  |  | stage 1 extracted |
+| SNDR, transistor chain, every corner | at least 41 | dB | 49 | 48.64 | 48.92 | 48.53 | 49.09 | stage 1 extracted |
+| stage-1 opamp DC gain | at least 60 | dB | 72.36 | 73.49 | 71.55 | 73.07 | 67.25 | stage 1 extracted |
+| stage-1 main loop phase margin | at least 60 | deg | 74.98 | 80.93 | 75.25 | 75.89 | 66.55 | stage 1 extracted |
+| stage-1 CMFB loop phase margin | at least 60 | deg | 90.37 | 92.43 | 92.81 | 86.66 | 86.03 | stage 1 extracted |
+| worst main loop phase margin, stages 2 to 6 | at least 60 | deg | 75.7 | 77.33 | 74.18 | 77.5 | 69.01 | schematic |
+| worst CMFB loop phase margin, stages 2 to 6 | at least 60 | deg | 75.92 | 77.43 | 77.58 | 73.49 | 73.69 | schematic |
+| stage-1 residue error at the end of the amplification phase | at most 2 | mV | 0.1109 | 0.1022 | 0.1963 | 0.0772 | 0.1231 | stage 1 extracted |
+| comparator offset sigma | at most 25 | mV |  | 10.17 |  |  |  | schematic |
+| input-referred thermal noise, rms, estimate | at most 0.6 | mV | 0.4202 | 0.3972 | 0.3972 | 0.4501 | 0.4468 | stage 1 extracted |
+| power at 10 MS/s | at most 6 | mW | 2.19 |  |  |  |  | stage 1 extracted |
+| power at 10 MS/s, stretch | at most 3.5 (stretch) | mW | 2.19 |  |  |  |  | stage 1 extracted |
 | model dies with no missing code and DNL within 0.5 LSB, 200 dies | at least 99 | % |  | 100 | 100 |  |  | model, from block runs with stage 1 extracted |
-| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | dB | 0.4594 |  |  |  |  | model and chain, stage 1 extracted |
+| model SNDR, noise off, against the transistor chain, magnitude of the difference | at most 1.5 | dB | 0.1153 |  |  |  |  | model and chain, stage 1 extracted |
 | self-checking bench around the model, failed checks | at most 0 |  | 0 |  |  |  |  | RTL and model |
 | reset test in Icarus, outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | RTL and model |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | ns | 42.92 |  |  |  |  | routed logic |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | ns | 0.145 |  |  |  |  | routed logic |
 | routing violations after the stock flow | at most 0 |  | 0 |  |  |  |  | routed logic |
-| non-overlap between ph1 and ph2, least | at least 1 | ns | 1.629 | 2.454 | 2.453 | 1.115 | 1.808 | schematic |
-| non-overlap between ph1 and ph2, greatest | at most 3 | ns | 1.644 | 2.476 | 2.478 | 1.125 | 1.836 | schematic |
-| early phase ahead of its phase, least | at least 0.5 | ns | 0.846 | 1.296 | 1.251 | 0.5879 | 0.8849 | schematic |
-| early phase ahead of its phase, greatest | at most 1.5 | ns | 0.851 | 1.301 | 1.257 | 0.5919 | 0.8904 | schematic |
-| stage-1 loop bench, operating point against the settled transient | at most 20 | mV | 8.975 | 6.287 | 4.42 | 12.75 | 3.86 | stage 1 extracted |
-| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | mV | 0.7339 | 0.6624 | 6.682 | 2.868 | 6.016 | schematic |
-| comparator offset sigma at the +0.125 V threshold | at most 25 | mV |  | 10.58 |  |  |  | schematic |
-| comparator offset sigma at the -0.125 V threshold | at most 25 | mV |  | 9.383 |  |  |  | schematic |
-| comparator offset sigma at the 0 V flash threshold | at most 25 | mV |  | 10.46 |  |  |  | schematic |
-| comparator offset sigma at the -0.25 V flash threshold | at most 25 | mV |  | 13.05 |  |  |  | schematic |
-| strobe to DAC select, sub-ADC | at most 3 | ns | 0.6425 | 0.9656 | 0.9701 | 0.4283 | 0.6283 | schematic |
+| non-overlap between ph1 and ph2, least | at least 1 | ns | 1.625 | 2.448 | 2.448 | 1.113 | 1.802 | schematic |
+| non-overlap between ph1 and ph2, greatest | at most 3 | ns | 1.641 | 2.471 | 2.473 | 1.123 | 1.83 | schematic |
+| early phase ahead of its phase, least | at least 0.5 | ns | 0.8446 | 1.295 | 1.25 | 0.5867 | 0.8834 | schematic |
+| early phase ahead of its phase, greatest | at most 1.5 | ns | 0.8496 | 1.299 | 1.256 | 0.5909 | 0.8889 | schematic |
+| stage-1 loop bench, operating point against the settled transient | at most 20 | mV | 9.775 | 6.88 | 4.126 | 14.07 | 3.233 | stage 1 extracted |
+| stages 2 to 6 loop bench, operating point against the settled transient | at most 20 | mV | 1.109 | 0.4657 | 6.517 | 3.48 | 5.663 | schematic |
+| comparator offset sigma at the +0.125 V threshold | at most 25 | mV |  | 9.048 |  |  |  | schematic |
+| comparator offset sigma at the -0.125 V threshold | at most 25 | mV |  | 8.868 |  |  |  | schematic |
+| comparator offset sigma at the 0 V flash threshold | at most 25 | mV |  | 8.845 |  |  |  | schematic |
+| comparator offset sigma at the -0.25 V flash threshold | at most 25 | mV |  | 11.19 |  |  |  | schematic |
+| strobe to DAC select, sub-ADC | at most 3 | ns | 0.7133 | 1.102 | 1.068 | 0.4777 | 0.71 | schematic |
 | overlap of any two DAC selects | at most 0 | ns | 0 | 0 | 0 | 0 | 0 | schematic |
 
 ss_cold is ss, 1.62 V, -40 C with res and cap high; ss_hot ss, 1.62 V, 85 C; ff_cold ff, 1.98 V,
