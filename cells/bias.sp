@@ -36,7 +36,7 @@ XMN4 vbpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * M6 (l = 0.5) and M3 (l = 1) share a gate, so M6's current per unit of M3's moves with the corner,
 * and sinks biased from vbn left the output common mode 10 to 15 mV off vcm at ss_hot and ff_cold.
 * The CMFB refers its sinks to vbo instead. Each device below copies fingers of the OTA at their
-* own bias: one tail finger, the two pair fingers it feeds at vcmi, two M3 fingers under two M3C
+* own bias: one tail finger, the two pair fingers it feeds at vcmi, two M3 fingers under eight M3C
 * fingers at vbpc, one M6 finger at their gate, and the two sink fingers that take its current.
 XMO1 to vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XMO2 vro vcmi to vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -44,7 +44,7 @@ XMO3 vro vbpc po vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.
 XMO4 po vro vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMO5 dro vro vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
 
-* One sink finger has its drain at dro and the other is the diode, about 150 mV lower through XRO,
+* One sink finger has its drain at dro and the other is the diode, about 80 mV lower through XRO,
 * so the pair sits near the output common mode as the sinks do and M6's copy near its own drain voltage.
 XMO6 dro vbo vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO7 vbo vbo vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -249,9 +249,9 @@ The copy of the output stage that biases the sinks (doc/notes/amp-tail-sinks.md)
 and holds every stage's output common mode within 5 mV of vcm at every corner, where the sinks at
 vbn left it 15 mV off at ff_cold. ff_cold, the only corner at 1.98 V, draws the most.
 
-The chain's power under mismatch comes from `make chain_mc` (doc/crossings.md). At the block level,
-20 mismatch samples of the stage-1 loop bench at tt on the schematic gave a sigma of 5.8 % of stage
-1's power on an earlier design (doc/notes/amp-output-stage-matched.md).
+Under mismatch (`make chain_mc`, doc/crossings.md) the chain's power has a sigma of 4.4 % over eight
+samples at tt (2.003 to 2.302 mW) and 6.2 % over six at ss_cold, and its SNDR a least of 48.53 dB at
+tt and 47.18 dB at ss_cold.
 
 Figures of merit at tt, from the chain's SNDR and power of run ci (`python3 -m betapipe.datasheet`):
 Walden 0.95 pJ per conversion step, Schreier 142.6 dB.
