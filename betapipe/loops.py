@@ -24,7 +24,7 @@ T_END = 298e-9 + (CYCLES - 2) * PERIOD
 AC_SWEEP = "dec 40 100 10g"
 OP_LIMIT_MV = 20.0
 
-# the bench bias current of every deck, and how far the pin's current may stray from 10 uA
+# the bench bias current of every deck, and how far the pin's current may stray from it
 IBIAS_DECK = Path(__file__).resolve().parent.parent / "benches" / "ibias.sp"
 IBIAS_UA = 10.0
 IBIAS_TOLERANCE = 0.01
@@ -165,7 +165,7 @@ def _stage(stage, static, closure, sweep=False):
 
 def deck(stages, header, netlist, static, vdd, closures=None, nodeset=None, control="", sweep=False):
     lines = ["Betapipe MDAC loops" + (" static amplification phase" if static else " clocked transient"),
-             f".include {header}", f".include {netlist}", f".include {IBIAS_DECK}", ""]
+             f".include {header}", f".include {netlist}", *bias_source_lines(), ""]
     lines += _sources(static, vdd)
     if sweep:
         lines += ["* differential level shift of every stage's DC closure, swept for the swing", "VSWING swing 0 DC 0", ""]
@@ -187,7 +187,7 @@ def tracking_deck(header, netlist, vdd, frequencies, output):
 
     The summing nodes and bottom plates of every run go to the wrdata file output, one row a frequency.
     """
-    lines = ["Betapipe stage-1 tracking phase", f".include {header}", f".include {netlist}", f".include {IBIAS_DECK}", ""]
+    lines = ["Betapipe stage-1 tracking phase", f".include {header}", f".include {netlist}", *bias_source_lines(), ""]
     lines += _sources(True, vdd, held="ph1")
     lines += ["* stage 1, tracking", "VDUT1 vdu1 0 DC {vdd}",
               "XIBIAS1 ibias1 bench_ibias",
@@ -468,14 +468,31 @@ def transient_control(stages):
     return "\n".join(lines)
 
 
+def bench_current_ua():
+    """The bench bias current in uA: the run's ibias_ua parameter, or 10 uA."""
+    value = os.environ.get("SIGNOFF_IBIAS_UA", "")
+    if value.strip() == "":
+        return IBIAS_UA
+    current = float(value)
+    if not math.isfinite(current) or current <= 0:
+        raise LoopBenchError(f"ibias_ua = {value} is not a bias current")
+    return current
+
+
+def bias_source_lines():
+    """The bench bias definition and the run's current for it."""
+    return [f".include {IBIAS_DECK}", f".param ibias_ua={bench_current_ua():g}"]
+
+
 def bias_current_ua(values, tag):
-    """The current that stage tag's bias pin received in the transient, in uA, held to 10 uA within 1 %."""
+    """The current that stage tag's bias pin received in the transient, in uA, held to the bench current within 1 %."""
     current = values.get(f"ibias{tag}")
     if current is None or not math.isfinite(current):
         raise LoopBenchError(f"the bias current of stage {tag} was not measured")
     current *= 1e6
-    if abs(current - IBIAS_UA) > IBIAS_TOLERANCE * IBIAS_UA:
-        raise LoopBenchError(f"stage {tag}'s bias pin received {current:.4g} uA, not {IBIAS_UA:g} uA within 1 %")
+    wanted = bench_current_ua()
+    if abs(current - wanted) > IBIAS_TOLERANCE * wanted:
+        raise LoopBenchError(f"stage {tag}'s bias pin received {current:.4g} uA, not {wanted:g} uA within 1 %")
     return current
 
 

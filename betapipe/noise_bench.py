@@ -312,7 +312,7 @@ def run(folder, header, netlist, vdd, temp_c):
         now = loops.op_levels(values, t)
         errors.append(max(abs(now[name] - level[name]) for name in now))
     figures["op_error_mv"] = 1000 * max(errors)
-    figures["ibias_ua"] = max(bias, key=lambda current: abs(current - loops.IBIAS_UA))
+    figures["ibias_ua"] = max(bias, key=lambda current: abs(current - loops.bench_current_ua()))
 
     capacitance = read_capacitance(values, cells)
     wiring = read_wiring(values, cells)

@@ -73,3 +73,29 @@ def test_bench_source_delivers_ten_microamps(tmp_path):
     for current in currents:
         assert current == pytest.approx(10e-6, rel=0.002)
     assert currents[0] > currents[1]
+
+
+def test_bench_current_follows_the_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IBIAS_UA", raising=False)
+    assert loops.bench_current_ua() == 10.0
+    monkeypatch.setenv("SIGNOFF_IBIAS_UA", "2.5")
+    assert loops.bench_current_ua() == 2.5
+    assert ".param ibias_ua=2.5" in loops.bias_source_lines()
+    assert loops.bias_current_ua({"ibias1": 2.49e-6}, "1") == pytest.approx(2.49)
+    with pytest.raises(loops.LoopBenchError):
+        loops.bias_current_ua({"ibias1": 9.99e-6}, "1")
+    for wrong in ("0", "-3", "nan", "ten"):
+        monkeypatch.setenv("SIGNOFF_IBIAS_UA", wrong)
+        with pytest.raises((loops.LoopBenchError, ValueError)):
+            loops.bench_current_ua()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_bench_source_follows_ibias_ua(tmp_path):
+    lines = ["bench bias source, cut", f".include {SOURCE}", ".param ibias_ua=3", "xibias pin bench_ibias",
+             "vpin pin 0 DC 0.5", ".control", "op", "print i(v.xibias.vsense)", ".endc", ".end"]
+    deck = tmp_path / "source.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    currents = [float(value) for value in re.findall(r"(?m)^i\(v\.xibias\.vsense\)\s*=\s*(\S+)", done.stdout)]
+    assert currents == [pytest.approx(3e-6, rel=0.002)], done.stdout + done.stderr
