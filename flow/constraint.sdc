@@ -27,5 +27,9 @@ set_input_delay {*}$outside -clock_fall -min 0.0 $falling_codes
 set_input_delay {*}$outside -max 5.0 [get_ports rst_n]
 set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 
+# pd is set and cleared while clk is low, within 5 ns of its falling edge
+set_input_delay {*}$outside -clock_fall -max 5.0 [get_ports pd]
+set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports pd]
+
 set_output_delay {*}$outside -max 10.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -372,6 +372,6 @@ module betapipe_model (
   end
 
   // Correction
-  betapipe_correct correct (.clk, .rst_n, .b1, .b2, .b3, .b4, .b5, .b6, .bf, .d, .valid);
+  betapipe_correct correct (.clk, .rst_n, .pd(1'b0), .b1, .b2, .b3, .b4, .b5, .b6, .bf, .d, .valid);
 
 endmodule

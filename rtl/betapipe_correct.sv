@@ -3,10 +3,13 @@
 // stages decide after clk falls and are captured on the rising edge. Shift registers in the rising
 // domain line the seven codes of one sample up, and the redundant sum is registered four cycles
 // after stage 1 samples. valid rises with the first output whose codes were all captured after reset.
+// pd clears valid at once and holds d, as the stages hold their codes. When pd falls the count starts
+// again, so valid returns with the first sample whose codes were all taken after pd fell.
 
 module betapipe_correct (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic [1:0] b1,
     input  logic [1:0] b2,
     input  logic [1:0] b3,
@@ -58,10 +61,8 @@ module betapipe_correct (
       b4_shift <= '0;
       b5_shift <= '0;
       b6_shift <= '0;
-      fill     <= '0;
       d        <= '0;
-      valid    <= 1'b0;
-    end else begin
+    end else if (!pd) begin
       b1_shift <= {b1_shift[3:0], b1_fall};
       b2_shift <= {b2_shift[3:0], stage_code(b2)};
       b3_shift <= {b3_shift[1:0], b3_fall};
@@ -76,8 +77,19 @@ module betapipe_correct (
          + {4'b0, b5_shift, 2'b0}
          + {5'b0, b6_shift, 1'b0}
          + {6'b0, bf_fall};
+    end
+  end
 
-      // The first sample taken after reset reaches d on the fifth rising edge.
+  // fill counts the rising edges since reset or power-down ended
+  // The first sample taken after either reaches d on the fifth rising edge.
+  logic run_n;
+  assign run_n = rst_n & ~pd;
+
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      fill  <= '0;
+      valid <= 1'b0;
+    end else begin
       if (fill != 3'd4)
         fill <= fill + 3'd1;
       valid <= (fill == 3'd4);

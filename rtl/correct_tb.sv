@@ -9,6 +9,7 @@ module correct_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
   logic [1:0] b1 = '0, b2 = '0, b3 = '0, b4 = '0, b5 = '0, b6 = '0, bf = '0;
   logic [7:0] d;
   logic       valid;
@@ -18,7 +19,8 @@ module correct_tb;
   logic [1:0] codes [SAMPLES][STAGES];
   int         failures = 0;
   int         checks = 0;
-  int         edges_since_reset = 0;
+  int         edges_running = 0;
+  logic [7:0] held_d;
   int         code_seed = 20251;
   int         delay_seed = 7;
 
@@ -86,15 +88,25 @@ module correct_tb;
   end
 
   // check after every rising edge
+  // In power-down valid must stay low and d must keep its value while the codes run on.
+  // edges_running counts the edges since reset or power-down ended.
   int   n;
   logic expect_valid;
 
   always @(posedge clk) begin
     n = int'($realtime / PERIOD) - 1;
     #1;
-    if (rst_n) begin
-      edges_since_reset++;
-      expect_valid = edges_since_reset >= 5;
+    if (rst_n && pd) begin
+      edges_running = 0;
+      checks++;
+      if (valid !== 1'b0 || d !== held_d) begin
+        failures++;
+        if (failures < 10)
+          $display("edge %0d in power-down: d %0d, valid %b, expected d %0d held and valid 0", n, d, valid, held_d);
+      end
+    end else if (rst_n) begin
+      edges_running++;
+      expect_valid = edges_running >= 5;
       checks++;
       if (valid !== expect_valid) begin
         failures++;
@@ -107,8 +119,24 @@ module correct_tb;
           $display("edge %0d: d %0d, expected %0d for sample %0d", n, d, expected_d(n - 4), n - 4);
       end
     end else begin
-      edges_since_reset = 0;
+      edges_running = 0;
     end
+  end
+
+  // Power-down for twelve periods in the first half, set and cleared 3 ns after a falling edge
+  // as the logic's constraints ask. valid must fall at once, without a clock edge.
+  initial begin
+    #(1000 * PERIOD + 53.0);
+    held_d = d;
+    pd = 1'b1;
+    #1;
+    checks++;
+    if (valid !== 1'b0 || d !== held_d) begin
+      failures++;
+      $display("power-down did not clear valid at once or did not hold d");
+    end
+    #(12 * PERIOD - 1.0);
+    pd = 1'b0;
   end
 
   // Reset is released between edges, then asserted again mid-run without waiting for a clock edge.

@@ -5,6 +5,7 @@ module replay_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
   logic [1:0] b1 = '0, b2 = '0, b3 = '0, b4 = '0, b5 = '0, b6 = '0, bf = '0;
   logic [7:0] d;
   logic       valid;

@@ -7,6 +7,7 @@ module reset_tb;
 
   logic       clk = 1'b0;
   logic       rst_n;
+  logic       pd = 1'b0;
   logic [1:0] b1, b2, b3, b4, b5, b6, bf;
   logic [7:0] d;
   logic       valid;
