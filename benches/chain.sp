@@ -9,7 +9,7 @@
 .param tramp=100n
 
 * converter and its code loads
-xdut vinp vinn vrefp vrefn vcm ibias clk
+xdut vinp vinn vrefp vrefn vcm ibias clk 0
 + b1_1 b1_0 b2_1 b2_0 b3_1 b3_0 b4_1 b4_0 b5_1 b5_0 b6_1 b6_0 bf_1 bf_0 vdda 0 vddd 0 betapipe
 cl11 b1_1 0 5f
 cl10 b1_0 0 5f

@@ -8,7 +8,7 @@ Vssd vssd 0 0
 Vclk clksrc 0 PULSE(0 {vdd} 150n 0.5n 0.5n 49.5n 100n)
 Rclk clksrc clk 50
 
-Xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
+Xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vssd vddd vssd clockgen
 
 * loads, as counted from the chain's netlist: every gate on each phase and its estimated wiring
 * Switch channels sit at the signal level, so the low-threshold gates see it on source and drain.

@@ -15,8 +15,8 @@ xstage1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 ph1 ph1b ph1e ph1eb ph2 ph2
 + vbn vbnc vbp vbpc vbo c11 c10 vdda 0 vddd 0 stage1
 xstage2 r1p r1n r2p r2n vrefp vrefn vcm vcmi t5 t3 ph2 ph2b ph2e ph2eb ph1 ph1b
 + vbn vbnc vbp vbpc vbo c21 c20 vdda 0 vddd 0 stage k=0.5 ko=0.617
-xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd 0 clockgen
-xbias ibias vbn vbnc vbp vbpc vbo vcmi vdda 0 bias
+xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 vddd 0 clockgen
+xbias ibias vbn vbnc vbp vbpc vbo vcmi 0 vdda 0 bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 xcrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70

@@ -16,7 +16,7 @@
 * also shows when this copy no longer follows the top level.
 
 * whole converter
-xtotal vinp_t vinn_t vrefp_t vrefn_t vcm_t ibias_t clk_t
+xtotal vinp_t vinn_t vrefp_t vrefn_t vcm_t ibias_t clk_t 0
 + t1_1 t1_0 t2_1 t2_0 t3_1 t3_0 t4_1 t4_0 t5_1 t5_0 t6_1 t6_0 tf_1 tf_0 vdda_t 0 vddd_t 0 betapipe
 ct11 t1_1 0 5f
 ct10 t1_0 0 5f
@@ -44,8 +44,8 @@ rvcm_t vcm_ts vcm_t 10
 xibias_t ibias_t bench_ibias
 
 * the same converter in blocks
-xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd_clock 0 clockgen
-xbias ibias vbn vbnc vbp vbpc vbo vcmi vdda_bias 0 bias
+xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 vddd_clock 0 clockgen
+xbias ibias vbn vbnc vbp vbpc vbo vcmi 0 vdda_bias 0 bias
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xcrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70

@@ -121,7 +121,7 @@ def _stage(stage, static, closure, sweep=False):
     else:
         lines.append(f"VDUT{t} vdu{t} 0 PWL(0 0 100n {{vdd}})")
     lines += [f"XIBIAS{t} ibias{t} bench_ibias",
-              f"XBIAS{t} ibias{t} vbn{t} vbnc{t} vbp{t} vbpc{t} vbo{t} vcmi{t} vdda vssa bias",
+              f"XBIAS{t} ibias{t} vbn{t} vbnc{t} vbp{t} vbpc{t} vbo{t} vcmi{t} vssa vdda vssa bias",
               f"RINP{t} vcm inp{t} 50", f"RINN{t} vcm inn{t} 50"]
     for name in ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "selz", "selzb"):
         lines.append(f"R{name.upper()}{t} {name}_s {name}{t} 50")
@@ -191,7 +191,7 @@ def tracking_deck(header, netlist, vdd, frequencies, output):
     lines += _sources(True, vdd, held="ph1")
     lines += ["* stage 1, tracking", "VDUT1 vdu1 0 DC {vdd}",
               "XIBIAS1 ibias1 bench_ibias",
-              "XBIAS1 ibias1 vbn1 vbnc1 vbp1 vbpc1 vbo1 vcmi1 vdda vssa bias",
+              "XBIAS1 ibias1 vbn1 vbnc1 vbp1 vbpc1 vbo1 vcmi1 vssa vdda vssa bias",
               "VINP inp_s 0 DC 0.8 AC 0.5", "VINN inn_s 0 DC 0.8 AC 0.5 180",
               "RINP inp_s inp1 50", "RINN inn_s inn1 50"]
     for name in ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "selz", "selzb"):

@@ -1,5 +1,5 @@
-* Bias voltages and OTA input common mode from the 10 uA reference
-.subckt bias ibias vbn vbnc vbp vbpc vbo vcmi vdda vssa
+* Bias voltages and OTA input common mode from the 10 uA reference, with power-down
+.subckt bias ibias vbn vbnc vbp vbpc vbo vcmi pd vdda vssa
 
 * input diode and pmos reference
 XMN0 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,7 +28,7 @@ XMRA sa vbnc sr1 vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd
 * vbpc, a load and cascode replica
 * XMRB, in triode with its gate on vbpc, stands for the load M3 and holds it about 80 mV
 * beyond its saturation voltage. XMR3 is at the cascode M3C's current density.
-XMRB sb vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRB sb gb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMR3 vbpc vbpc sb vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMN4 vbpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -57,4 +57,24 @@ XCD4 vbpc vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD5 vbn vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD7 vbo vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD6 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* power-down, pd high on 1.8 V logic
+* ibias is shorted to vssa, so a reference current that is still on returns through XMPD3 at a
+* few mV and draws nothing from vdda. Every line goes to the level that turns its devices off,
+* except vbpc, which goes to vssa: the load cascodes then conduct, each OTA's loads pull its
+* first-stage outputs to vdda and the output stages are off although no device of theirs is switched.
+* XMRB's gate leaves vbpc through a pass gate, which carries no current when on, so that
+* vbpc can be pulled low without a path from vdda through XMRB and XMR3.
+XMPD1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD2 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD3 ibias pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD4 vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD5 vbn pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD6 vbnc pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD7 vcmi pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD8 vbpc pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD9 vbo pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD10 gb pdb vbpc vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD11 gb pd vbpc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD12 gb pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -1,9 +1,19 @@
-* Betapipe two-phase non-overlapping clock generator with early phases, on vddd
-.subckt clockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd
+* Betapipe two-phase non-overlapping clock generator with early phases and power-down, on vddd
+.subckt clockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb pd vddd vssd
 
-* input buffer
+* power-down parks the phases with ph1, ph1e and ph2e high and ph2 low
+* ckn is held high as if clk were low, so the generator settles in phase 1 through its own
+* non-overlap, and pe2 is held high. Every summing node is then on vcmi, every comparator is
+* in reset with its latch holding, and clk may run, stop or float without drawing current.
+XMPD1 pdb pd vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD2 pdb pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input buffer, a nand with pdb
+* The series pair is twice the width of the single device it replaced, for the same pull-down.
 XM1 ckn clk vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM2 ckn clk vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD3 ckn pdb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2 ckn clk ckn_s vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD4 ckn_s pdb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 ck ckn vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM4 ck ckn vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -126,8 +136,11 @@ XM87 ld2_7 ld2_6 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.34 nf=1 ad=0.1218 
 XM88 ld2_7 ld2_6 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM89 ad2 ld2_7 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.34 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM90 ad2 ld2_7 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pe2 = nand(a2, pdb), so ph2e stays high in power-down
 XM91 pe2 a2 vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM92 pe2 a2 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD5 pe2 pdb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM92 pe2 a2 pe2_s vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD6 pe2_s pdb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM93 pl2 a2 vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM94 pl2 ad2 vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM95 pl2 a2 pl2_s vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -42,11 +42,11 @@ cwon outn vssa 30f
 .ends stage
 
 * whole converter
-.subckt betapipe vinp vinn vrefp vrefn vcm ibias clk
+.subckt betapipe vinp vinn vrefp vrefn vcm ibias clk pd
 + b1_1 b1_0 b2_1 b2_0 b3_1 b3_0 b4_1 b4_0 b5_1 b5_0 b6_1 b6_0 bf_1 bf_0 vdda vssa vddd vssd
 
-xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
-xbias ibias vbn vbnc vbp vbpc vbo vcmi vdda vssa bias
+xclockgen clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb pd vddd vssd clockgen
+xbias ibias vbn vbnc vbp vbpc vbo vcmi pd vdda vssa bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vssa ladder
 
 * reference and common-mode decoupling, 9.8 pF each
