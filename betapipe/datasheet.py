@@ -18,6 +18,7 @@ NETLISTS = {
     "chain": "stage 1 extracted",
     "mdac1_loop": "stage 1 extracted",
     "mdac1_step": "stage 1 extracted",
+    "power_down": "stage 1 extracted",
     "noise": "stage 1 extracted",
     "stage_loops": "schematic",
     "comparator_offset": "schematic",
