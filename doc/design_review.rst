@@ -387,3 +387,15 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        quantizer). In CI on 973bf60 the residual is 0.284 to 0.302 LSB over the five corners,
        where ff_cold's 0.302 LSB is one code of the record's first sample.
      - chain at every corner; tests/test_chain.py.
+   * - RV27
+     - A power-down that takes every bias line to the rail that turns its devices off leaves vbpc
+       at vdda. The load cascodes are then off, and each OTA's first-stage outputs x1, x2 sit on
+       nothing but off devices at their operating level, about 1.1 V, so the output stages stay on
+       while the CMFB node holds its charge, about 260 uA in stage 1 until leakage drains it.
+     - serious
+     - In power-down vbpc goes to vssa. The load cascodes conduct, the loads act as a diode through
+       the common-mode resistors and pull x1 and x2 to vdda, and the output stages are off with no
+       device of theirs switched. XMRB's gate is taken from vbpc through a pass gate so that no
+       current flows from vdda (doc/notes/clk-power-down.md).
+     - power_down at every corner: x1 and x2 at 1.795 V at the tt operating point in power-down,
+       supply current 0.036 uA at tt and 4.67 uA at ff_hot.

@@ -89,6 +89,33 @@ edge after the fall. The flow's constraints time pd within 5 ns after a falling 
 does not wait for the analog wake-up: samples within the wake-up time of pd falling are flagged
 valid but are not yet accurate, and the system discards them.
 
+## Results
+
+From `signoff sim signoff/betapipe.toml power_down --corner CORNER --out build/pd/final_CORNER`, one
+corner at a time on the deck of beb6f39 (unchanged through e58917d), 2026-12-24. The supply current
+is vdda and vddd together, the reference current is what flows from vrefp to vrefn through the
+ladder, and the last column is the line or residue that took longest to settle.
+
+| Corner | Supply current | of which vddd | Reference current | Wake-up | Residue back | Bias back | Last | Run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.036 uA | 0.027 uA | 26.8 uA | 597 ns | 497 ns | 597 ns | vcmi | 3 min 57 s |
+| ss_cold | 0.0006 uA | 0.0001 uA | 24.5 uA | 697 ns | 597 ns | 697 ns | vcmi | 4 min 21 s |
+| ss_hot | 0.087 uA | 0.053 uA | 23.2 uA | 697 ns | 597 ns | 697 ns | vcmi | 3 min 29 s |
+| ff_cold | 0.010 uA | 0.008 uA | 31.8 uA | 497 ns | 397 ns | 497 ns | vcmi | 4 min 08 s |
+| ff_hot | 4.67 uA | 4.10 uA | 30.1 uA | 597 ns | 597 ns | 297 ns | residue | 4 min 09 s |
+
+The wake-up figures are counted in whole clock periods from pd falling 3 ns after a clock edge, so
+97 ns is the shortest that the bench can give. Over the last microsecond of each run the residue
+moves by less than 0.001 mV, so the last edge is a fair settled value. vcmi is last at most corners
+because its 0.8 pF decoupling and every summing node start from 0 V and charge from the 10 uA of
+its replica branch.
+
+At ff_hot leakage sets the current, and vddd, which feeds the clock generator, the comparators and
+the decoders, takes nine tenths of it. The phase drivers are the widest devices that sit off on
+vddd, but the current was not split by device. The ladder is not switched, so the reference pins
+keep drawing (vrefp - vrefn) over its 18.7 kohm (tt) while their sources are on. vcm draws under
+0.2 uA at every corner, and the ibias pin sits at 2.6 mV to 5.8 mV with the 10 uA still flowing.
+
 ## Measurement
 
 benches/power_down.sp holds the bias, stage 1 with its sub-ADC, stage 2 as its load, the ladder and
