@@ -40,9 +40,9 @@ tracking in normal operation, and never a path to another pin. A state with ph1 
 would also tie the CMFB nodes, but it shorts vinp to vinn and both to vcm through the switches.
 clk may run, stop at either level or float: the input NAND's pull-down is cut by pdb.
 
-Entering power-down from phase 2, ph2 ends through the usual non-overlap before ph1 rises, and ph2e
-stays high, so the even stages take no extra decision. When pd falls while clk is low, the next
-rising edge of clk starts a normal sample.
+By the generator's logic, power-down entered in phase 2 ends ph2 through the usual non-overlap
+before ph1 rises, and ph2e stays high, so the even stages take no extra decision. When pd falls
+while clk is low, the next rising edge of clk starts a normal sample.
 
 ## What holds each node
 
@@ -80,6 +80,27 @@ Nodes left on nothing but off devices:
   stage's comparator gates, whose tails are off.
 - In the bias block, sb (between XMRB, off, and XMR3) and the output-stage copy's tail node. No gate
   is on either.
+
+## Entering power-down
+
+The rows are taken after a long sleep. Entering from conversion, the supply current falls within a
+few hundred nanoseconds but then creeps down, because the loads pull the first-stage outputs toward
+vdda with a subthreshold current that shrinks as they approach, and the output stages pass a
+fraction of it until then. benches/power_down_entry.sp raises pd in phase 2 after 14 periods of
+conversion (`signoff sim signoff/records/power_down_entry.toml power_down_entry --corner tt`, on
+30bc607, 2026-12-24, 2 min 56 s):
+
+| Window | vdda and vddd |
+|---|---|
+| converting | 603 uA |
+| 130 ns to 230 ns after pd rises | 13.1 uA |
+| 1.73 us to 2.03 us after pd rises | 2.44 uA |
+| operating point in power-down (power_down bench) | 0.036 uA |
+
+x1 of stage 1 was at 1.567 V and that of stage 2 at 1.551 V 1.9 us after entry, against 1.795 V at
+the operating point. How long the tail takes to reach the operating point's current was not
+simulated, and the entry record was run at tt alone. Tying each CMFB node to vbo would cut the tail
+at once, but the only phases that reach it (ph1 and ph2 both high) short the input pins together.
 
 ## Correction logic
 
