@@ -47,7 +47,7 @@ while clk is low, the next rising edge of clk starts a normal sample.
 ## What holds each node
 
 Levels are from the operating point in power-down of benches/power_down.sp at tt (`signoff sim
-signoff/betapipe.toml power_down --corner tt`).
+signoff/betapipe.toml power_down --corner tt` on the deck of beb6f39).
 
 | Kind | Nodes | Level | Held by |
 |---|---|---|---|
