@@ -5,7 +5,7 @@ PYTHON ?= python3
 # stage 1's drawn core, which every bench that uses stage 1 simulates extracted
 GDS := build/gds/mdac1.gds
 
-.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc linearity spectrum power-blocks plots plot-dies layout layout-plot clean
+.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc linearity spectrum power-blocks rates plots plot-dies layout layout-plot clean
 
 all: build
 
@@ -70,6 +70,16 @@ spectrum: $(GDS)
 # The OTAs are split by device currents, which only the schematic keeps, so stage 1 is not extracted here.
 power-blocks: $(GDS)
 	signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1 --out build/power
+
+# Outside CI: the chain at 5 MS/s on 5 uA and at 2.5 MS/s on 2.5 uA, at tt and ss_cold; doc/rates.md records the runs
+# The two rates run side by side, two corners each, so four ngspice processes are busy.
+RATES_CONFIG := signoff/records/rates.toml
+RATE_CORNERS := tt,ss_cold
+rates: $(GDS)
+	signoff sim $(RATES_CONFIG) chain_rate --corner $(RATE_CORNERS) --at ibias_ua=5 --at tclk_ns=200 -j 2 --out build/rates/5m > build/rates_5m.log 2>&1 & first=$$!; \
+	signoff sim $(RATES_CONFIG) chain_rate --corner $(RATE_CORNERS) --at ibias_ua=2.5 --at tclk_ns=400 -j 2 --out build/rates/2m5 > build/rates_2m5.log 2>&1 & second=$$!; \
+	status=0; wait $$first || status=1; wait $$second || status=1; \
+	cat build/rates_5m.log build/rates_2m5.log; exit $$status
 
 # The datasheet's pictures of the model records, from the run folders of make linearity and make spectrum
 LINEARITY_RUNS := build/records/linearity/spec/model_linearity

@@ -1,9 +1,10 @@
-* Betapipe chain: coherent 64-sample sine of 29 cycles at -1 dBFS, 10 MS/s
+* Betapipe chain: coherent 64-sample sine of 29 cycles at -1 dBFS, 10 MS/s unless tclk_ns says otherwise
 .include $ROOT/top/betapipe.sp
 .include $ROOT/benches/ibias.sp
 
-.param fclk=10e6
-.param tclk={1/fclk}
+.param tclk_ns=100
+.param tclk={tclk_ns*1e-9}
+.param fclk={1/tclk}
 .param fin={29/64*fclk}
 .param peak={0.25*10**(-1/20)}
 .param tramp=100n
@@ -41,7 +42,7 @@ rvcm vcm_s vcm 10
 * bias current
 xibias ibias bench_ibias
 
-* clock through 50 ohm, 0.5 ns edges, rising at 50 ns + k tclk
+* clock through 50 ohm, 0.5 ns edges, rising at tclk/2 + k tclk
 vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_s clk 50
 
@@ -51,28 +52,34 @@ rinp inp_s vinp 50
 binn inn_s 0 V = 0.8*min(time/{tramp}, 1) - {peak}*sin(2*3.14159265358979*{fin}*time + 0.3)
 rinn inn_s vinn 50
 
+* run length and power window in clock periods, for the control block
+.csparam tstop={73.6*tclk}
+.csparam power_from={6.5*tclk}
+.csparam power_to={70.5*tclk}
+.csparam ibias_set_ua={ibias_ua}
+
 .save v(clk) v(b1_1) v(b1_0) v(b2_1) v(b2_0) v(b3_1) v(b3_0) v(b4_1) v(b4_0)
 + v(b5_1) v(b5_0) v(b6_1) v(b6_0) v(bf_1) v(bf_0)
 + v(vdda) v(refp_s) v(refn_s) v(vcm_s) v(ibias) v(xdut.ph1e) v(inp_s) v(inn_s)
 + i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm) i(v.xibias.vsense)
 
 .control
-tran 1n 7.36u
+tran 1n $&tstop
 * The bias input counts as drawn from vdda.
 let core = -v(vdda)*i(vdda) - v(vdda)*i(vddd) + v(vdda)*i(v.xibias.vsense)
 let refp_power = -v(refp_s)*i(vrefp)
 let refn_power = -v(refn_s)*i(vrefn)
 let vcm_power = -v(vcm_s)*i(vvcm)
-meas tran core_w avg core from=650n to=7050n
-meas tran refp_w avg refp_power from=650n to=7050n
-meas tran refn_w avg refn_power from=650n to=7050n
-meas tran vcm_w avg vcm_power from=650n to=7050n
-meas tran ibias_a avg i(v.xibias.vsense) from=650n to=7050n
+meas tran core_w avg core from=$&power_from to=$&power_to
+meas tran refp_w avg refp_power from=$&power_from to=$&power_to
+meas tran refn_w avg refn_power from=$&power_from to=$&power_to
+meas tran vcm_w avg vcm_power from=$&power_from to=$&power_to
+meas tran ibias_a avg i(v.xibias.vsense) from=$&power_from to=$&power_to
 * Each reference pin counts as the magnitude of its mean V times I, because vrefn takes the ladder's
 * current in and vcm can go either way.
 let power_mw = (core_w + abs(refp_w) + abs(refn_w) + abs(vcm_w))*1000
 let ibias_ua = ibias_a*1e6
-print power_mw ibias_ua
+print power_mw ibias_ua ibias_set_ua
 
 * stage-1 sampling instants on the simulator's own time points, before linearize blurs the edges
 set wr_singlescale

@@ -1,5 +1,6 @@
 """Chain bench, after ngspice: stage codes through the correction RTL, then SNDR and SFDR."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -27,6 +28,34 @@ MODEL_PHASES = 8
 FIT_SPAN = 20e-9
 FIT_STEP = 0.05e-9
 FIT_FINE_STEP = 1e-12
+# clock period of the deck's default, and of every block run that the model takes its parameters from
+MODEL_PERIOD_NS = 100.0
+# how far the measured clock period may stray from the one that the run was given
+PERIOD_TOLERANCE = 0.001
+
+
+def given_period_ns():
+    """The run's clock period in ns: its tclk_ns parameter, or the deck's default."""
+    value = os.environ.get("SIGNOFF_TCLK_NS", "")
+    if value.strip() == "":
+        return MODEL_PERIOD_NS
+    try:
+        period = float(value)
+    except ValueError:
+        raise ValueError(f"tclk_ns = {value!r} is not a number") from None
+    if not math.isfinite(period) or period <= 0:
+        raise ValueError(f"tclk_ns = {value} is not a clock period")
+    return period
+
+
+def checked_period(rising, given_ns):
+    """Mean period of the rising edges, s, which must match the period that the run was given."""
+    if len(rising) < 2:
+        raise ValueError("fewer than two rising clock edges")
+    period = float(np.mean(np.diff(rising)))
+    if abs(period / (given_ns * 1e-9) - 1) > PERIOD_TOLERANCE:
+        raise ValueError(f"the clock ran at {period * 1e9:.3f} ns, and the run was given {given_ns:g} ns")
+    return period
 
 
 def read_waveforms(path):
@@ -179,6 +208,7 @@ def agreement(folder, sampling, instants, period, chain_sndr):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    given_ns = given_period_ns()
     waves = read_waveforms(folder / "codes.txt")
     if missing := [node for node in ["clk", *CODE_NODES] if node not in waves]:
         raise ValueError(f"codes.txt lacks {missing}")
@@ -203,6 +233,8 @@ def main():
     if missing := [node for node in ("xdut.ph1e", "inp_s", "inn_s") if node not in sampling]:
         raise ValueError(f"sampling.txt lacks {missing}")
     rising = [when for when, kind in replayed_edges(waves, vdd) if kind == "r"]
+    period = checked_period(rising, given_ns)
+    print(f"clock_period_ns = {period * 1e9:.3f}")
     instants = sampling_instants(rising[FIRST_SAMPLE:FIRST_SAMPLE + SAMPLES], sampling, vdd)
     fit = code_fit(codes, sampling, instants)
     print(f"residual_lsb = {fit['residual_lsb']:.4f}")
@@ -212,7 +244,12 @@ def main():
     print(f"sndr_ideal_db = {ideal['sndr_db']:.4f}")
 
     # the model, noise off, on the same input at the same instants
-    period = float(np.mean(np.diff(rising)))
+    # The block runs settle each stage, and track the source, at 10 MS/s only, so at another rate
+    # the model would be compared on the wrong parameters. It is left out there, and said so.
+    if given_ns != MODEL_PERIOD_NS:
+        print(f"chain: no model comparison at a {given_ns:g} ns clock, because the block runs that give the "
+              f"model its parameters run at {MODEL_PERIOD_NS:g} ns only")
+        return
     for name, value in agreement(folder, sampling, instants, period, figures["sndr_db"]).items():
         print(f"{name} = {value:.4f}")
 
