@@ -4,8 +4,10 @@ Betapipe clockgen timing into the chain's phase loads
 Vddd vddd 0 PWL(0 0 100n {vdd})
 Vssd vssd 0 0
 
-* clock, first rising edge at 150 ns
-Vclk clksrc 0 PULSE(0 {vdd} 150n 0.5n 0.5n 49.5n 100n)
+* clock, first rising edge at 1.5 periods (150 ns at 10 MS/s)
+.param tclk_ns=100
+.param tclk={tclk_ns*1e-9}
+Vclk clksrc 0 PULSE(0 {vdd} {1.5*tclk} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 Rclk clksrc clk 50
 
 Xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vddd vssd clockgen
@@ -46,40 +48,40 @@ XLPH2EBP vddd ph2eb vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.4
 XLPH2EBPL vsig ph2eb vsig vddd sky130_fd_pr__pfet_01v8_lvt w=13.152 l=0.35 ad=3.8141 as=3.8141 pd=26.884 ps=26.884
 CWPH2EB ph2eb vssd 100f
 
-.tran 10p 460n
+.tran 10p {4.5*tclk+10n}
 .save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) i(Vddd)
 
-* phase edges at vdd/2 around clk rising at 350 ns
-.meas tran t_clk_r WHEN v(clk)={vdd/2} RISE=1 TD=340n
-.meas tran t_ph1e_f WHEN v(ph1e)={vdd/2} FALL=1 TD=340n
-.meas tran t_ph1eb_r WHEN v(ph1eb)={vdd/2} RISE=1 TD=340n
-.meas tran t_ph1_f WHEN v(ph1)={vdd/2} FALL=1 TD=340n
-.meas tran t_ph1b_r WHEN v(ph1b)={vdd/2} RISE=1 TD=340n
-.meas tran t_ph2_r WHEN v(ph2)={vdd/2} RISE=1 TD=340n
-.meas tran t_ph2b_f WHEN v(ph2b)={vdd/2} FALL=1 TD=340n
-.meas tran t_ph2e_r WHEN v(ph2e)={vdd/2} RISE=1 TD=340n
-.meas tran t_ph2eb_f WHEN v(ph2eb)={vdd/2} FALL=1 TD=340n
+* phase edges at vdd/2 around clk rising at 3.5 periods (350 ns)
+.meas tran t_clk_r WHEN v(clk)={vdd/2} RISE=1 TD={3.5*tclk-10n}
+.meas tran t_ph1e_f WHEN v(ph1e)={vdd/2} FALL=1 TD={3.5*tclk-10n}
+.meas tran t_ph1eb_r WHEN v(ph1eb)={vdd/2} RISE=1 TD={3.5*tclk-10n}
+.meas tran t_ph1_f WHEN v(ph1)={vdd/2} FALL=1 TD={3.5*tclk-10n}
+.meas tran t_ph1b_r WHEN v(ph1b)={vdd/2} RISE=1 TD={3.5*tclk-10n}
+.meas tran t_ph2_r WHEN v(ph2)={vdd/2} RISE=1 TD={3.5*tclk-10n}
+.meas tran t_ph2b_f WHEN v(ph2b)={vdd/2} FALL=1 TD={3.5*tclk-10n}
+.meas tran t_ph2e_r WHEN v(ph2e)={vdd/2} RISE=1 TD={3.5*tclk-10n}
+.meas tran t_ph2eb_f WHEN v(ph2eb)={vdd/2} FALL=1 TD={3.5*tclk-10n}
 
-* clk falling at 400.5 ns
-.meas tran t_ph2e_f WHEN v(ph2e)={vdd/2} FALL=1 TD=390n
-.meas tran t_ph2eb_r WHEN v(ph2eb)={vdd/2} RISE=1 TD=390n
-.meas tran t_ph2_f WHEN v(ph2)={vdd/2} FALL=1 TD=390n
-.meas tran t_ph2b_r WHEN v(ph2b)={vdd/2} RISE=1 TD=390n
-.meas tran t_ph1_r WHEN v(ph1)={vdd/2} RISE=1 TD=390n
-.meas tran t_ph1b_f WHEN v(ph1b)={vdd/2} FALL=1 TD=390n
-.meas tran t_ph1e_r WHEN v(ph1e)={vdd/2} RISE=1 TD=390n
-.meas tran t_ph1eb_f WHEN v(ph1eb)={vdd/2} FALL=1 TD=390n
+* clk falling at 4 periods and 0.5 ns (400.5 ns)
+.meas tran t_ph2e_f WHEN v(ph2e)={vdd/2} FALL=1 TD={4*tclk-10n}
+.meas tran t_ph2eb_r WHEN v(ph2eb)={vdd/2} RISE=1 TD={4*tclk-10n}
+.meas tran t_ph2_f WHEN v(ph2)={vdd/2} FALL=1 TD={4*tclk-10n}
+.meas tran t_ph2b_r WHEN v(ph2b)={vdd/2} RISE=1 TD={4*tclk-10n}
+.meas tran t_ph1_r WHEN v(ph1)={vdd/2} RISE=1 TD={4*tclk-10n}
+.meas tran t_ph1b_f WHEN v(ph1b)={vdd/2} FALL=1 TD={4*tclk-10n}
+.meas tran t_ph1e_r WHEN v(ph1e)={vdd/2} RISE=1 TD={4*tclk-10n}
+.meas tran t_ph1eb_f WHEN v(ph1eb)={vdd/2} FALL=1 TD={4*tclk-10n}
 
 * output edges, 10 % to 90 %
-.meas tran ph1_rise TRIG v(ph1) VAL={0.1*vdd} RISE=1 TD=390n TARG v(ph1) VAL={0.9*vdd} RISE=1 TD=390n
-.meas tran ph1_fall TRIG v(ph1) VAL={0.9*vdd} FALL=1 TD=340n TARG v(ph1) VAL={0.1*vdd} FALL=1 TD=340n
-.meas tran ph1b_rise TRIG v(ph1b) VAL={0.1*vdd} RISE=1 TD=340n TARG v(ph1b) VAL={0.9*vdd} RISE=1 TD=340n
-.meas tran ph1b_fall TRIG v(ph1b) VAL={0.9*vdd} FALL=1 TD=390n TARG v(ph1b) VAL={0.1*vdd} FALL=1 TD=390n
-.meas tran ph2e_rise TRIG v(ph2e) VAL={0.1*vdd} RISE=1 TD=340n TARG v(ph2e) VAL={0.9*vdd} RISE=1 TD=340n
-.meas tran ph2e_fall TRIG v(ph2e) VAL={0.9*vdd} FALL=1 TD=390n TARG v(ph2e) VAL={0.1*vdd} FALL=1 TD=390n
+.meas tran ph1_rise TRIG v(ph1) VAL={0.1*vdd} RISE=1 TD={4*tclk-10n} TARG v(ph1) VAL={0.9*vdd} RISE=1 TD={4*tclk-10n}
+.meas tran ph1_fall TRIG v(ph1) VAL={0.9*vdd} FALL=1 TD={3.5*tclk-10n} TARG v(ph1) VAL={0.1*vdd} FALL=1 TD={3.5*tclk-10n}
+.meas tran ph1b_rise TRIG v(ph1b) VAL={0.1*vdd} RISE=1 TD={3.5*tclk-10n} TARG v(ph1b) VAL={0.9*vdd} RISE=1 TD={3.5*tclk-10n}
+.meas tran ph1b_fall TRIG v(ph1b) VAL={0.9*vdd} FALL=1 TD={4*tclk-10n} TARG v(ph1b) VAL={0.1*vdd} FALL=1 TD={4*tclk-10n}
+.meas tran ph2e_rise TRIG v(ph2e) VAL={0.1*vdd} RISE=1 TD={3.5*tclk-10n} TARG v(ph2e) VAL={0.9*vdd} RISE=1 TD={3.5*tclk-10n}
+.meas tran ph2e_fall TRIG v(ph2e) VAL={0.9*vdd} FALL=1 TD={4*tclk-10n} TARG v(ph2e) VAL={0.1*vdd} FALL=1 TD={4*tclk-10n}
 
 * supply power over two periods
-.meas tran i_vddd AVG i(Vddd) FROM=250n TO=450n
+.meas tran i_vddd AVG i(Vddd) FROM={2.5*tclk} TO={4.5*tclk}
 
 * figures
 .meas tran nonoverlap_12_ns PARAM='(t_ph2_r-t_ph1_f)*1e9'

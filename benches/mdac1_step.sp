@@ -2,13 +2,16 @@
 .include $ROOT/top/betapipe.sp
 .include $ROOT/benches/ibias.sp
 
-.param tclk=100n
+.param tclk_ns=100
+.param tclk={tclk_ns*1e-9}
 .param tramp=100n
 .param held=30
 .param hold=200n
 .param even={1 - held + 2*floor(held/2)}
 .csparam tclk={tclk}
 .csparam hold={hold}
+* The time step follows the clock period, so a slower clock costs about the same number of steps.
+.csparam step={0.2e-9*tclk_ns/100}
 
 * stage 1 with its sub-ADC, stage 2 as its load
 xstage1 vinp vinn r1p r1n vrefp vrefn vcm vcmi t5 t3 ph1 ph1b ph1e ph1eb ph2 ph2b
@@ -61,13 +64,13 @@ rinn inn_s vinn 50
 
 .control
 * samples read, full-scale residues of opposite sign
-* Their amplification phases end at 2.2 us and 2.3 us. They are found by time, not by counting
+* Their amplification phases end at 22 and 23 clock periods. They are found by time, not by counting
 * edges: during the supply ramp the clock generator can give an extra edge or none.
 set first = 22
 set second = 23
 
 let stop = ($second + 0.6)*tclk
-tran 0.2n $&stop
+tran $&step $&stop
 let residue = v(r1p) - v(r1n)
 let from = ($first - 0.5)*tclk
 meas tran t_first when v(ph2e)=v(ph2eb) fall=1 td=$&from
@@ -79,7 +82,7 @@ set fast_first_v = $&fast_first
 set fast_second_v = $&fast_second
 
 * amplification window of the first sample, from ph2 rising to ph2e falling
-let rise_search = t_first - 70n
+let rise_search = t_first - 0.7*tclk
 meas tran ph2_rise_first when v(ph2)=v(ph2b) rise=1 td=$&rise_search
 let t_amp_ns = (t_first - ph2_rise_first)*1e9
 
@@ -93,7 +96,8 @@ let slew_v_per_us = slew_toward/1e6
 print t_amp_ns slew_v_per_us
 
 * bias current delivered
-meas tran ibias_a avg i(v.xibias.vsense) from=300n to=$&stop
+let bias_from = 3*tclk
+meas tran ibias_a avg i(v.xibias.vsense) from=$&bias_from to=$&stop
 let ibias_ua = ibias_a*1e6
 print ibias_ua
 
@@ -132,7 +136,7 @@ print settled_output_cm settled_vcmi startup_output_cm_ns startup_vcmi_ns startu
 alterparam held=$first
 reset
 let stop = $first*tclk + hold + 20n
-tran 0.2n $&stop
+tran $&step $&stop
 let residue = v(r1p) - v(r1n)
 let from = $first*tclk + hold - tclk/4
 meas tran t_settled when v(ph2e)=v(ph2eb) fall=1 td=$&from
@@ -142,7 +146,7 @@ set settled_first_v = $&settled_first
 alterparam held=$second
 reset
 let stop = $second*tclk + hold + 20n
-tran 0.2n $&stop
+tran $&step $&stop
 let residue = v(r1p) - v(r1n)
 let from = $second*tclk + hold - tclk/4
 meas tran t_settled when v(ph2e)=v(ph2eb) fall=1 td=$&from

@@ -17,10 +17,12 @@ from pathlib import Path
 
 import numpy as np
 
+# clock period unless the run's tclk_ns says otherwise, and periods of the clocked transient
 PERIOD = 100e-9
 CYCLES = 29
-# end of the last amplification phase, 1 ns before ph2 starts to fall
-T_END = 298e-9 + (CYCLES - 2) * PERIOD
+# The phase edges keep their 1 ns offsets from the period's start and middle at any period, so
+# the shortest one, ph1e, needs some width left.
+SHORTEST_PERIOD = 20e-9
 AC_SWEEP = "dec 40 100 10g"
 OP_LIMIT_MV = 20.0
 
@@ -87,6 +89,25 @@ def stage_list(which):
 
 # deck text
 
+def clock_period():
+    """The clock period in s: the run's tclk_ns parameter, or 100 ns."""
+    value = os.environ.get("SIGNOFF_TCLK_NS", "")
+    if value.strip() == "":
+        return PERIOD
+    try:
+        period = float(value) * 1e-9
+    except ValueError:
+        raise LoopBenchError(f"tclk_ns = {value!r} is not a number") from None
+    if not math.isfinite(period) or period < SHORTEST_PERIOD:
+        raise LoopBenchError(f"tclk_ns = {value} is not a clock period of {SHORTEST_PERIOD * 1e9:g} ns or more")
+    return period
+
+
+def end_time(period):
+    """End of the last amplification phase of the transient, 1 ns before ph2 starts to fall, s."""
+    return (CYCLES + 1) * period - 2e-9
+
+
 def _sources(static, vdd, held="ph2"):
     lines = ["* shared supply and references"]
     if static:
@@ -97,18 +118,21 @@ def _sources(static, vdd, held="ph2"):
               "VREFP refp_s 0 1.05", "VREFN refn_s 0 0.55", "VVCM vcm_s 0 0.8",
               "RREFP refp_s refp 10", "RREFN refn_s refn 10", "RVCM vcm_s vcm 10", ""]
 
-    # ph1 high from 201 ns, ph2 high from 251 ns, 0.5 ns edges, stage-1 order
+    # ph1 high from 1 ns after the second period, ph2 from 1 ns after its middle, 0.5 ns edges,
+    # stage-1 order (201 ns and 251 ns at 100 ns)
     lines.append(f"* phases, held in {held} for the static deck")
-    phases = [("ph1", "0 {vdd}", 201, 47.5, 0), ("ph1b", "{vdd} 0", 201, 47.5, 1),
-              ("ph1e", "0 {vdd}", 201, 46.5, 0), ("ph1eb", "{vdd} 0", 201, 46.5, 1),
-              ("ph2", "0 {vdd}", 251, 47.5, 2), ("ph2b", "{vdd} 0", 251, 47.5, 3),
-              ("selz", "0 {vdd}", 251, 47.5, 2), ("selzb", "{vdd} 0", 251, 47.5, 3)]
+    period = clock_period() * 1e9
+    first, second, width = 2 * period + 1, 2.5 * period + 1, period / 2 - 2.5
+    phases = [("ph1", "0 {vdd}", first, width, 0), ("ph1b", "{vdd} 0", first, width, 1),
+              ("ph1e", "0 {vdd}", first, width - 1, 0), ("ph1eb", "{vdd} 0", first, width - 1, 1),
+              ("ph2", "0 {vdd}", second, width, 2), ("ph2b", "{vdd} 0", second, width, 3),
+              ("selz", "0 {vdd}", second, width, 2), ("selzb", "{vdd} 0", second, width, 3)]
     for name, levels, delay, width, kind in phases:
         if static:
             level = {"ph1": ("{vdd}", 0, 0, "{vdd}"), "ph2": (0, "{vdd}", "{vdd}", 0)}[held][kind]
             lines.append(f"V{name.upper()} {name}_s 0 DC {level}")
         else:
-            lines.append(f"V{name.upper()} {name}_s 0 PULSE({levels} {delay}n 0.5n 0.5n {width}n 100n)")
+            lines.append(f"V{name.upper()} {name}_s 0 PULSE({levels} {delay:g}n 0.5n 0.5n {width:g}n {period:g}n)")
     lines.append("")
     return lines
 
@@ -457,8 +481,10 @@ def swing_figures(folder, tags):
 # the bench
 
 def transient_control(stages):
-    lines = [f"tran 0.2n {T_END * 1e9:.1f}n {(T_END - PERIOD) * 1e9:.1f}n 0.5n"]
-    start, stop = (T_END - PERIOD) * 1e9, T_END * 1e9
+    period = clock_period()
+    end = end_time(period)
+    lines = [f"tran 0.2n {end * 1e9:.1f}n {(end - period) * 1e9:.1f}n 0.5n"]
+    start, stop = (end - period) * 1e9, end * 1e9
     for stage in stages:
         t = stage.tag
         lines.append(f"meas tran idut{t} avg i(VDUT{t}) from={start:.1f}n to={stop:.1f}n")
