@@ -387,3 +387,12 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        quantizer). In CI on 973bf60 the residual is 0.284 to 0.302 LSB over the five corners,
        where ff_cold's 0.302 LSB is one code of the record's first sample.
      - chain at every corner; tests/test_chain.py.
+   * - RV27
+     - The output stages do not follow a scaled bias. At 2.5 uA M6 carries 14.4 times the load
+       M3's current against 10.2 at 10 uA (stage 2, tt), so every stage draws about 34 % of its
+       10 uA power, and the chain at 2.5 MS/s draws 0.762 mW at tt, 34.8 % of its 10 MS/s power
+       against a third (doc/notes/amp-output-stage-rate.md).
+     - minor
+     - Not fixed. It is the ratio of RV19 seen over bias, and the matched output stage that RV19
+       asks for fixes both. The figure stands on signoff/pending.
+     - ``make rates`` (doc/rates.md); the _2m5 rows of the loop benches print each stage's power.
