@@ -97,18 +97,27 @@ as at 10 MS/s. The last column is the worst figure of the 10 MS/s row in CI on 9
 | clock_early_lead_max_2m5, ns | at most 1.5 | 0.850 | 1.299 | 1.256 | 0.591 | 0.889 | 1.299 |
 
 Every row is met at every corner. Two have little room. Stage 1's DC gain is 60.10 dB at ff_hot,
-and its operating-point check is 19.78 mV at ff_cold. The gain falls by 7.5 dB from 10 uA at tt
-(72.4 to 64.8 dB) and by 7.1 dB at ff_hot (67.2 to 60.1 dB), and the summing nodes sit 0.19 V
-lower on a quarter of the current (0.632 V against 0.823 V at tt). The CMFB margin of stages 2 to
-6 falls by 11 deg at tt (75.9 to 64.6 deg). The least is the first-stage common-mode (c1) loop
-of stages 3 to 6, while the switched-capacitor loop stays above 110 deg. The clock
-generator gives CI's worst 10 MS/s figures to within 1 ps at the same corners, since its phases
-come from the clock's edges through fixed delays.
+and its operating-point check is 19.78 mV at ff_cold (14.07 mV at 10 MS/s). The gain falls by 7.1
+to 7.7 dB from its 10 MS/s figure at every corner (72.36 to 64.82 dB at tt, 67.25 to 60.10 dB at
+ff_hot), and the summing nodes sit 0.19 V lower on a quarter of the current (0.632 V against 0.823
+V at tt). The CMFB margin of stages 2 to 6 falls by 9.7 to 13.2 deg (73.49 to 63.17 deg at ff_cold).
+The least is the first-stage common-mode (c1) loop of stages 3 to 6, while the switched-capacitor
+loop stays above 110 deg. The clock generator gives the 10 MS/s figures of the datasheet to within
+1 ps at every corner, since its phases come from the clock's edges through fixed delays.
+
+At their defaults the changed benches reproduce CI's 10 MS/s figures: mdac1_loop and stage_loops at
+tt on a7920d0 (build/r2m5/mdac1_loop_tt_10m, build/r2m5/stage_loops_tt_10m) gave DC gain 72.36 dB,
+margins 74.98 and 75.70 deg and operating-point errors 9.775 and 1.109 mV. On cfae361,
+clockgen_timing at tt (build/r2m5/clockgen_timing_tt_default) gave the datasheet's 1.625 ns and
+0.8446 ns, and mdac1_step at tt (build/r2m5/mdac1_step_tt_default) its 0.1109 mV, with 0.049 mV
+again at 400 ns.
 
 The step bench reads samples 22 and 23 against the same samples with their amplification phase
 stretched by 200 ns, as at 10 MS/s (design review, RV21). Its time step follows the clock period
 (0.2 ns at 100 ns, 0.8 ns at 400 ns), so a run at 400 ns takes about as many steps as at 100 ns
-and costs about the same.
+and costs about the same. Start-up (stage 1's output common mode and vcmi within 20 mV of their
+settled values) takes 4.0 us (ss_cold, ss_hot) to 4.4 us, 10 to 11 clock periods as at 10 MS/s,
+so samples 22 and 23 are read well after it.
 
 We checked the longer step once at tt: the deck that signoff wrote for the 400 ns run
 (build/r2m5/step_tt_scaled), run by ngspice with the step held at 0.2 ns, gave settle_error_mv
