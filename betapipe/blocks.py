@@ -234,11 +234,20 @@ def offset_sigmas(samples):
 # ngspice runs of the bench decks
 
 def _deck(folder, name, header, netlist, bench):
-    """A deck that includes the header, the netlist and a bench deck whose title line is a comment."""
+    """A deck that includes the header, the netlist and a bench deck whose title line is a comment.
+
+    A bench deck that includes the bench bias sets ibias_ua to its default there, so the run's own
+    current is set again after it, where ngspice takes the later value.
+    """
     first = bench.read_text().split("\n", 1)[0]
     if not first.startswith("*"):
         raise BlockError(f"{bench} has a title line that an .include would read as a card")
-    text = f"* {name}, {bench.name} at the corner\n.include {header}\n.include {netlist}\n.include {bench}\n.end\n"
+    try:
+        current = loops.bench_current_ua()
+    except loops.LoopBenchError as fault:
+        raise BlockError(str(fault)) from None
+    text = (f"* {name}, {bench.name} at the corner\n.include {header}\n.include {netlist}\n.include {bench}\n"
+            f".param ibias_ua={current:g}\n.end\n")
     return _ngspice(folder, name, text)
 
 
@@ -266,10 +275,21 @@ def _need(values, names, what):
     return values
 
 
+def received_current(values, what):
+    """The bias current that a deck's pin received, uA, held to the run's bench current within 1 %."""
+    _need(values, ("ibias_ua",), what)
+    wanted = loops.bench_current_ua()
+    if abs(values["ibias_ua"] - wanted) > loops.IBIAS_TOLERANCE * wanted:
+        raise BlockError(f"{what}: the bias pin received {values['ibias_ua']:.4g} uA, not {wanted:g} uA within 1 %")
+    return values["ibias_ua"]
+
+
 def run_step(folder, header, netlist):
     values = _deck(folder, "step", header, netlist, STEP_DECK)
-    return _need(values, ("t_amp_ns", "slew_v_per_us", "offset_mv", "settle_error_mv", "residue_first_mv",
-                          "residue_second_mv", "startup_ns"), "the step deck")
+    _need(values, ("t_amp_ns", "slew_v_per_us", "offset_mv", "settle_error_mv", "residue_first_mv",
+                   "residue_second_mv", "startup_ns"), "the step deck")
+    received_current(values, "the step deck")
+    return values
 
 
 def run_comparator(folder, header, netlist, seed=None):
@@ -421,10 +441,10 @@ def raw_figures(loop_report, step, nominal, sigmas, noise, capacitors, mim, trac
     raw.update(tracking)
     for tag, figures in sorted(loop_report.items()):
         for name in ("dc_gain_db", "ugf_hz", "pm_deg", "beta", "swing_up_v", "swing_down_v", "swing_gain0_db",
-                     "op_error_mv"):
+                     "op_error_mv", "ibias_ua"):
             raw[f"loop_s{tag}_{name}"] = figures[name]
     for name in ("t_amp_ns", "slew_v_per_us", "offset_mv", "settle_error_mv", "residue_first_mv", "residue_second_mv",
-                 "startup_ns"):
+                 "startup_ns", "ibias_ua"):
         raw[f"step_{name}"] = step[name]
     for name in (*TAPS, *(entry[0] for entry in THRESHOLDS.values())):
         raw[f"comparator_{name}"] = nominal[name]
@@ -435,7 +455,7 @@ def raw_figures(loop_report, step, nominal, sigmas, noise, capacitors, mim, trac
             raw[f"cap_s{number}_{name}_units"] = found[f"{name}_units"]
             raw[f"cap_s{number}_{name}_wiring_f"] = found[f"{name}_wiring"]
     if noise is not None:
-        for name in ("input_noise_mv", "op_error_mv", "poly_noise_ratio"):
+        for name in ("input_noise_mv", "op_error_mv", "poly_noise_ratio", "ibias_ua"):
             raw[f"noise_{name}"] = noise[name]
     return raw
 
