@@ -116,31 +116,34 @@ def compile_model(folder):
     return binary
 
 
-def _read_codes(path, dies, samples):
-    codes = np.empty((dies, samples), dtype=int)
-    die, sample = -1, samples
+def _read_codes(path, numbers, samples):
+    codes = np.empty((len(numbers), samples), dtype=int)
+    row, sample = -1, samples
     for number, line in enumerate(Path(path).read_text().split("\n"), 1):
         if not line:
             continue
         if line.startswith("# die "):
-            if sample != samples or line != f"# die {die + 1}":
+            if sample != samples or row + 1 >= len(numbers) or line != f"# die {numbers[row + 1]}":
                 raise RuntimeError(f"{path}:{number}: '{line}' out of turn")
-            die, sample = die + 1, 0
+            row, sample = row + 1, 0
             continue
-        if die < 0 or sample >= samples or not line.isdigit() or int(line) > 255:
-            raise RuntimeError(f"{path}:{number}: '{line}' is not the code of die {die}, input {sample}")
-        codes[die, sample] = int(line)
+        if row < 0 or sample >= samples or not line.isdigit() or int(line) > 255:
+            raise RuntimeError(f"{path}:{number}: '{line}' is not the code of row {row}, input {sample}")
+        codes[row, sample] = int(line)
         sample += 1
-    if die != dies - 1 or sample != samples:
-        raise RuntimeError(f"{path} stops at die {die}, input {sample} of {dies} x {samples}")
+    if row != len(numbers) - 1 or sample != samples:
+        raise RuntimeError(f"{path} stops at row {row}, input {sample} of {len(numbers)} x {samples}")
     return codes
 
 
-def convert(parameters, vin, folder, dies=1, seed=MODEL_SEED, noise=True, mismatch=True):
+def convert(parameters, vin, folder, dies=1, seed=MODEL_SEED, noise=True, mismatch=True, die_numbers=None,
+            repair=0):
     """Codes of the model for every input voltage, one row per die (dies x samples).
 
     parameters is a dictionary or the path of a parameter file. With mismatch off every die is the
-    nominal die, and with noise off as well every row is the same.
+    nominal die, and with noise off as well every row is the same. die_numbers converts those dies
+    in place of dies 0 to dies - 1, and repair makes one stage ideal on every die (1 to 6, or 7 for
+    the flash).
     """
     folder = Path(folder)
     binary = compile_model(folder)
@@ -155,16 +158,27 @@ def convert(parameters, vin, folder, dies=1, seed=MODEL_SEED, noise=True, mismat
         raise ValueError("inputs must be a non-empty one-dimensional array of finite voltages")
     if dies < 1:
         raise ValueError("at least one die")
+    if not (isinstance(repair, numbers.Integral) and 0 <= repair <= STAGES + 1):
+        raise ValueError(f"repair must be a stage from 1 to {STAGES}, {STAGES + 1} for the flash, or 0, not {repair!r}")
     inputs_path, out_path = folder / "model_inputs.txt", folder / "model_codes.txt"
     inputs_path.write_text("".join(f"{value!r}\n" for value in vin.tolist()))
     out_path.unlink(missing_ok=True)
     command = ["vvp", "-n", str(binary), f"+params={params_path}", f"+inputs={inputs_path}",
                f"+out={out_path}", f"+dies={dies}", f"+seed={seed}",
-               f"+noise={int(bool(noise))}", f"+mismatch={int(bool(mismatch))}"]
+               f"+noise={int(bool(noise))}", f"+mismatch={int(bool(mismatch))}", f"+repair={int(repair)}"]
+    if die_numbers is None:
+        die_numbers = list(range(dies))
+    else:
+        die_numbers = [int(die) for die in die_numbers]
+        if not die_numbers or min(die_numbers) < 0 or len(set(die_numbers)) != len(die_numbers):
+            raise ValueError("die numbers must be distinct, not negative, and at least one")
+        list_path = folder / "model_dies.txt"
+        list_path.write_text("".join(f"{die}\n" for die in die_numbers))
+        command.append(f"+die_list={list_path}")
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in log or "converted" not in log:
         raise RuntimeError(f"the model run failed (exit {result.returncode}):\n{log[-3000:]}")
     if not out_path.exists():
         raise RuntimeError(f"the model run wrote no {out_path}")
-    return _read_codes(out_path, dies, vin.size)
+    return _read_codes(out_path, die_numbers, vin.size)

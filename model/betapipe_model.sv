@@ -289,6 +289,36 @@ module betapipe_model (
       flash_offset[level] = drawn_offset();
   endtask
 
+  // Repair
+
+  // A repaired stage has a gain of exactly 2, settles fully, never clips, adds no offset or noise,
+  // and decides on the nominal thresholds. Its noise draws are still taken, so every other stage
+  // sees the same noise as on the unrepaired die. Call it after draw_die, which sets the ratio and
+  // the comparator offsets again. Stage STAGES + 1 is the flash.
+  task make_ideal(input int stage);
+    if (stage >= 1 && stage <= STAGES) begin
+      ratio[stage] = 1.0;
+      closed_loop_error[stage] = 1.0;
+      linear_settling[stage] = 1.0;
+      knee[stage] = 1.0e30;
+      swing[stage] = 1.0e30;
+      offset[stage] = 0.0;
+      threshold_low[stage] = -vref / 4.0;
+      threshold_high[stage] = vref / 4.0;
+      offset_low[stage] = 0.0;
+      offset_high[stage] = 0.0;
+      sampled_noise[stage] = 0.0;
+      amplifier_noise[stage] = 0.0;
+    end else if (stage == STAGES + 1) begin
+      for (int level = 0; level < 3; level++) begin
+        flash_threshold[level] = (level - 1) * vref / 2.0;
+        flash_offset[level] = 0.0;
+      end
+    end else begin
+      $fatal(1, "no stage %0d to repair", stage);
+    end
+  endtask
+
   // Stage equations
 
   // The output starts from 0 V, because ph1 shorts it. It slews while the linear rate would

@@ -17,11 +17,12 @@ module convert_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  string           params_path, inputs_path, out_path, line, rest;
-  int              dies, noise, mismatch, file, out_file, fields, line_number;
+  string           params_path, inputs_path, out_path, list_path, line, rest;
+  int              dies, noise, mismatch, repair, file, out_file, fields, line_number, number;
   longint unsigned seed;
   real             value;
   real             inputs [$];
+  int              die_numbers [$];
 
   initial begin
     if (!$value$plusargs("params=%s", params_path))
@@ -38,8 +39,31 @@ module convert_tb;
       noise = 1;
     if (!$value$plusargs("mismatch=%d", mismatch))
       mismatch = 1;
+    if (!$value$plusargs("repair=%d", repair))
+      repair = 0;
     if (dies < 1)
       $fatal(1, "+dies must be at least 1");
+
+    // die numbers to convert, one a line, in place of dies 0 to dies - 1
+    if ($value$plusargs("die_list=%s", list_path)) begin
+      file = $fopen(list_path, "r");
+      if (file == 0)
+        $fatal(1, "cannot open %s", list_path);
+      line_number = 0;
+      while ($fgets(line, file)) begin
+        line_number++;
+        fields = $sscanf(line, "%d%s", number, rest);
+        if (fields != 1 || number < 0)
+          $fatal(1, "%s line %0d: '%s' is not one die number", list_path, line_number, line);
+        die_numbers.push_back(number);
+      end
+      $fclose(file);
+      if (die_numbers.size() == 0)
+        $fatal(1, "%s holds no die numbers", list_path);
+    end else begin
+      for (int die = 0; die < dies; die++)
+        die_numbers.push_back(die);
+    end
 
     model.read_parameters(params_path);
     model.noise_enabled = (noise != 0);
@@ -66,9 +90,13 @@ module convert_tb;
       $fatal(1, "cannot write %s", out_path);
 
     @(negedge clk);
-    for (int die = 0; die < dies; die++) begin
+    foreach (die_numbers[index]) begin
+      int die;
+      die = die_numbers[index];
       rst_n = 1'b0;
       model.draw_die(seed, die);
+      if (repair != 0)
+        model.make_ideal(repair);
       vin = inputs[0];
       $fdisplay(out_file, "# die %0d", die);
 
@@ -91,7 +119,7 @@ module convert_tb;
     end
 
     $fclose(out_file);
-    $display("converted %0d inputs on %0d dies", inputs.size(), dies);
+    $display("converted %0d inputs on %0d dies", inputs.size(), die_numbers.size());
     $finish;
   end
 
