@@ -5,7 +5,7 @@ PYTHON ?= python3
 # stage 1's drawn core, which every bench that uses stage 1 simulates extracted
 GDS := build/gds/mdac1.gds
 
-.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc linearity spectrum power-blocks plots plot-dies layout layout-plot clean
+.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc bias-margin bias-chain linearity spectrum power-blocks plots plot-dies plot-bias layout layout-plot clean
 
 all: build
 
@@ -56,6 +56,24 @@ chain_mc: $(GDS)
 model_mc: $(GDS)
 	signoff sim signoff/betapipe.toml model_mc --corner ss_cold,ss_hot --out build/model_mc
 
+# Outside CI: model_mc at both slow corners with the bias current cut in steps, one run at a time
+# Each run keeps three ngspice processes busy. A step whose run fails is still listed, as failing.
+BIAS_STEPS := 10 8 7 6 5 4 3
+BIAS_CORNERS := ss_cold ss_hot
+BIAS_RUNS := build/bias_margin
+bias-margin: $(GDS)
+	@for corner in $(BIAS_CORNERS); do for current in $(BIAS_STEPS); do \
+	  echo "== model_mc at $$corner, ibias_ua = $$current"; \
+	  signoff sim signoff/betapipe.toml model_mc --corner $$corner --at ibias_ua=$$current -j 1 \
+	    --out $(BIAS_RUNS)/$$corner/ibias_$$current | tail -3; \
+	done; done
+	$(PYTHON) -m betapipe.bias_margin $(BIAS_RUNS)
+
+# Outside CI: the transistor chain at ss_cold at the model's first failing step and the step above it
+BIAS_CHAIN_STEPS ?= 6,7
+bias-chain: $(GDS)
+	signoff sim signoff/betapipe.toml chain --corner ss_cold --at ibias_ua=$(BIAS_CHAIN_STEPS) -j 1 --out $(BIAS_RUNS)/chain
+
 # Outside CI: the model's code-density and 4096-point records at tt and both slow corners
 # Each corner's block runs keep three ngspice processes busy, so -j 1 runs the corners one after another.
 RECORD_CORNERS := tt,ss_cold,ss_hot
@@ -83,6 +101,10 @@ plots:
 MODEL_MC_RUN ?= build/model_mc/spec/model_mc/ss_cold
 plot-dies:
 	$(PYTHON) -m betapipe.plots dies $(MODEL_MC_RUN) doc/img/model_dies_dnl.png "model_mc"
+
+# Yield against bias current at both slow corners, from the run folders of make bias-margin
+plot-bias:
+	$(PYTHON) -m betapipe.plots bias $(BIAS_RUNS) doc/img/bias_margin.png "make bias-margin"
 
 # Stage 1 drawn by Magic's device generators, and its picture
 # Magic exits 0 even when the script stops on an error, so the GDS is removed first and must come back.

@@ -40,6 +40,7 @@ rvcm vcm_s vcm 10
 
 * bias current
 xibias ibias bench_ibias
+.meas tran ibias_set_ua param='ibias_ua'
 
 * clock through 50 ohm, 0.5 ns edges, rising at 50 ns + k tclk
 vclk clk_s 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})

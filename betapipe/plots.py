@@ -1,4 +1,4 @@
-"""Datasheet plots: python3 -m betapipe.plots [chain|linearity|spectrum|dies] RUN_FOLDER PNG "RUN NAME"."""
+"""Datasheet plots: python3 -m betapipe.plots [chain|linearity|spectrum|dies|bias] RUN_FOLDER PNG "RUN NAME"."""
 
 import sys
 from pathlib import Path
@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from betapipe import records
+from betapipe import bias_margin, records
 from betapipe.chain import CYCLES
 from betapipe.spectrum import sine_figures, spectrum
 
@@ -120,7 +120,39 @@ def model_dies(folder, png, run, corner=None):
     return _save(figure, png, f"Model Monte Carlo, {len(dnl)} dies ({run}, {corner})")
 
 
-PLOTS = {"chain": chain_spectrum, "linearity": model_linearity, "spectrum": model_spectrum, "dies": model_dies}
+def model_bias(folder, png, run):
+    runs = [bias_margin.read_run(path) for path in bias_margin.run_folders(folder)]
+    least, failing = bias_margin.margin(runs)
+
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    for corner, marker in zip(bias_margin.CORNERS, ("o", "s")):
+        mine = sorted((run for run in runs if run["corner"] == corner), key=lambda run: run["ibias_ua"])
+        currents = [run["ibias_ua"] for run in mine]
+        # A run without a figure is drawn at zero yield and marked, as it counts as failing.
+        yields = [run.get("yield_pct", 0.0) for run in mine]
+        axes.plot(currents, yields, marker=marker, label=corner)
+        for current, found in zip(currents, mine):
+            if "fault" in found:
+                axes.annotate("no figure", (current, 0), textcoords="offset points", xytext=(0, 6),
+                              ha="center", fontsize=7)
+            elif found["blamed_first"] != "none":
+                axes.annotate(found["blamed_first"], (current, found["yield_pct"]), textcoords="offset points",
+                              xytext=(0, -12 if corner == "ss_cold" else 6), ha="center", fontsize=7)
+    axes.axhline(bias_margin.YIELD_LIMIT, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.axvline(least, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("ibias, uA")
+    axes.set_ylabel("yield, %")
+    axes.set_ylim(-5, 105)
+    axes.invert_xaxis()
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    first = "no step fails" if failing is None else f"first failing step {failing:g} uA"
+    axes.set_title(f"Yield of 200 model dies against bias current: margin down to {least:g} uA, {first}", fontsize=9)
+    return _save(figure, png, f"Model Monte Carlo at cut bias, stage blamed first beside each point ({run})")
+
+
+PLOTS = {"chain": chain_spectrum, "linearity": model_linearity, "spectrum": model_spectrum, "dies": model_dies,
+         "bias": model_bias}
 
 
 def main(argv):

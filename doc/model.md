@@ -81,6 +81,23 @@ With mismatch off every die is the nominal die (capacitors at their nominal valu
 offsets zero). With noise off the sampled and amplifier noise are left out, so a nominal die with
 noise off gives the same codes on every run.
 
+## Repaired stages
+
+make_ideal(stage), called after draw_die, repairs one stage of the die. The repaired stage has
+C2/C1 = 1 and a gain of exactly 2, settles fully within t_amp, never clips, adds no residue offset
+and no noise, and decides on the nominal thresholds -Vref/4 and +Vref/4 with no comparator offset.
+Stage 7 stands for the flash, whose repair puts its thresholds on -Vref/2, 0 and +Vref/2 with no
+offset. The repaired stage still takes its noise draws, so every other stage sees exactly the
+noise of the unrepaired die, and a change in the codes comes from the repaired stage alone.
+
+model_mc uses this to name the stage behind each failing die. Every die that fails (a missing code
+or a DNL beyond 0.5 LSB) is converted again seven times, with one of stages 1 to 6 or the flash
+repaired each time, and a repair that makes the die pass is said to restore it. A die can be
+restored by more than one repair, when two stages each take it just past the limit, or by none,
+when it needs two repairs at once. For example, a die whose stage-3 C2/C1 is 1.3 misses codes and
+is restored by the stage-3 repair alone, and with stage 5 spoiled as well no single repair
+restores it (tests/test_blame.py).
+
 ## Timing
 
 The model keeps the chip's timing, so the correction RTL sees its codes in the same order as in
@@ -105,7 +122,8 @@ takes sample 0, and valid rises with its code four edges later.
 
 From Python, `betapipe.model.convert(parameters, vin, folder, dies, seed, noise, mismatch)` takes a
 parameter file or dictionary and an array of input voltages, and returns the codes as a dies x
-samples array, with the latency removed. It compiles the model into folder once, and compiles
+samples array, with the latency removed. With die_numbers it converts those dies only, one row
+each in the order given, and repair repairs one stage on every die. It compiles the model into folder once, and compiles
 again only when a source is newer than the build. `ideal_codes(vin, vref)` gives the ideal
 converter's codes, clamp(floor(128 (vin/vref + 1)), 0, 255).
 
@@ -126,6 +144,8 @@ vvp -n build/model.vvp +params=tests/cases/model_typical.params +inputs=build/vi
 | +dies=N | number of dies, 1 if not given |
 | +noise=0 or 1 | sampled and amplifier noise, on if not given |
 | +mismatch=0 or 1 | capacitor and comparator draws, on if not given |
+| +die_list=FILE | die numbers, one per line, converted in place of dies 0 to N-1 |
+| +repair=N | repair stage N (1 to 6, 7 for the flash) on every die, none if 0 or not given |
 
 The output has a line `# die N` ahead of each die, then one code per line, so that line k of a die
 is the code of input k. The testbench stops with $fatal on a missing or unreadable parameter or
@@ -167,6 +187,14 @@ samples to a code that overranges both ends by two codes, so each code's DNL is 
 dies that pass, with noise and mismatch on. The same dies are converted once more with the noise off,
 and static_yield_pct and static_worst_dnl_lsb give their static DNL without the histogram's scatter.
 Every die's DNL goes to die_dnl.txt in the run folder, for `make plot-dies`.
+
+The failing dies are then converted again with one stage repaired at a time (see Repaired stages
+above), with noise and mismatch on as in the yield. model_mc prints failing_dies, the number of
+failing dies that each repair restores (blamed_stage1 to blamed_stage6 and blamed_flash, zero when
+no die fails) and blamed_none for the dies that no single repair restores. blame.txt in the run
+folder lists each failing die with its repairs. Since only failing dies are converted again, a
+corner where every die passes costs no extra time, and a corner where all 200 fail costs seven more
+conversions of the 200 dies, three at a time.
 
 The chain's post converts the chain's own record with the nominal die and the noise off. Its inputs
 are the source's differential voltage at the instants at which ph1e fell in the transistor run,
