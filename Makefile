@@ -70,9 +70,12 @@ bias-margin: $(GDS)
 	$(PYTHON) -m betapipe.bias_margin $(BIAS_RUNS)
 
 # Outside CI: the transistor chain at ss_cold at the model's first failing step and the step above it
-BIAS_CHAIN_STEPS ?= 6,7
+BIAS_CHAIN_STEPS ?= 4 3
 bias-chain: $(GDS)
-	signoff sim signoff/betapipe.toml chain --corner ss_cold --at ibias_ua=$(BIAS_CHAIN_STEPS) -j 1 --out $(BIAS_RUNS)/chain
+	@for current in $(BIAS_CHAIN_STEPS); do \
+	  signoff sim signoff/betapipe.toml chain --corner ss_cold --at ibias_ua=$$current -j 1 \
+	    --out $(BIAS_RUNS)/chain/ibias_$$current | tail -3; \
+	done
 
 # Outside CI: the model's code-density and 4096-point records at tt and both slow corners
 # Each corner's block runs keep three ngspice processes busy, so -j 1 runs the corners one after another.

@@ -5,7 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-from betapipe import loops, model_mc
+import numpy as np
+
+from betapipe import chain, loops, model, model_mc
+from betapipe.linearity import code_density
 
 YIELD_LIMIT = 99.0
 NOMINAL_UA = 10.0
@@ -110,6 +113,58 @@ def table(runs):
     return lines
 
 
+def nominal_die(parameters, folder):
+    """Code density of the nominal die (no mismatch, no noise) on model_mc's ramp: missing codes and worst DNL."""
+    parameters = model.read_parameters(parameters)
+    codes = model.convert(parameters, model_mc.ramp(parameters["vref"]), folder, noise=False, mismatch=False)
+    found = code_density(codes[0], model_mc.BITS, "ramp")
+    return {"missing": list(found["missing"]), "dnl_max": found["dnl_max"]}
+
+
+def code_errors(codes, units):
+    """Each code less the least-squares line through (units, codes), LSB.
+
+    An ideal quantizer stays within about half an LSB of the line. A missing code next to a
+    sample's code, or a code twice as wide, takes it to one LSB or more.
+    """
+    codes, units = np.asarray(codes, dtype=float), np.asarray(units, dtype=float)
+    if codes.shape != units.shape or codes.size < 8:
+        raise ValueError("one code for each level, and at least 8")
+    design = np.column_stack([units, np.ones_like(units)])
+    (gain, offset), *_ = np.linalg.lstsq(design, codes, rcond=None)
+    return codes - gain * units - offset
+
+
+def chain_record(folder):
+    """Figures of a chain run at a cut current, with the error of each code against the codes' fit."""
+    folder = Path(folder)
+    values = loops.printed((folder / "run.log").read_text())
+    needed = ("sndr_db", "residual_lsb", "model_gap_db", "model_sndr_db", "ibias_ua", "ibias_set_ua")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise MarginError(f"{folder / 'run.log'} printed no {', '.join(missing)}")
+    if abs(values["ibias_ua"] - values["ibias_set_ua"]) > loops.IBIAS_TOLERANCE * values["ibias_set_ua"]:
+        raise MarginError(f"{folder}: the bias pin received {values['ibias_ua']:.4g} uA, "
+                          f"not {values['ibias_set_ua']:g} uA within 1 %")
+    codes = np.array([int(word) for word in (folder / "output_codes.txt").read_text().split()])
+    waves = chain.read_waveforms(folder / "codes.txt")
+    sampling = chain.read_waveforms(folder / "sampling.txt")
+    supply = re.findall(r"(?m)^\.param vdd=([0-9.eE+-]+)\s*$", (folder / "run.sp").read_text())
+    if not supply:
+        raise MarginError(f"{folder / 'run.sp'} sets no vdd")
+    vdd = float(supply[-1])
+    rising = [when for when, kind in chain.replayed_edges(waves, vdd) if kind == "r"]
+    instants = chain.sampling_instants(rising[chain.FIRST_SAMPLE:chain.FIRST_SAMPLE + chain.SAMPLES], sampling, vdd)
+    fit = chain.code_fit(codes, sampling, instants)
+    units = chain.CODES / 2 * (chain.source_levels(sampling, instants - fit["delay"]) / chain.FULL_SCALE_PEAK + 1)
+    errors = code_errors(codes, units)
+    figures = {name: values[name] for name in needed}
+    figures.update({"code_error_max_lsb": float(np.max(np.abs(errors))),
+                    "codes_off_by_one": int(np.sum(np.abs(errors) >= 1.0)),
+                    "distinct_codes": int(len(set(codes.tolist())))})
+    return figures
+
+
 def main(argv):
     if len(argv) != 1:
         print(__doc__, file=sys.stderr)
@@ -127,6 +182,26 @@ def main(argv):
     print(f"bias_margin_ua = {least:g}")
     print(f"bias_margin_pct = {100 * (1 - least / NOMINAL_UA):g}")
     print(f"first_failing_ua = {failing:g}" if failing is not None else "note: no step fails")
+
+    # the transistor chain beside the model's nominal die at the same corner and current
+    by_step = {(run["corner"], run["ibias_ua"]): run for run in runs}
+    for folder in sorted(Path(argv[0]).glob("**/spec/chain/*_ibias_ua_*")):
+        match = re.fullmatch(r"(\w+?)_ibias_ua_([0-9.]+)", folder.name)
+        step = (match.group(1), float(match.group(2)))
+        try:
+            figures = chain_record(folder)
+            run = by_step.get(step)
+            if run is None or "fault" in run:
+                raise MarginError(f"no model_mc figures at {step[0]}, {step[1]:g} uA beside {folder}")
+            die = nominal_die(Path(run["folder"]) / "model_parameters.txt", Path(run["folder"]) / "nominal_die")
+        except (MarginError, OSError, ValueError, RuntimeError) as fault:
+            print(f"bias_margin: {fault}", file=sys.stderr)
+            return 1
+        print(f"chain at {step[0]}, {step[1]:g} uA ({folder}):")
+        for name, value in figures.items():
+            print(f"  {name} = {value:.4g}")
+        print(f"  nominal_die_missing_codes = {len(die['missing'])}")
+        print(f"  nominal_die_dnl_lsb = {die['dnl_max']:.4g}")
     return 0
 
 

@@ -387,3 +387,14 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        quantizer). In CI on 973bf60 the residual is 0.284 to 0.302 LSB over the five corners,
        where ff_cold's 0.302 LSB is one code of the record's first sample.
      - chain at every corner; tests/test_chain.py.
+   * - RV27
+     - Under a cut bias current the model's block runs took the stage-1 step response from 10 uA,
+       because the step deck includes the bench bias with its default and the block runs set no
+       current after it. t_amp, the slew rate and stage 1's offset would have read high while the
+       loop figures came from the cut current.
+     - moderate
+     - The block runs set the run's ibias_ua after the step deck's include and hold the current
+       that its pin received to the run's current within 1 %, as the loop decks do
+       (doc/notes/model-step-bias.md).
+     - model_mc prints step_ibias_ua with the loop and noise bench currents; ``make bias-margin``
+       refuses a run whose pins received another current; tests/test_bias_margin.py.

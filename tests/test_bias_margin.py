@@ -1,8 +1,12 @@
 import struct
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from betapipe import bias_margin, plots
+from betapipe import bias_margin, model, plots
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 STEPS = (10, 8, 7, 6, 5)
 
@@ -121,3 +125,37 @@ def test_bias_plot_is_a_small_png(tmp_path):
 
 def test_bias_plot_without_runs_fails(tmp_path):
     assert plots.main(["bias", str(tmp_path), str(tmp_path / "bias.png"), "make bias-margin"]) == 1
+
+
+# the chain and the nominal die at a step
+
+def test_code_errors_of_an_ideal_quantizer_stay_within_half_an_lsb():
+    units = np.linspace(20.3, 231.7, 64)
+    errors = bias_margin.code_errors(np.floor(units), units)
+    assert np.max(np.abs(errors)) < 0.6
+
+
+def test_code_errors_show_two_missing_codes():
+    units = np.linspace(20.3, 231.7, 64)
+    codes = np.floor(units) + 2 * (np.floor(units) >= 128)
+    errors = bias_margin.code_errors(codes, units)
+    assert np.max(np.abs(errors)) >= 1.0
+    assert np.argmax(np.abs(errors)) in (31, 32, 33)
+
+
+def test_code_errors_refuse_a_short_or_uneven_record():
+    with pytest.raises(ValueError):
+        bias_margin.code_errors([1, 2, 3], [1, 2, 3])
+    with pytest.raises(ValueError):
+        bias_margin.code_errors(np.arange(10), np.arange(11))
+
+
+def test_nominal_die_of_the_typical_case_and_with_a_short_stage1_ratio(tmp_path):
+    good = bias_margin.nominal_die(CASES / "model_typical.params", tmp_path)
+    assert good["missing"] == [] and good["dnl_max"] < 0.3
+    parameters = model.read_parameters(CASES / "model_typical.params")
+    for side in ("p", "n"):
+        parameters[f"s1_c2{side}"] = parameters[f"s1_c1{side}"] * (1 - 1 / 32)
+    model.write_parameters(tmp_path / "short.params", parameters)
+    bad = bias_margin.nominal_die(tmp_path / "short.params", tmp_path)
+    assert bad["missing"] == [95, 160]
