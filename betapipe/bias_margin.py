@@ -58,8 +58,11 @@ def read_run(folder):
     for name in RECEIVED:
         if abs(values[name] - run["ibias_ua"]) > loops.IBIAS_TOLERANCE * run["ibias_ua"]:
             raise MarginError(f"{log_path}: {name} is {values[name]:.4g} uA, not {run['ibias_ua']:g} uA within 1 %")
-    if sum(values[name] for name in BLAMED) < values["failing_dies"]:
-        raise MarginError(f"{log_path}: the blame covers fewer dies than fail")
+    # Runs before the blame was limited to 40 dies blamed every failing die.
+    blamed = values.get("blamed_dies", values["failing_dies"])
+    if blamed > values["failing_dies"] or sum(values[name] for name in BLAMED) < blamed:
+        raise MarginError(f"{log_path}: the blame does not cover the dies that it names")
+    run["blamed_dies"] = blamed
     run.update({name: values[name] for name in needed})
     run["blamed_first"] = model_mc.first_blamed(values)
     return run
@@ -107,7 +110,7 @@ def table(runs):
             continue
         blamed = run["blamed_first"]
         if blamed != "none":
-            blamed = f"{blamed} ({run[f'blamed_{blamed}']:.0f} dies)"
+            blamed = f"{blamed} ({run[f'blamed_{blamed}']:.0f} of {run['blamed_dies']:.0f} dies)"
         lines.append(f"| {run['corner']} | {run['ibias_ua']:g} | {run['yield_pct']:g} | {run['worst_dnl_lsb']:.3g} | "
                      f"{run['failing_dies']:.0f} | {blamed} | {run['folder']} |")
     return lines

@@ -53,6 +53,10 @@ def summary(results):
     }
 
 
+# At most this many failing dies, the lowest numbers first, are converted again for the blame. A
+# corner where every die fails (a planted fault) then costs about a minute more, not eight.
+BLAME_DIES = 40
+
 # repairs of a failing die: stages 1 to 6, then the flash
 REPAIRS = {**{number: f"stage{number}" for number in range(1, model.STAGES + 1)}, model.STAGES + 1: "flash"}
 
@@ -124,7 +128,7 @@ def main():
         static = die_figures(model.convert(path, stimulus, folder / "model", dies=DIES, seed=DIE_SEED, noise=False))
         model_done = time.monotonic()
 
-        failing = failing_dies(results)
+        failing = failing_dies(results)[:BLAME_DIES]
         named = blame(path, stimulus, folder / "blame", failing, processes=blocks.MAX_PROCESSES)
         counts = blame_counts(named, failing)
     except (blocks.BlockError, RuntimeError, OSError, ValueError) as fault:
@@ -146,7 +150,8 @@ def main():
     for name, value in summary(static).items():
         if name in ("yield_pct", "worst_dnl_lsb", "worst_inl_lsb", "median_dnl_lsb"):
             print(f"static_{name} = {value:.4g}")
-    print(f"failing_dies = {len(failing)}")
+    print(f"failing_dies = {len(failing_dies(results))}")
+    print(f"blamed_dies = {len(failing)}")
     for name, value in counts.items():
         print(f"{name} = {value}")
     print(f"note: blamed first: {first_blamed(counts)}")

@@ -108,7 +108,7 @@ def test_missing_step_and_failure_at_the_top_are_errors(tmp_path):
 def test_table_lists_each_run_once(tmp_path):
     lines = bias_margin.table(sweep(tmp_path, 6, None))
     assert len(lines) == 2 + 2 * len(STEPS)
-    assert "stage2 (30 dies)" in "\n".join(lines)
+    assert "stage2 (30 of 40 dies)" in "\n".join(lines)
 
 
 # the plot

@@ -189,12 +189,12 @@ and static_yield_pct and static_worst_dnl_lsb give their static DNL without the 
 Every die's DNL goes to die_dnl.txt in the run folder, for `make plot-dies`.
 
 The failing dies are then converted again with one stage repaired at a time (see Repaired stages
-above), with noise and mismatch on as in the yield. model_mc prints failing_dies, the number of
-failing dies that each repair restores (blamed_stage1 to blamed_stage6 and blamed_flash, zero when
-no die fails) and blamed_none for the dies that no single repair restores. blame.txt in the run
-folder lists each failing die with its repairs. Since only failing dies are converted again, a
-corner where every die passes costs no extra time, and a corner where all 200 fail costs seven more
-conversions of the 200 dies, three at a time.
+above), with noise and mismatch on as in the yield. Up to 40 of them are converted, the lowest die
+numbers first, and blamed_dies says how many. model_mc prints failing_dies, the number of those
+dies that each repair restores (blamed_stage1 to blamed_stage6 and blamed_flash, zero when no die
+fails) and blamed_none for the dies that no single repair restores. blame.txt in the run folder
+lists each of them with its repairs. A corner where every die passes costs no extra time. Where
+all 200 fail, the 40 dies cost about a minute and a half on three cores (all 200 took 499 s).
 
 The chain's post converts the chain's own record with the nominal die and the noise off. Its inputs
 are the source's differential voltage at the instants at which ph1e fell in the transistor run,
