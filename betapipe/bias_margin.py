@@ -141,7 +141,9 @@ def code_errors(codes, units):
 def chain_record(folder):
     """Figures of a chain run at a cut current, with the error of each code against the codes' fit."""
     folder = Path(folder)
+    # the deck prints the currents into run.log, and the chain's post its figures into post.log
     values = loops.printed((folder / "run.log").read_text())
+    values.update(loops.printed((folder / "post.log").read_text()))
     needed = ("sndr_db", "residual_lsb", "model_gap_db", "model_sndr_db", "ibias_ua", "ibias_set_ua")
     missing = [name for name in needed if name not in values]
     if missing:
