@@ -73,10 +73,11 @@ def meets(run):
 
 
 def margin(runs, corners=CORNERS):
-    """The least current down to which every step meets the yield at every corner, and the first step that fails.
+    """The least current down to which every step meets the yield at every corner.
 
-    Each corner needs the same steps, and a run with a fault counts as failing. Returns (least current,
-    failing current or None).
+    A run with a fault counts as failing. The walk from the highest current down stops at the first
+    step that fails at a corner or has no run at one. Returns (least current, failing current or
+    None, current not run at every corner or None).
     """
     steps = {}
     for run in runs:
@@ -85,18 +86,18 @@ def margin(runs, corners=CORNERS):
             raise MarginError(f"two runs at {run['corner']}, {run['ibias_ua']:g} uA")
         steps[key] = run
     currents = sorted({current for _, current in steps}, reverse=True)
-    for corner in corners:
-        lacking = [current for current in currents if (corner, current) not in steps]
-        if lacking:
-            raise MarginError(f"no run at {corner}, {', '.join(f'{value:g}' for value in lacking)} uA")
     least = None
     for current in currents:
+        if any((corner, current) not in steps for corner in corners):
+            if least is None:
+                raise MarginError(f"the highest step, {current:g} uA, has no run at every corner")
+            return least, None, current
         if not all(meets(steps[(corner, current)]) for corner in corners):
             if least is None:
                 raise MarginError(f"the yield is short at the highest step, {current:g} uA")
-            return least, current
+            return least, current, None
         least = current
-    return least, None
+    return least, None, None
 
 
 def table(runs):
@@ -176,7 +177,7 @@ def main(argv):
         return 2
     try:
         runs = [read_run(folder) for folder in run_folders(argv[0])]
-        least, failing = margin(runs)
+        least, failing, unrun = margin(runs)
     except (MarginError, OSError, ValueError) as fault:
         print(f"bias_margin: {fault}", file=sys.stderr)
         return 1
@@ -186,7 +187,12 @@ def main(argv):
             print(f"note: {run['corner']} at {run['ibias_ua']:g} uA gave no figure: {run['fault']}")
     print(f"bias_margin_ua = {least:g}")
     print(f"bias_margin_pct = {100 * (1 - least / NOMINAL_UA):g}")
-    print(f"first_failing_ua = {failing:g}" if failing is not None else "note: no step fails")
+    if failing is not None:
+        print(f"first_failing_ua = {failing:g}")
+    elif unrun is not None:
+        print(f"note: no run at every corner at {unrun:g} uA, so the margin stands down to {least:g} uA only")
+    else:
+        print("note: no step fails")
 
     # the transistor chain beside the model's nominal die at the same corner and current
     by_step = {(run["corner"], run["ibias_ua"]): run for run in runs}

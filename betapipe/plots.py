@@ -122,7 +122,7 @@ def model_dies(folder, png, run, corner=None):
 
 def model_bias(folder, png, run):
     runs = [bias_margin.read_run(path) for path in bias_margin.run_folders(folder)]
-    least, failing = bias_margin.margin(runs)
+    least, failing, unrun = bias_margin.margin(runs)
 
     figure, axes = plt.subplots(figsize=(7, 3.6))
     for corner, marker in zip(bias_margin.CORNERS, ("o", "s")):
@@ -146,7 +146,12 @@ def model_bias(folder, png, run):
     axes.invert_xaxis()
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
-    first = "no step fails" if failing is None else f"first failing step {failing:g} uA"
+    if failing is not None:
+        first = f"first failing step {failing:g} uA"
+    elif unrun is not None:
+        first = f"not run at both corners at {unrun:g} uA"
+    else:
+        first = "no step fails"
     axes.set_title(f"Yield of 200 model dies against bias current: margin down to {least:g} uA, {first}", fontsize=9)
     return _save(figure, png, f"Model Monte Carlo at cut bias, stage blamed first beside each point ({run})")
 

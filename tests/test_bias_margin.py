@@ -75,7 +75,7 @@ def test_no_runs_is_an_error(tmp_path):
 @pytest.mark.parametrize("cold, hot, least, failing", [(6, 5, 7, 6), (5, 6, 7, 6), (None, 5, 6, 5),
                                                        (None, None, 5, None)])
 def test_margin_is_the_least_step_that_meets_at_both_corners(tmp_path, cold, hot, least, failing):
-    assert bias_margin.margin(sweep(tmp_path, cold, hot)) == (least, failing)
+    assert bias_margin.margin(sweep(tmp_path, cold, hot)) == (least, failing, None)
 
 
 def test_a_step_that_recovers_below_a_failing_one_does_not_count(tmp_path):
@@ -83,7 +83,7 @@ def test_a_step_that_recovers_below_a_failing_one_does_not_count(tmp_path):
     for run in runs:
         if run["corner"] == "ss_hot" and run["ibias_ua"] == 8:
             run["yield_pct"] = 98.5
-    assert bias_margin.margin(runs) == (10, 8)
+    assert bias_margin.margin(runs) == (10, 8, None)
 
 
 def test_a_step_without_a_figure_fails(tmp_path):
@@ -93,13 +93,23 @@ def test_a_step_without_a_figure_fails(tmp_path):
     write_run(tmp_path, "ss_hot", 7, fault="the step deck: the bias pin received 10 uA")
     write_run(tmp_path, "ss_cold", 7)
     runs = [bias_margin.read_run(folder) for folder in bias_margin.run_folders(tmp_path)]
-    assert bias_margin.margin(runs) == (8, 7)
+    assert bias_margin.margin(runs) == (8, 7, None)
 
 
-def test_missing_step_and_failure_at_the_top_are_errors(tmp_path):
+def test_a_step_missing_at_one_corner_stops_the_margin(tmp_path):
+    runs = [run for run in sweep(tmp_path) if not (run["corner"] == "ss_hot" and run["ibias_ua"] <= 6)]
+    assert bias_margin.margin(runs) == (7, None, 6)
+
+
+def test_a_failure_above_the_missing_step_still_counts(tmp_path):
+    runs = [run for run in sweep(tmp_path, 7) if not (run["corner"] == "ss_hot" and run["ibias_ua"] <= 6)]
+    assert bias_margin.margin(runs) == (8, 7, None)
+
+
+def test_missing_top_step_and_failure_at_the_top_are_errors(tmp_path):
     runs = sweep(tmp_path)
-    with pytest.raises(bias_margin.MarginError, match="no run at ss_hot, 6"):
-        bias_margin.margin([run for run in runs if not (run["corner"] == "ss_hot" and run["ibias_ua"] == 6)])
+    with pytest.raises(bias_margin.MarginError, match="highest step, 10 uA, has no run"):
+        bias_margin.margin([run for run in runs if not (run["corner"] == "ss_hot" and run["ibias_ua"] == 10)])
     next(run for run in runs if run["corner"] == "ss_cold" and run["ibias_ua"] == 10)["yield_pct"] = 50
     with pytest.raises(bias_margin.MarginError, match="highest step"):
         bias_margin.margin(runs)
