@@ -16,8 +16,8 @@ ibias can fall before the model's 200-die yield (no missing code, DNL within 0.5
 signoff sim signoff/betapipe.toml model_mc --corner CORNER --at ibias_ua=X -j 1 --out build/bias_margin/CORNER/ibias_X
 ```
 
-One run at a time, since the block runs of each keep three ngspice processes busy. Every block run
-takes its parameters at the cut current (the loop, step, noise and tracking decks, doc/model.md).
+The runs go one at a time, since the block runs of each keep three ngspice processes busy. Every
+block run simulates at the cut current (the loop, step, noise and tracking decks, doc/model.md).
 The loop decks, the noise bench and the step deck each measure the current that their ibias pin
 received, and model_mc prints them (loop_s1_ibias_ua to loop_s6_ibias_ua, step_ibias_ua,
 noise_ibias_ua). `python3 -m betapipe.bias_margin build/bias_margin` refuses a run in which any of
@@ -26,7 +26,8 @@ comparators are dynamic and take no bias current.
 
 For each failing die model_mc names the stages whose repair restores it (doc/model.md, Repaired
 stages). A repaired stage has an exact gain of 2, full settling, no clipping, no offset or noise
-and nominal comparator thresholds, so a stage named for a die is one that fails the die on its own.
+and nominal comparator thresholds, so a stage named for a die is one without whose errors the die
+would pass.
 The table gives the stage named for the most failing dies at each step.
 
 The bias margin is the least current down to which every step meets 99 % at both corners. A step
