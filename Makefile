@@ -5,7 +5,7 @@ PYTHON ?= python3
 # stage 1's drawn core, which every bench that uses stage 1 simulates extracted
 GDS := build/gds/mdac1.gds
 
-.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc bias-margin bias-chain linearity spectrum power-blocks rates plots plot-dies plot-bias layout layout-plot clean
+.PHONY: all build test unit signoff pending convert sizing crossings chain_mc model_mc bias-margin bias-chain linearity spectrum power-blocks power-down-entry rates plots plot-dies plot-bias layout layout-plot clean
 
 all: build
 
@@ -91,6 +91,10 @@ spectrum: $(GDS)
 # The OTAs are split by device currents, which only the schematic keeps, so stage 1 is not extracted here.
 power-blocks: $(GDS)
 	signoff sim signoff/records/power_blocks.toml power_blocks --corner tt --schematic -j 1 --out build/power
+
+# Outside CI: the supply current as the converter enters power-down from conversion
+power-down-entry: $(GDS)
+	signoff sim signoff/records/power_down_entry.toml power_down_entry --corner tt -j 1 --out build/power_down_entry
 
 # Outside CI: the chain at 5 MS/s on 5 uA and at 2.5 MS/s on 2.5 uA, at tt and ss_cold; doc/rates.md records the runs
 # The two rates run side by side, two corners each, so four ngspice processes are busy.

@@ -10,6 +10,11 @@ pipeline, the Miller capacitor with k^0.75, and each output stage is sized by ko
 really drives and the crossover its stage needs. Stage 1 is
 drawn (layout/mdac1.tcl), and every bench that uses it simulates its extracted netlist.
 
+Two modes serve a burst receiver. The pd pin (1.8 V logic, active high) puts the converter to
+sleep between bursts: it cuts the bias mirror, parks the clock phases and holds the codes, with
+valid low. And since every current in the converter is a copy of ibias, a lower sample rate runs
+on a proportionally smaller bias, checked at 5 MS/s on 5 uA and at 2.5 MS/s on 2.5 uA.
+
 ```
             vrefp vrefn vcm        ibias             clk
               |     |    |           |                |
@@ -89,6 +94,23 @@ and the logic rows from the RTL in Icarus and the routed netlist of the stock fl
 The datasheet (doc/datasheet.md) gives every row at every corner, and the model's linearity and
 long spectra.
 
+The rows of the power-down pin and of the rate-scaled bias came after that run, and are not in its
+table. Their figures come from their own runs on this release's commits, each named in its record:
+
+| Row | Limit | Worst | Where | Record |
+|---|---|---|---|---|
+| supply current in power-down, bias, clock generator, stages 1 and 2 and ladder | at most 10 uA | 4.67 uA (0.036 uA at tt) | ff_hot | doc/notes/clk-power-down.md, power_down on beb6f39 |
+| wake-up, pd falling to the bias lines within 1 % and stage 1's residue within 2 mV | at most 2 us | 0.697 us | ss_cold, ss_hot | the same |
+| residue_settling_2m5 to stages_op_check_2m5, the 10 MS/s rows at 2.5 MS/s on 2.5 uA | the 10 MS/s limits | all met, least margin stage-1 DC gain 60.10 dB | ff_hot | doc/rates.md, on a7920d0 |
+| clock_nonoverlap_min_2m5 to clock_early_lead_max_2m5, the clock generator at 2.5 MS/s | the 10 MS/s limits | all met, within 1 ps of 10 MS/s | every corner | doc/rates.md, on a7920d0 |
+
+At 2.5 MS/s on 2.5 uA the chain gives 49.41 dB at tt and 49.82 dB at ss_cold, and draws 0.762 mW
+at tt, 34.8 % of its 10 MS/s power, where a third was the aim: the output stages do not follow the
+bias (design review RV28, on signoff/pending). The model's 200-die yield stays at 99 % or more at
+both slow corners down to 5 uA of ibias, a bias margin of 50 %, and stage 2 is blamed first below
+it (doc/bias_margin.md). Below 5 uA the model reads high against the transistor chain, so that margin
+holds on the model alone.
+
 ## Use
 
 Two commands set it up and run it, from a clone with the tools below installed:
@@ -121,7 +143,10 @@ outside CI, and their results are recorded with their runs:
 | `make linearity` | the model's code-density DNL and INL, 2^18 samples, at tt, ss_cold and ss_hot | doc/model_records.md |
 | `make spectrum` | the model's 4096-point spectra at -1 dBFS near Nyquist and -6 dBFS near fs/4 | doc/model_records.md |
 | `make power-blocks` | every block's power at tt, each OTA split into first stage and output stage, on the schematic | doc/notes/power-blocks.md |
-| `make plots`, `make plot-dies` | the datasheet's pictures of those records and of model_mc's 200 dies | doc/img/ |
+| `make rates` | the chain at 5 MS/s on 5 uA and at 2.5 MS/s on 2.5 uA, at tt and ss_cold, four chains side by side (about 31 minutes) | doc/rates.md |
+| `make bias-margin`, `make bias-chain` | model_mc at ss_cold and ss_hot with ibias cut from 10 to 3 uA, naming the stage behind each failing die, and the chain at ss_cold at 4 and 3 uA | doc/bias_margin.md |
+| `make power-down-entry` | the supply current as the converter enters power-down from conversion, at tt | doc/notes/clk-power-down.md |
+| `make plots`, `make plot-dies`, `make plot-bias` | the datasheet's pictures of those records, of model_mc's 200 dies and of the yield against ibias | doc/img/ |
 
 CI runs `bash .ci/run`, which installs what is missing and runs `make test`.
 

@@ -40,10 +40,10 @@ all of which the amplification phase moves onto C1, the feedback capacitor.
 |---|---|
 | Supply, vdda and vddd | 1.8 V typical, 1.62 V to 1.98 V |
 | Temperature | -40 C to 85 C |
-| Sample rate | 10 MS/s (clk at 10 MHz, 1.8 V CMOS) |
+| Sample rate | 10 MS/s (clk at 10 MHz, 1.8 V CMOS), or lower with ibias scaled in proportion (checked at 5 and 2.5 MS/s) |
 | Input | 1.0 Vpp differential full scale (+/-0.5 V), common mode 0.8 V, from 50 ohm per side |
 | References | vrefp 1.05 V and vrefn 0.55 V, vcm 0.8 V, each from 10 ohm or less |
-| Bias | 10 uA into ibias |
+| Bias | 10 uA into ibias at 10 MS/s, the rate in MS/s times 1 uA below it |
 | Output | d[7:0] in offset binary, 128 at zero differential input, from the correction logic |
 
 ## Pins
@@ -53,14 +53,15 @@ all of which the amplification phase moves onto C1, the feedback capacitor.
 | vinp, vinn | in | Analog input, 0.8 V +/- 0.25 V on each side |
 | vrefp, vrefn | in | References, 1.05 V and 0.55 V, decoupled on chip by 9.8 pF each |
 | vcm | in | Common mode, 0.8 V, decoupled on chip by 9.8 pF |
-| ibias | in | 10 uA bias current, sunk by the IP |
+| ibias | in | 10 uA bias current at 10 MS/s, sunk by the IP. Held at vssa in power-down |
+| pd | in | Power-down, 1.8 V CMOS, active high. Tie low if unused |
 | clk | in | Sample clock, 10 MHz, 1.8 V CMOS. Stage 1 samples on its rising edge |
 | b1_1 b1_0 to b6_1 b6_0 | out | Raw stage codes (00, 01 or 10), to the correction logic |
 | bf_1 bf_0 | out | Flash code |
 | vdda, vssa | supply | Analog supply, 1.62 V to 1.98 V |
 | vddd, vssd | supply | Clock generator, comparators and decoders |
 
-The correction logic (rtl/betapipe_correct.sv) takes clk, rst_n and the stage codes and gives d[7:0]
+The correction logic (rtl/betapipe_correct.sv) takes clk, rst_n, pd and the stage codes and gives d[7:0]
 and valid. Odd-stage and flash codes are captured on clk's falling edge and even-stage codes on the
 rising edge, and d holds the sample taken at rising edge k from rising edge k+4 on.
 
@@ -74,6 +75,7 @@ rising edge, and d holds the sample taken at rising edge k from rising edge k+4 
 | Early phase ahead of its phase | 0.84 ns | 0.59 ns (ff_cold) to 1.30 ns (ss_cold) | ci, clockgen_timing |
 | Strobe to DAC select | 0.71 ns | 0.48 ns (ff_cold) to 1.10 ns (ss_cold) | ci, subadc_timing |
 | Start-up, stage 1's output common mode and vcmi within 20 mV of their settled values | 1.1 us | 1.0 us (ss_hot) to 1.1 us | ci, mdac1_step |
+| Wake-up, pd falling to the bias within 1 % and stage 1's residue within 2 mV | 0.60 us | 0.50 us (ff_cold) to 0.70 us (ss_cold, ss_hot) | power_down, on beb6f39 |
 | Latency | 4 rising edges of clk | | logic |
 
 The sample taken at rising edge k of clk appears on d, with valid high, from rising edge k+4 on.
@@ -281,6 +283,66 @@ ring of dummies at the top, with sump's balance plate over the top row, the swit
 and the amplifier at the bottom with the averaging resistors to its left and the Miller, CMFB and
 bypass capacitors to its right.
 
+## Power-down
+
+pd high cuts the bias mirror, parks the clock phases with ph1, ph1e and ph2e high and ph2 low, and
+holds every comparator in reset. The stage codes and d keep their last values, and valid goes low
+at once. In power-down ibias is shorted to vssa, so a reference current that is left on returns
+through the pin at a few millivolts and draws nothing from vdda or vddd. clk may run, stop at either
+level or float. pd is changed while clk is low, within 5 ns of its falling edge. valid rises again on
+the fifth rising edge after pd falls, with the first sample whose codes were all taken after it
+fell. The converter is accurate again after the wake-up time, so the first six samples after pd
+falls are discarded at the slowest corner (five at tt). The state of every node in power-down, and
+what holds it, is in doc/notes/clk-power-down.md.
+
+The figures cover the bias, the clock generator, stages 1 and 2 with their sub-ADCs and the ladder,
+after a long sleep (power_down bench, one run at each corner on beb6f39, 2026-12-24). The row holds
+vdda and vddd together to 10 uA, under 1 % of the power while converting.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Supply current in power-down, vdda and vddd, uA | 0.036 | 0.0006 | 0.087 | 0.010 | 4.67 |
+| of which vddd, uA | 0.027 | 0.0001 | 0.053 | 0.008 | 4.10 |
+| Ladder current from vrefp to vrefn, uA | 26.8 | 24.5 | 23.2 | 31.8 | 30.1 |
+| Wake-up, ns | 597 | 697 | 697 | 497 | 597 |
+
+Entering from conversion at tt, the supply current falls from 603 uA to 13.1 uA within 0.23 us and
+is 2.44 uA after 2 us (`make power-down-entry` on 30bc607). It then creeps toward the long-sleep
+figure as the OTAs' first-stage outputs drift up to vdda.
+
+## Lower sample rates
+
+The clock generator and the comparators draw only when they switch, and every other current is a
+copy of ibias, so a slower clock runs on a proportionally smaller bias. `make rates` ran the chain at
+tt and ss_cold on 4c8d30e (2026-12-24, doc/rates.md), and the 10 MS/s figures are those of run ci:
+
+| Rate, bias | Corner | SNDR, dB | SFDR, dB | Residual, LSB | Power, mW | Against 10 MS/s |
+|---|---|---|---|---|---|---|
+| 10 MS/s, 10 uA | tt | 49.00 | 57.80 | 0.287 | 2.190 | 100 % |
+| 5 MS/s, 5 uA | tt | 49.01 | 56.55 | 0.286 | 1.276 | 58.2 % |
+| 2.5 MS/s, 2.5 uA | tt | 49.41 | 58.55 | 0.273 | 0.762 | 34.8 % |
+| 10 MS/s, 10 uA | ss_cold | 48.64 | 58.02 | 0.297 | 1.865 | 100 % |
+| 5 MS/s, 5 uA | ss_cold | 48.86 | 58.97 | 0.291 | 1.019 | 54.6 % |
+| 2.5 MS/s, 2.5 uA | ss_cold | 49.82 | 56.35 | 0.261 | 0.587 | 31.5 % |
+
+Power falls less than the rate because the output stages draw about 34 % of their 10 uA current
+on a quarter of the bias (design review RV28) and the ladder's 44 uW does not scale. The short
+benches hold every 10 MS/s limit at 2.5 MS/s on 2.5 uA at every corner (the rows ending in _2m5),
+with the least room in stage 1's DC gain, 60.10 dB at ff_hot. Start-up takes 10 to 11 clock periods
+at any rate (4.0 to 4.4 us at 2.5 MS/s).
+
+## Bias margin
+
+`make bias-margin` ran the model's 200-die Monte Carlo at ss_cold and ss_hot with ibias cut in steps
+(doc/bias_margin.md, 2026-12-24). The yield (no missing code, DNL within 0.5 LSB) stays at 99 % or
+more at both corners down to 5 uA (99.5 % at ss_hot), a margin of 50 % below the nominal 10 uA. It
+falls to 66.5 % at ss_hot at 4 uA, where stage 2 is blamed first (24 of 40 failing dies converted
+again) and stage 1 next (22), because their residues no longer settle in the 46 ns amplification
+phase. The transistor chain at ss_cold gives 45.65 dB at 4 uA and 36.19 dB at 3 uA, where the model
+reads 3.97 dB and 9.53 dB higher, so below 5 uA the model is not a guide.
+
+![Model yield against ibias at ss_cold and ss_hot](img/bias_margin.png)
+
 ## Known limits of this release
 
 - Only stage 1 (mdac1) is drawn. Every other block is simulated from its schematic with the
@@ -294,6 +356,12 @@ bypass capacitors to its right.
 - Stages 2 to 6 are simulated from their schematic, whose fingered devices carry the drain and
   source area of a single finger, more than the layout would draw (signoff/pending).
 - The first samples after the supplies come up fall inside stage 1's start-up of about 1 us.
+- Power-down leaves the reference ladder on, and leakage sets its current at fast, hot silicon
+  (4.67 uA at ff_hot, nine tenths of it on vddd). After entry from conversion the current reaches
+  that figure slowly (signoff/pending).
+- valid does not wait for the analog wake-up after power-down.
+- At 2.5 MS/s the converter draws 34.8 % of its 10 MS/s power at tt, not a quarter, because the
+  output stages do not follow the bias (design review RV28).
 - At ss_cold stage 1's tracking network lags the source by 2.8 ns at 4.53 MHz, against 0.42 ns at
   tt, because the summing-node gate has little overdrive at 1.62 V and -40 C. It costs no SNDR on
   the chain's record, since a pure delay moves no code, but it is a phase shift of about 5 degrees
