@@ -20,6 +20,9 @@ LATENCY = 4
 LEAD = 2e-9
 # ph1e falls about a nanosecond after clk rises; a window well short of a half period finds it
 SAMPLE_WINDOW = 20e-9
+# The clock generator's input gate switches below vdd/2, so at ff_cold ph1e falls about 10 ps before
+# clk crosses its midpoint. A fall this far ahead of the midpoint still belongs to that edge.
+SAMPLE_LEAD = 1e-9
 CODES = 256
 FULL_SCALE_PEAK = 0.5
 # start phases of the model's own record, in eighths of a clock period
@@ -99,11 +102,11 @@ def replay_lines(waves, vdd):
 
 
 def sampling_instants(rising, sampling, vdd):
-    """Instant at which ph1e falls after each of the given rising clock edges."""
+    """Instant at which ph1e falls at each of the given rising clock edges, from SAMPLE_LEAD before it on."""
     falls = [when for when, kind in clock_edges(sampling["time"], sampling["xdut.ph1e"], vdd / 2) if kind == "f"]
     instants = []
     for edge in rising:
-        after = [when for when in falls if edge < when < edge + SAMPLE_WINDOW]
+        after = [when for when in falls if edge - SAMPLE_LEAD < when < edge + SAMPLE_WINDOW]
         if not after:
             raise ValueError(f"ph1e did not fall within {SAMPLE_WINDOW * 1e9:.0f} ns of the clock edge at {edge * 1e9:.2f} ns")
         instants.append(after[0])

@@ -93,6 +93,21 @@ def test_sampling_instants_follow_each_rising_edge():
     assert instants == pytest.approx([51.15e-9, 151.15e-9, 251.15e-9], abs=0.06e-9)
 
 
+def test_sampling_instant_just_ahead_of_the_clock_midpoint():
+    # ff_cold on the chain: ph1e fell at 650.49 ns and clk crossed vdd/2 at 650.50 ns
+    record = sampling_record([49.99e-9, 149.5e-9, 251.2e-9], lambda t: 0 * t)
+    instants = sampling_instants([50e-9, 150e-9, 250e-9], record, 1.8)
+    assert instants == pytest.approx([49.95e-9, 149.45e-9, 251.15e-9], abs=0.06e-9)
+
+
+def test_sampling_instant_long_before_the_edge_is_not_taken():
+    # a fall 2 ns ahead belongs to no edge, and one 40 ns late is past the window
+    with pytest.raises(ValueError):
+        sampling_instants([50e-9], sampling_record([48e-9], lambda t: 0 * t), 1.8)
+    with pytest.raises(ValueError):
+        sampling_instants([50e-9], sampling_record([90e-9], lambda t: 0 * t), 1.8)
+
+
 def test_sampling_instant_missing_fails():
     record = sampling_record([51.2e-9], lambda t: 0 * t)
     with pytest.raises(ValueError):
