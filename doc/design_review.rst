@@ -419,3 +419,14 @@ kind, and ``make convert`` was tried on a fresh clone. No limit was eased.
        (doc/notes/model-step-bias.md).
      - model_mc prints step_ibias_ua with the loop and noise bench currents; ``make bias-margin``
        refuses a run whose pins received another current; tests/test_bias_margin.py.
+   * - RV30
+     - With pd on the clock generator's input gate (a nand with pdb), the gate switches below
+       vdd/2, and at ff_cold ph1e falls 9 to 10 ps before clk crosses its midpoint. The chain's
+       post looked for the sampling instant only after that midpoint, so it found no instant at
+       the first sample and stopped (CI on 27543ec, chain at ff_cold).
+     - minor
+     - The post takes the ph1e fall from 1 ns ahead of clk's midpoint to 20 ns after it
+       (doc/notes/clk-sample-instant-lead.md). The sampling instant is a fixed delay after the
+       clock, so a few picoseconds either way move no code.
+     - chain at every corner; tests/test_chain.py, falls 10 ps and 0.5 ns ahead of the midpoint
+       taken, 2 ns ahead and 40 ns after refused.
